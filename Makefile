@@ -1,0 +1,36 @@
+CORNER ?= tt_027C_1v80
+CONFIG := signoff/diomix.toml
+EXTRA := benches/extra.toml
+BENCHES := chain ifbw s11 iso cmfb startup lolim
+
+.PHONY: all main test pytest signoff $(BENCHES) opcheck clean
+
+all: main
+
+# MAIN JOB
+main: chain
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# ONE BENCH AT ONE CORNER
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# OPERATING POINT AT THE CROSSING AND AT A FROZEN PHASE
+opcheck:
+	signoff sim $(EXTRA) opcheck --schematic --corner ss_n40C_1v62
+	signoff sim $(EXTRA) opcheck --schematic --corner ss_085C_1v62_rclow
+
+clean:
+	rm -rf build

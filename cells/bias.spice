@@ -1,0 +1,51 @@
+.subckt bias vdd vss sp sn vgcg vblo vbn
+
+* CONSTANT-GM REFERENCE
+* K = 4 beta multiplier, 20 uA at tt; gm of the unit device follows 1/rs
+xmna vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb1 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb3 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb4 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=20
+xmpa vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+
+* START-UP
+* weak pull-up lifts su while vn is low, so xmsu3 pulls vp down; the running reference turns it off again
+xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsu2 su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsu3 vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SINK MIRROR
+* 40 uA into a 1/40 replica of each sink
+xmps1 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmps2 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmsd vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CG SINKS
+* 1.6 mA each; wide for Vdsat under sp - 50 mV at 1.7x current
+xmsp sp vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+cw_vbs vbs vss 30f
+
+* CG GATE
+* CG replica at its own current density over rsp; sp sits at I * rsp
+xmpg1 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmpg2 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmcgr vgcg vgcg spr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsp spr vss vss sky130_fd_pr__res_high_po w=1.41 l=30
+xcg vgcg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* QUAD GATE BIAS
+* switch replica at the crossing density; rx lifts its source to sp + Vdsat + 0.1 V
+xmpl1 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmpl2 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmswr vblo vblo xr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrx xr vss vss sky130_fd_pr__res_high_po w=1.41 l=55
+xcl vblo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* DDA TAIL BIAS
+xmpn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xmnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bias

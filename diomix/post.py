@@ -1,0 +1,169 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .mixer import conversion_gain_db, isolation_db, worst_of
+from .tones import window_mask, window_mean
+from .wrdata import read_wrdata
+
+F_LO = 2.4e9
+
+# RF CORE INNER NODES
+CORE_XP = "v(xdut.xrf.xopen.xcore.xp)"
+CORE_XN = "v(xdut.xrf.xopen.xcore.xn)"
+SOURCE_P = "v(xdut.xrf.xopen.sp)"
+SOURCE_N = "v(xdut.xrf.xopen.sn)"
+
+
+@dataclass(frozen=True)
+class Bench:
+    window: float               # s, the end of the run
+    tones: dict                 # Hz
+    columns: tuple
+
+
+# BENCHES
+CHAIN = Bench(
+    window=100e-9,
+    tones={"rf": 2.41e9, "lo": F_LO, "if": 10e6},
+    columns=(
+        "time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)", "v(vcm)", "i(vdd)", "i(vddlo)",
+        CORE_XP, CORE_XN, SOURCE_P, SOURCE_N,
+    ),
+)
+
+IFBW = Bench(
+    window=100e-9,
+    tones={"rf10": 2.41e9, "rf150": 2.55e9, "lo": F_LO, "if10": 10e6, "if150": 150e6},
+    columns=("time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"),
+)
+
+ISO = Bench(
+    window=20e-9,
+    tones={"lo": F_LO},
+    columns=("time", "v(lop)", "v(lon)", "v(ifp)", "v(ifn)"),
+)
+
+
+# FIGURES
+def chain_figures(wave, t0, t1, vdd):
+    if vdd is None:
+        raise ValueError("SIGNOFF_VDD is not set")
+    tones = CHAIN.tones
+    cg_db = conversion_gain_db(wave, tones["rf"], tones["lo"], t0, t1, tones.values())
+
+    # Means use the samples t0 <= t < t1, whole periods of every tone.
+    def mean(values):
+        return window_mean(wave.time, values, t0, t1)
+
+    supply = mean(wave["i(vdd)"])
+    limiter = mean(wave["i(vddlo)"])
+    common_mode = mean((wave["v(ifp)"] + wave["v(ifn)"]) / 2)
+
+    inside = window_mask(wave.time, t0, t1)
+    headroom = worst_of({
+        "xp-sp": (wave[CORE_XP] - wave[SOURCE_P])[inside].min(),
+        "xn-sn": (wave[CORE_XN] - wave[SOURCE_N])[inside].min(),
+    }, "min")
+    source = worst_of({
+        "sp": wave[SOURCE_P][inside].min(),
+        "sn": wave[SOURCE_N][inside].min(),
+    }, "min")
+
+    return {
+        "cg_db": cg_db,
+        "power_mw": -(supply + limiter) * vdd * 1e3,
+        "limiter_ma": -limiter * 1e3,
+        "vcm_err_mv": abs(common_mode - mean(wave["v(vcm)"])) * 1e3,
+        "xp_sp_min_v": headroom.value,
+        "sp_min_v": source.value,
+    }
+
+
+def ifbw_figures(wave, t0, t1, vdd):
+    tones = IFBW.tones
+    g10_db = conversion_gain_db(wave, tones["rf10"], tones["lo"], t0, t1, tones.values())
+    g150_db = conversion_gain_db(wave, tones["rf150"], tones["lo"], t0, t1, tones.values())
+    return {"g10_db": g10_db, "g150_db": g150_db, "flatness_db": abs(g150_db - g10_db)}
+
+
+def iso_figures(wave, t0, t1, vdd):
+    return {"iso_db": isolation_db(wave, ISO.tones["lo"], t0, t1, ISO.tones.values())}
+
+
+BENCHES = {
+    "chain": (CHAIN, chain_figures),
+    "ifbw": (IFBW, ifbw_figures),
+    "iso": (ISO, iso_figures),
+}
+
+
+# START-UP
+# The ratio is taken against the deck's operating point, so it means nothing
+# when ngspice fell back to a transient operating point: then no figure.
+def startup_figures(log_text):
+    if "transient op" in log_text.lower():
+        raise ValueError("the operating point fell back to a transient one")
+    found = re.findall(r"^ref_ratio_pct = (\S+)\s*$", log_text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"expected one ref_ratio_pct line in the log, found {len(found)}")
+    try:
+        ratio = float(found[0])
+    except ValueError:
+        raise ValueError(f"ref_ratio_pct {found[0]!r} is not a number") from None
+    if not math.isfinite(ratio):
+        raise ValueError("ref_ratio_pct is not finite")
+    return {"iref_pct": ratio}
+
+
+def figures(bench, run_dir, vdd=None):
+    """Figures of one bench run, read from RUN_DIR/BENCH.txt and measured over its last window."""
+    if bench == "startup":
+        log = Path(run_dir) / "run.log"
+        if not log.is_file():
+            raise ValueError(f"{log} is missing")
+        return startup_figures(log.read_text(errors="replace"))
+    setup, measure = BENCHES[bench]
+    wave = read_wrdata(Path(run_dir) / f"{bench}.txt", columns=setup.columns)
+    t1 = float(wave.time[-1])
+    result = measure(wave, t1 - setup.window, t1, vdd)
+
+    bad = [name for name, value in result.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"not finite: {', '.join(bad)}")
+    return result
+
+
+def main(argv=None, environ=None):
+    environ = os.environ if environ is None else environ
+    parser = argparse.ArgumentParser(prog="python3 -m diomix.post", description="Print the figures of one bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["startup"])
+    args = parser.parse_args(argv)
+
+    # Print nothing until every figure is in hand, so that a failed run
+    # leaves no partial set behind for the sign-off to judge.
+    try:
+        run_dir = environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise ValueError("SIGNOFF_DIR is not set")
+        vdd_text = environ.get("SIGNOFF_VDD")
+        try:
+            vdd = float(vdd_text) if vdd_text else None
+        except ValueError:
+            raise ValueError(f"SIGNOFF_VDD {vdd_text!r} is not a number") from None
+        result = figures(args.bench, run_dir, vdd)
+    except ValueError as error:
+        print(f"diomix.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+Design review
+=============
+
+The plan was reviewed once, before any design work, by reviewers who had only the specification and the plan. Each finding below has a failing case that can be shown by hand, the fix that the plan now carries, and the test or run that covers it. A test that is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the LO crossing both switches carry I/2 and xp falls to vblo - Vgs(I/2). With vblo fixed at 1.0 to 1.1 V, xp drops below sp at ss_n40C_1v62 and the CG leaves saturation twice a period, which modulates R_in at 4.8 GHz and costs up to 4 dB.
+     - Binding rows at risk (conversion_gain, s11, model_gain_error)
+     - vblo comes from a replica of the stack (a switch at the crossing density over a resistor that sets sp + Vdsat(CG) + 0.1 V), the gate swing is 0.4 to 0.5 Vpp, and the gate stays under 1.98 V.
+     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow.
+   * - R2
+     - The constant-gm current is 0.56 times the typical current at ss_n40C_1v62 but up to 1.7 times at 85 C with low resistors. Sinks and loads sized at the low-current corner leave saturation at the high-current one, and a triode sink shunts the RF input.
+     - Binding rows at risk (conversion_gain, s11)
+     - A fifth corner, ss_085C_1v62_rclow. Sinks and PMOS loads are sized at 1.7 times the typical current.
+     - Every row runs at ss_085C_1v62_rclow in CI. ``make opcheck`` prints the sink and load Vds - Vdsat.
+   * - R3
+     - The port-to-sp divider and C_xp lose 0.5 to 1.4 dB at 2.41 GHz. A model whose gm comes from a DC sweep at sp reads high by about as much, against a 1 dB limit.
+     - Binding row at risk (model_gain_error)
+     - The model's transconductance is port-referred, from an .ac of diomix_rf at a frozen phase at 2.41 GHz. The DC sweep serves only the IIP3 polynomial.
+     - Not built yet: the model bench and its pytest case on a synthetic input network belong to the model, which is listed in signoff/pending.
+   * - R4
+     - 40 ps LO edges at ss_085C need 4.9 to 8.6 mA in the limiter and bring the total near 24 mW.
+     - Binding row at risk (supply_power)
+     - Edges of at most 80 ps at ss_085C with a 0.4 to 0.5 Vpp gate swing, so the commutation stays under 30 ps. The limiter stays within 2.5 mA at tt.
+     - The chain bench prints limiter_ma. The lolim bench prints edge_ps and duty_pct at every corner.
+   * - R5
+     - The model's own rows keep 5 to 10 dB of margin, so a slip planted in the model's inputs is never caught by a model row.
+     - Blocks the planted-fault check
+     - The slip is Rdiff typed at half its value. It moves the model's gain by about -5.6 dB and fails conversion_gain_typical on one chain run at tt.
+     - Not built yet: the fault entry comes with the model, and is listed in signoff/pending.
+   * - R6
+     - An 8 pF rfin becomes 7.1 pF at cap low, and S11 at 0.8 GHz is -9 dB at ff_n40C_1v98, 1 dB inside the limit.
+     - Costs margin (s11, s11_stretch)
+     - rfin is 12 pF (10.6 pF at cap low) with the bottom plate on the pin side and its parasitic estimated in the schematic.
+     - The s11 bench prints s11_max_db at every corner, ff_n40C_1v98 included. The crossing run with ss transistors and low resistors and capacitors is not run yet.
