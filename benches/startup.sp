@@ -32,6 +32,9 @@ let ramp = v(tramp)
 let ns_op = v(xdut.xrf.xopen.xbias.ns)
 echo "ns_op_v = $&ns_op"
 
+* The op vectors stay in the op plot, so the value is carried in a variable.
+set ns_op_value = "$&ns_op"
+
 * ramp from zero
 let tstop = ramp + 5e-6
 let tmax = tstop / 2000
@@ -40,7 +43,7 @@ let last = length(time) - 1
 let ns_end = v(xdut.xrf.xopen.xbias.ns)[last]
 let ifp_end = v(ifp)[last]
 let ifn_end = v(ifn)[last]
-let ratio = 100 * ns_end / ns_op
+let ratio = 100 * ns_end / $ns_op_value
 let cm_err = 1000 * abs((ifp_end + ifn_end) / 2 - 0.9)
 echo "ref_ratio_pct = $&ratio"
 echo "cm_err_mv = $&cm_err"

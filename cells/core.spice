@@ -6,11 +6,13 @@ xm1 xp vgcg sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=
 xm2 xn vgcg sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=169.3 ps=169.3
 
 * SWITCHING QUAD
-* 3 um2 each for offset, small gate load for the limiter
-xm3 ifp glp xp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xm4 ifn gln xp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xm5 ifn glp xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xm6 ifp gln xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+* 6 um2 each; 40 um keeps Vgs at half current low enough that the vblo replica
+* holds xp at the crossing above sp + Vdsat(CG) at ss_085C_1v62_rclow, where vblo is
+* within 0.12 V of the supply
+xm3 ifp glp xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xm4 ifn gln xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xm5 ifn glp xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xm6 ifp gln xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * WIRE ESTIMATES
 cw_xp xp vss 10f

@@ -41,19 +41,20 @@ xnxn dp dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 p
 xpxn dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
-* fanout 1.6; drives the coupling capacitor in series with the gate node, about 0.1 pF
-xn4p ep dp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=3.48 as=3.48 pd=28.64 ps=28.64
-xp4p ep dp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xn4n en dn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=3.48 as=3.48 pd=28.64 ps=28.64
-xp4n en dn vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* fanout 1.7; drives the coupling capacitor in series with the gate node, about 0.1 pF
+* p over n is 3.4 here, not 2.7, to even the rise against the fall at ss_085C
+xn4p ep dp vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=7 ad=3.045 as=3.045 pd=25.06 ps=25.06
+xp4p ep dp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
+xn4n en dn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=7 ad=3.045 as=3.045 pd=25.06 ps=25.06
+xp4n en dn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
 
 * OUTPUT COUPLING
 * xco over xsh and the switch gates sets the gate swing to about a quarter of the supply;
 * the MIM shunt keeps the ratio from following the switch gate capacitance
 xcop glp ep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcon gln en sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xshp glp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xshp glp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * GATE BIAS
 * 20 kohm against about 0.4 pF: an 8 ns time constant, far below the LO
