@@ -21,24 +21,19 @@ xdut rfp rfn glp gln ifp ifn vcm vblo vdd 0 diomix_rf
 .control
 op
 * HEADROOM
-* vds - vdsat of the sinks, the CG pair, the switches and the load PMOS
+* vds - vdsat of the sink, the CG device, the switches and the load PMOS on the p side;
+* with no RF signal the n side is its mirror image
 let sink_p = abs(@m.xdut.xopen.xbias.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xbias.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
-let sink_n = abs(@m.xdut.xopen.xbias.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xbias.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
 let cg_p = abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let cg_n = abs(@m.xdut.xopen.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
 let sw_on = abs(@m.xdut.xopen.xcore.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 let load_p = abs(@m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8[vdsat])
-let load_n = abs(@m.xdut.xopen.xload.xmn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xload.xmn.msky130_fd_pr__pfet_01v8[vdsat])
 let i_cg = 1e3 * abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[id])
 let v_sp = v(xdut.xopen.sp)
 let v_blo = v(vblo)
 echo "frozen_sink_margin_v = $&sink_p"
-echo "frozen_sink_n_margin_v = $&sink_n"
 echo "frozen_cg_margin_v = $&cg_p"
-echo "frozen_cg_n_margin_v = $&cg_n"
 echo "frozen_switch_on_margin_v = $&sw_on"
 echo "frozen_load_margin_v = $&load_p"
-echo "frozen_load_n_margin_v = $&load_n"
 echo "frozen_cg_ma = $&i_cg"
 echo "frozen_sp_v = $&v_sp"
 echo "vblo_v = $&v_blo"

@@ -27,7 +27,6 @@ xmsd vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * 1.6 mA each; wide for Vdsat under sp - 50 mV at 1.7x current
 xmsp sp vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
 xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
-cw_vbs vbs vss 30f
 
 * CG GATE
 * CG replica at its own current density over rsp; sp sits at I * rsp
@@ -48,4 +47,8 @@ xcl vblo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * DDA TAIL BIAS
 xmpn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE ESTIMATES
+cw_vbs vbs vss 30f
+cw_vp vp vss 20f
 .ends bias

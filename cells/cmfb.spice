@@ -24,4 +24,10 @@ xoz vctl z vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 * COMPENSATION
 xcc vctl vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF dominant pole
 
+* WIRE ESTIMATES
+cw_x x vss 10f
+cw_y y vss 10f
+cw_ifp ifp vss 5f
+cw_ifn ifn vss 5f
+
 .ends

@@ -1,14 +1,141 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the circuit, with its cause and the fix.
+We keep here each design failure met while building the circuit, with its cause and the fix, then the changes to the planned interface and the operating-point record. Every figure is from the schematic (junction areas and estimated wire loads, no extraction) and names the run that made it.
 
 Bias reference stuck near zero current at ss_n40C_1v62
 -------------------------------------------------------
 
-The first cut of the constant-gm reference settled at 2 uA instead of 13 uA at ss_n40C_1v62 (operating point of the core and bias alone, ``build/dev`` deck, schematic). Two faults added up:
+The first cut of the constant-gm reference settled at 2 uA instead of 13 uA at ss_n40C_1v62 (operating point of the core and bias alone, a development deck in ``build/dev``). Two faults added up:
 
 - The PMOS mirror devices were 4/1 um. At ss and -40 C a pfet_01v8 of that size needs 1.45 V of gate drive for 20 uA, which leaves the K = 4 device in triode at a 1.62 V supply.
 - The start-up device sat between vp and vn. Once on, it joined the PMOS diode and the NMOS diode into one stack across the supply, which is a stable state with both in weak inversion.
 
-The PMOS devices are now 20/0.5 um (1.19 V at the same corner), and the start-up device pulls vp to vss, so it can only turn the PMOS side on. The reference now starts at all five corners in the operating point; the start-up bench checks it from a supply ramp.
+The PMOS devices are now 20/0.5 um (1.19 V at the same corner), and the start-up device pulls vp to vss, so it can only turn the PMOS side on. The reference now starts at all five corners in the operating point, and the start-up bench starts it from both supply ramps (iref_pct 99.9999 to 100.005 %, ``signoff sim signoff/diomix.toml startup`` at each corner).
+
+Start-up bench gave no figure
+-----------------------------
+
+The first start-up deck took its reference level from the operating point and divided by it after the transient. The vector stayed in the operating-point plot, so the ratio was undefined and the row had no value at any corner. The level is now carried across in a control variable.
+
+LO limiter stopped by a model bin at ss_085C_1v62
+--------------------------------------------------
+
+With the third stage at 6 um of NMOS (four fingers), every run at ss_085C_1v62 stopped with "u0 at current temperature is not positive" in ``nshort_model.16``. The kit bins nfet_01v8 by total width, and the bin for 5 to 7 um at l = 0.15 um has a negative mobility at ss and 85 C. The third stage now has five fingers (7.5 um). No other cell uses an nfet of 5 to 7 um total width at minimum length.
+
+LO limiter gave no gate swing at ss_n40C_1v62
+---------------------------------------------
+
+After the last two limiter stages were enlarged for faster edges, the gate swing at ss_n40C_1v62 fell to zero (``build/dev`` probe of every limiter node, schematic). Two causes:
+
+- The first stage (1/2 um) drove a second stage five times its size. At ss and -40 C its trip point leaves about 0.1 V of overdrive, and its gain at 2.4 GHz fell below one into that load (0.6 Vpp in, 0.44 Vpp out).
+- The weak cross-coupled pair sat on the second-stage outputs, which were still small-signal. It held its state against the second stage, and cp stayed between 1.10 and 1.55 V.
+
+The first two stages are now equal (3/8 um), the later stages taper by 2.5 and 1.7, every inverter is built of 1.5 um NMOS and 4 um PMOS fingers so that the trip points track, and the cross-coupled pair sits on the third-stage outputs, which swing rail to rail.
+
+LO edges too slow at ss_085C_1v62
+---------------------------------
+
+The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 (limit 80 ps). The retapered chain above brought this to 81 ps, with the rise slower than the fall, so the output stage PMOS was made 3.4 times the NMOS instead of 2.7. Results of ``signoff sim signoff/diomix.toml lolim`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate swing (Vpp)
+     - Gate max (V)
+     - Rise / fall (ps)
+     - Duty (%)
+     - Limiter (mA)
+   * - tt_027C_1v80
+     - 0.480
+     - 1.64
+     - 53.9 / 46.0
+     - 50.00
+     - 2.45
+   * - ss_n40C_1v62
+     - 0.441
+     - 1.54
+     - 90.8 / 62.4
+     - 50.15
+     - 1.82
+   * - ss_085C_1v62
+     - 0.449
+     - 1.66
+     - 76.5 / 70.9
+     - 50.00
+     - 2.23
+   * - ss_085C_1v62_rclow
+     - 0.411
+     - 1.71
+     - 67.6 / 61.2
+     - 50.00
+     - 2.07
+   * - ff_n40C_1v98
+     - 0.506
+     - 1.57
+     - 38.2 / 30.7
+     - 50.00
+     - 2.66
+
+The 80 ps edge applies at ss_085C_1v62 and the 2.5 mA at tt. The limiter has 2 % of current margin at tt. The rising edge is 91 ps at ss_n40C_1v62, which no limit covers, and the chain still converts with 11.0 dB there. The gate swing follows the supply through the fixed capacitive divider, so it spans 0.41 to 0.51 Vpp over the corners.
+
+Conversion gain 4.8 dB at ss_085C_1v62_rclow
+--------------------------------------------
+
+With 20 um switches the chain gave 10.6 dB at tt but 4.8 dB at ss_085C_1v62_rclow (``signoff sim signoff/diomix.toml chain``). The operating point at the crossing (``make opcheck``) showed the CG device 9 mV from triode there. At the highest current the switches needed 1.2 V of Vgs at half current, so vblo sat at 1.505 V, within 0.12 V of the supply, and the replica mirror could not lift it further. The CG drain conductance rose to 2.5 mS against 1.5 mS of switch transconductance, and the current split lost about 2 dB besides the 3 dB of the low resistors.
+
+The quad devices are now 40 um (eight fingers). At the same vblo the crossing leaves the CG 83 mV above Vdsat at ss_085C_1v62_rclow, and the gain there is 9.5 dB. The larger gate load is balanced by a smaller shunt capacitor in the limiter (10 by 10 um instead of 11 by 11 um), so the limiter edges and current did not change. The margin at this corner is still 17 mV short of the 100 mV that the stack budget aims at, because vblo cannot rise further at a 1.62 V supply.
+
+Interface changes
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - diomix has a separate ``vddlo`` pin for the limiter
+     - The limiter draws up to 2.5 mA of switching current. A pin of its own keeps it off the RF supply, and the chain bench reads the limiter current from it.
+   * - rfin has a ``vss`` port
+     - The bottom-plate parasitic estimates need a ground node inside the cell.
+   * - ``diomix_rf_open`` below ``diomix_rf``
+     - The CMFB loop-gain bench breaks the loop at vctl. ``diomix_rf`` is the same circuit with vctl joined, so the benches and the product netlist share one description.
+   * - The Rdiff resistors in load have their body terminal on vdd
+     - The load cell has no ground pin. The resistors are to be drawn over the n-well of the load PMOS, which sits at vdd.
+
+Operating point at the crossing and at a frozen phase
+-----------------------------------------------------
+
+``make opcheck`` runs ``benches/opcheck.sp`` with ``signoff sim --schematic`` at ss_n40C_1v62 and ss_085C_1v62_rclow. The quad gates are held at vblo +- 0.225 V for the frozen phase and both at vblo for the crossing. The table gives Vds - Vdsat in volts on the p side (the n side is its mirror with no RF signal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_n40C_1v62 frozen
+     - ss_n40C_1v62 crossing
+     - ss_085C_1v62_rclow frozen
+     - ss_085C_1v62_rclow crossing
+   * - CG sink (xbias.xmsp)
+     - 0.062
+     - 0.055
+     - 0.076
+     - 0.069
+   * - CG device (xcore.xm1)
+     - 0.268
+     - 0.124
+     - 0.179
+     - 0.083
+   * - Switch, on (xcore.xm3)
+     - 0.263
+     - 0.439
+     - 0.034
+     - 0.188
+   * - Load PMOS (xload.xmp)
+     - 0.474
+     - 0.475
+     - 0.276
+     - 0.277
+
+Other levels: vblo is 1.278 V at ss_n40C_1v62 and 1.505 V at ss_085C_1v62_rclow, sp at the crossing is 0.165 V and 0.299 V, and xp - sp at the crossing is 0.212 V and 0.247 V. The CG current is 0.86 mA and 2.00 mA per side. Every device is in saturation at both states. The sinks meet the 50 mV that the bias plan asks for. The on switch is close to triode at the frozen phase at ss_085C_1v62_rclow, which the plan allows because it only lifts xp toward the IF level.

@@ -31,7 +31,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - 40 ps LO edges at ss_085C need 4.9 to 8.6 mA in the limiter and bring the total near 24 mW.
      - Binding row at risk (supply_power)
      - Edges of at most 80 ps at ss_085C with a 0.4 to 0.5 Vpp gate swing, so the commutation stays under 30 ps. The limiter stays within 2.5 mA at tt.
-     - The chain bench prints limiter_ma. The lolim bench prints edge_ps and duty_pct at every corner.
+     - The chain bench prints limiter_ma at every corner. The lolim block bench (``make lolim``) prints edge_ps and duty_pct. No row uses it, so ``signoff run`` leaves it out, and it was run once at each corner with ``signoff sim``.
    * - R5
      - The model's own rows keep 5 to 10 dB of margin, so a slip planted in the model's inputs is never caught by a model row.
      - Blocks the planted-fault check
