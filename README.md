@@ -23,12 +23,12 @@ Every figure below is from the schematic (junction areas and estimated wire load
 | conversion_gain | >= 8 dB | 9.51 dB | ss_085C_1v62_rclow | chain |
 | conversion_gain_typical | >= 8 dB | 11.30 dB | tt_027C_1v80 | chain |
 | supply_power | <= 24 mW | 10.01 mW | tt_027C_1v80 | chain |
-| if_bandwidth | <= 3 dB | 0.78 dB | ss_n40C_1v62 | ifbw |
+| if_bandwidth | <= 3 dB | 0.80 dB | ss_n40C_1v62 | ifbw |
 | s11 | <= -8 dB | -10.61 dB | ss_n40C_1v62 | s11 |
 | s11_stretch | <= -10 dB | -10.61 dB | ss_n40C_1v62 | s11 |
-| lo_if_isolation | >= 35 dB | 52.40 dB (worst of 20 samples) | ff_n40C_1v98 | iso |
-| cmfb_phase_margin | >= 45 deg | 59.2 deg | ff_n40C_1v98 | cmfb |
-| bias_startup | 95 to 105 % | 99.9999 to 100.005 % | all, both ramps | startup |
+| lo_if_isolation | >= 35 dB | 52.51 dB (worst of 20 samples) | ff_n40C_1v98 | iso |
+| cmfb_phase_margin | >= 45 deg | 58.8 deg | ff_n40C_1v98 | cmfb |
+| bias_startup | 95 to 105 % | 99.9997 to 100.002 % | all, both ramps | startup |
 | iip3, nf_dsb, nf_dsb_stretch, model_gain_error | | not built | | model |
 
 The chain gain is 11.30, 10.98, 11.15, 9.51 and 10.41 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow and ff_n40C_1v98. The limiter draws 2.45 mA at tt_027C_1v80, and its edges at the quad gates are 76.5 ps (rise) and 70.9 ps (fall) at ss_085C_1v62 with a 50.0 % duty cycle (lolim bench). Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the operating-point record and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
