@@ -57,7 +57,7 @@ xshp glp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * GATE BIAS
-* 20 kohm against about 0.4 pF: an 8 ns time constant, far below the LO
+* 20 kohm against about 0.4 pF: an 8 ns time constant, far longer than the LO period
 xrbp glp vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbn gln vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
