@@ -16,7 +16,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - At the LO crossing both switches carry I/2 and xp falls to vblo - Vgs(I/2). With vblo fixed at 1.0 to 1.1 V, xp drops below sp at ss_n40C_1v62 and the CG leaves saturation twice a period, which modulates R_in at 4.8 GHz and costs up to 4 dB.
      - Binding rows at risk (conversion_gain, s11, model_gain_error)
      - vblo comes from a replica of the stack (a switch at the crossing density over a resistor that sets sp + Vdsat(CG) + 0.1 V), the gate swing is 0.4 to 0.5 Vpp, and the gate stays under 1.98 V.
-     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow.
+     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow. On the schematic the CG is 124 mV and 83 mV above Vdsat at the crossing at those corners, so ss_085C_1v62_rclow is 17 mV short of the 100 mV aim (design notes, operating-point record).
    * - R2
      - The constant-gm current is 0.56 times the typical current at ss_n40C_1v62 but up to 1.7 times at 85 C with low resistors. Sinks and loads sized at the low-current corner leave saturation at the high-current one, and a triode sink shunts the RF input.
      - Binding rows at risk (conversion_gain, s11)
