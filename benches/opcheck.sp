@@ -23,7 +23,7 @@ op
 * HEADROOM
 * vds - vdsat of the sink, the CG device, the switches and the load PMOS on the p side;
 * with no RF signal the n side is its mirror image
-let sink_p = abs(@m.xdut.xopen.xbias.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xbias.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_p = abs(@m.xdut.xopen.xcore.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
 let cg_p = abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let sw_on = abs(@m.xdut.xopen.xcore.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 let load_p = abs(@m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8[vdsat])
@@ -41,7 +41,7 @@ echo "vblo_v = $&v_blo"
 alter vhigh dc = 0
 alter vlow dc = 0
 op
-let sink_p = abs(@m.xdut.xopen.xbias.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xbias.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_p = abs(@m.xdut.xopen.xcore.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
 let cg_p = abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let sw_a = abs(@m.xdut.xopen.xcore.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 let sw_b = abs(@m.xdut.xopen.xcore.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat])

@@ -1,4 +1,4 @@
-.subckt bias vdd vss sp sn vgcg vblo vbn
+.subckt bias vdd vss vbs vgcg vblo vbn
 
 * CONSTANT-GM REFERENCE
 * K = 4 beta multiplier, 20 uA at tt; gm of the unit device follows 1/rs
@@ -18,15 +18,10 @@ xmsu2 su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 xmsu3 vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK MIRROR
-* 40 uA into a 1/40 replica of each sink
+* 40 uA into a 1/40 replica of each core sink
 xmps1 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmps2 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmsd vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* CG SINKS
-* 1.6 mA each; wide for Vdsat under sp - 50 mV at 1.7x current
-xmsp sp vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
-xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
 
 * CG GATE
 * CG replica at its own current density over rsp; sp sits at I * rsp

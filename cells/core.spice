@@ -1,4 +1,9 @@
-.subckt core sp sn vgcg glp gln ifp ifn vss
+.subckt core sp sn vbs vgcg glp gln ifp ifn vss
+
+* CG SINKS
+* 1.6 mA each; wide for Vdsat under sp - 50 mV at 1.7x current
+xmsp sp vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
 
 * COMMON-GATE PAIR
 * 1/(gm+gmb) = 50 ohm per side at 1.6 mA, gm/Id about 12, short L for fT

@@ -2,8 +2,8 @@
 * The loop-gain bench breaks vctl here; diomix_rf joins the two ends.
 .subckt diomix_rf_open rfp rfn glp gln ifp ifn vcm vblo vdd vss vctl vctl_load
 xin rfp rfn sp sn vss rfin
-xcore sp sn vgcg glp gln ifp ifn vss core
-xbias vdd vss sp sn vgcg vblo vbn bias
+xcore sp sn vbs vgcg glp gln ifp ifn vss core
+xbias vdd vss vbs vgcg vblo vbn bias
 xload vdd ifp ifn vctl_load load
 xcm vdd vss ifp ifn vcm vctl vbn cmfb
 
