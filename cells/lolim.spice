@@ -24,16 +24,14 @@ xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.
 xp2n cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * THIRD STAGE
-* fanout 2.5; its output is the first to swing rail to rail
-* five fingers, not four: the nfet bin for 5 to 7 um at l=0.15 has a negative mobility
-* at ss and 85 C, which stops the run
-xn3p dp cp vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=17.9 ps=17.9
-xp3p dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xn3n dn cn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=5 ad=2.175 as=2.175 pd=17.9 ps=17.9
-xp3n dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* fanout 2; its output is the first to swing rail to rail
+xn3p dp cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
+xp3p dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xn3n dn cn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
+xp3n dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * CROSS-COUPLED PAIR
-* a fifth of the third stage, on its full-swing outputs; on the small-signal second stage
+* a quarter of the third stage, on its full-swing outputs; on the small-signal second stage
 * a latch of this size held its state at ss_n40C
 xnxp dn dp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpxp dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +39,7 @@ xnxn dp dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 p
 xpxn dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
-* fanout 1.7; drives the coupling capacitor in series with the gate node, about 0.1 pF
+* fanout about 2; drives the coupling capacitor in series with the gate node, about 0.1 pF
 * p over n is 3.4 here, not 2.7, to even the rise against the fall at ss_085C
 xn4p ep dp vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=7 ad=3.045 as=3.045 pd=25.06 ps=25.06
 xp4p ep dp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22

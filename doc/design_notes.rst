@@ -18,10 +18,12 @@ Start-up bench gave no figure
 
 The first start-up deck took its reference level from the operating point and divided by it after the transient. The vector stayed in the operating-point plot, so the ratio was undefined and the row had no value at any corner. The level is now carried across in a control variable.
 
-LO limiter stopped by a model bin at ss_085C_1v62
---------------------------------------------------
+Limiter third stage and the kit's model bins
+--------------------------------------------
 
-With the third stage at 6 um of NMOS (four fingers), every run at ss_085C_1v62 stopped with "u0 at current temperature is not positive" in ``nshort_model.16``. The kit bins nfet_01v8 by total width, and the bin for 5 to 7 um at l = 0.15 um has a negative mobility at ss and 85 C. The third stage now has five fingers (7.5 um). No other cell uses an nfet of 5 to 7 um total width at minimum length.
+The first cut gave the limiter's third stage five fingers (7.5 um NMOS) because runs with four fingers (6 um) stopped at ss_085C_1v62 with "u0 at current temperature is not positive" in ``nshort_model.16``. That cause does not hold. The stopped runs came from development decks run with plain ngspice, without the kit's init (``set ngbehavior=hsa``). Plain ngspice bins sky130 MOS by total width, so a 6 um device lands in the 5 to 7 um bin, whose mobility is negative at ss and 85 C. With the kit's init the bin follows the finger width (1.5 um), and the four-finger stage runs at every corner.
+
+We reran the four-finger stage (6 um NMOS, 16 um PMOS) with ``signoff sim signoff/diomix.toml lolim --corner NAME`` at the five corners. It gives 77.5 ps rising and 72.0 ps falling edges at ss_085C_1v62 with a 49.99 % duty cycle, against 76.5 and 70.9 ps with five fingers, and draws 2.35 mA at tt instead of 2.45 mA. The third stage is now back to four fingers, which leaves 6 % of the 2.5 mA limiter budget instead of 2 %. Every development deck now runs through ``signoff sim``, which writes the kit's init into the run folder.
 
 LO limiter gave no gate swing at ss_n40C_1v62
 ---------------------------------------------
@@ -36,7 +38,7 @@ The first two stages are now equal (3/8 um), the later stages taper by 2.5 and 1
 LO edges too slow at ss_085C_1v62
 ---------------------------------
 
-The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 (limit 80 ps). The retapered chain above brought this to 81 ps, with the rise slower than the fall, so the output stage PMOS was made 3.4 times the NMOS instead of 2.7. Results of ``signoff sim signoff/diomix.toml lolim`` at each corner:
+The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 (limit 80 ps). The retapered chain above brought this to 81 ps, with the rise slower than the fall, so the output stage PMOS was made 3.4 times the NMOS instead of 2.7. Results of ``signoff sim signoff/diomix.toml lolim`` at each corner, schematic, with the four-finger third stage of the note above:
 
 .. list-table::
    :header-rows: 1
@@ -48,37 +50,37 @@ The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 (limit
      - Duty (%)
      - Limiter (mA)
    * - tt_027C_1v80
-     - 0.480
+     - 0.478
      - 1.64
-     - 53.9 / 46.0
+     - 54.6 / 47.0
      - 50.00
-     - 2.45
+     - 2.35
    * - ss_n40C_1v62
-     - 0.441
-     - 1.54
-     - 90.8 / 62.4
-     - 50.15
-     - 1.82
+     - 0.451
+     - 1.53
+     - 86.9 / 63.4
+     - 50.11
+     - 1.83
    * - ss_085C_1v62
-     - 0.449
+     - 0.447
      - 1.66
-     - 76.5 / 70.9
-     - 50.00
-     - 2.23
+     - 77.5 / 72.0
+     - 49.99
+     - 2.15
    * - ss_085C_1v62_rclow
-     - 0.411
-     - 1.71
-     - 67.6 / 61.2
+     - 0.409
+     - 1.70
+     - 68.7 / 62.4
      - 50.00
-     - 2.07
+     - 2.00
    * - ff_n40C_1v98
-     - 0.506
+     - 0.504
      - 1.57
-     - 38.2 / 30.7
+     - 38.8 / 31.6
      - 50.00
-     - 2.66
+     - 2.56
 
-The 80 ps edge applies at ss_085C_1v62 and the 2.5 mA at tt. The limiter has 2 % of current margin at tt. The rising edge is 91 ps at ss_n40C_1v62, which no limit covers, and the chain still converts with 11.0 dB there. The gate swing follows the supply through the fixed capacitive divider, so it spans 0.41 to 0.51 Vpp over the corners.
+The 80 ps edge applies at ss_085C_1v62 and the 2.5 mA at tt. The limiter has 6 % of current margin at tt. The rising edge is 87 ps at ss_n40C_1v62, which no limit covers, and the chain still converts there (11.0 dB with the earlier five-finger stage). The gate swing follows the supply through the fixed capacitive divider, so it spans 0.41 to 0.51 Vpp over the corners.
 
 Conversion gain 4.8 dB at ss_085C_1v62_rclow
 --------------------------------------------
@@ -101,6 +103,8 @@ Interface changes
      - The bottom-plate parasitic estimates need a ground node inside the cell.
    * - ``diomix_rf_open`` below ``diomix_rf``
      - The CMFB loop-gain bench breaks the loop at vctl. ``diomix_rf`` is the same circuit with vctl joined, so the benches and the product netlist share one description.
+   * - The CG sinks (xmsp, xmsn) sit in core, whose ports are now ``sp sn vbs vgcg glp gln ifp ifn vss``; bias keeps the 1/40 replica that makes vbs
+     - LO at the IF comes mostly from the DC current imbalance between the two sides, and the sinks set it. In core they are drawn common-centroid beside the CG pair, and the core's own isolation row sees their mismatch. The move changed no figure on the schematic (chain at tt_027C_1v80 11.30 dB before and after, ``signoff sim signoff/diomix.toml chain``).
    * - The Rdiff resistors in load have their body terminal on vdd
      - The load cell has no ground pin. The resistors are to be drawn over the n-well of the load PMOS, which sits at vdd.
 
@@ -117,7 +121,7 @@ Operating point at the crossing and at a frozen phase
      - ss_n40C_1v62 crossing
      - ss_085C_1v62_rclow frozen
      - ss_085C_1v62_rclow crossing
-   * - CG sink (xbias.xmsp)
+   * - CG sink (xcore.xmsp, then in bias)
      - 0.062
      - 0.055
      - 0.076
