@@ -1,22 +1,30 @@
 CORNER ?= tt_027C_1v80
+PYTHON_EXE ?= python3
 CONFIG := signoff/diomix.toml
 EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim
 
-.PHONY: all main test pytest signoff $(BENCHES) opcheck clean
+.PHONY: all main test pytest layout signoff $(BENCHES) opcheck clean
 
 all: main
 
 # MAIN JOB
 main: chain
 
+# LAYOUT
+# The script needs the klayout module, which the project's venv does not hold.
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py
+
 # TESTS
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

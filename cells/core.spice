@@ -18,8 +18,4 @@ xm3 ifp glp xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=8
 xm4 ifn gln xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xm5 ifn glp xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xm6 ifp gln xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-
-* WIRE ESTIMATES
-cw_xp xp vss 10f
-cw_xn xn vss 10f
 .ends core
