@@ -147,7 +147,7 @@ for index in range(SINK_STRIPS):
         pen.box(MET1, x - 115, row1[index][1] - 100, x + 115, MID_TAP[0] + 100)
         pen.box(MET1, x - 115, MID_TAP[1] - 100, x + 115, row2[index][0] + 100)
 pen.box(LI, -600, ROW1 + WIDTH + 200, -430, ROW2 - 200)
-VBS_Y = ROW1 + WIDTH + 285
+VBS_Y = ROW2 - 285
 via(pen, -515, VBS_Y, LI, MET2)
 
 # drains to the sp and sn buses and up to the CG sources
@@ -383,8 +383,8 @@ for name, bus in (("ifp", IFP_BUS), ("ifn", IFN_BUS)):
 for layer, name, x, y in ports:
     pen.box(PIN[layer], x - 70, y - 70, x + 70, y + 70)
     pen.text(PIN[layer], name, x, y)
-pen.box(PIN[MET1], outer[0] + 135, CENTER - 70, outer[0] + 275, CENTER + 70)
-pen.text(PIN[MET1], "vss", outer[0] + 205, CENTER)
+pen.box(PIN[MET1], CENTER - 70, outer[1] + 135, CENTER + 70, outer[1] + 275)
+pen.text(PIN[MET1], "vss", CENTER, outer[1] + 205)
 pen.text(TEXT[MET2], "xp", CENTER - 3000, sum(XP_BUS) // 2)
 pen.text(TEXT[MET2], "xn", CENTER - 3000, sum(XN_BUS) // 2)
 
