@@ -4,7 +4,7 @@ CONFIG := signoff/diomix.toml
 EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim
 
-.PHONY: all main test pytest layout signoff $(BENCHES) opcheck clean
+.PHONY: all main test pytest layout picture signoff $(BENCHES) opcheck clean
 
 all: main
 
@@ -17,6 +17,10 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py
+
+# LAYOUT PICTURE, COMMITTED AS doc/core_layout.png
+picture: build/gds/core.gds
+	$(PYTHON_EXE) layout/render.py
 
 # TESTS
 test: pytest layout signoff

@@ -151,8 +151,8 @@ VBS_Y = ROW2 - 285
 via(pen, -515, VBS_Y, LI, MET2)
 
 # drains to the sp and sn buses and up to the CG sources
-SP_BUS = (ROW1 + WIDTH + 50, ROW1 + WIDTH + 500)
-SN_BUS = (ROW2 - 500, ROW2 - 50)
+SP_BUS = (ROW1 + WIDTH + 100, ROW1 + WIDTH + 400)
+SN_BUS = (ROW2 - 400, ROW2 - 100)
 UNIT_BAR = (ROW2 + WIDTH + 350, ROW2 + WIDTH + 650)
 straps = {"A": [], "B": []}
 for unit, kind in enumerate(PATTERN):
@@ -370,8 +370,8 @@ def top_exit(layer, name, x, y, width=300):
 
 
 # sn spans the same length as sp, to keep their wiring equal
-left_exit(MET3, "sp", sum(SP_BUS) // 2, max(straps["A"]) + 165, width=450)
-right_exit(MET3, "sn", sum(SN_BUS) // 2, min(straps["A"]) - 165, width=450)
+left_exit(MET3, "sp", sum(SP_BUS) // 2, max(straps["A"]) + 165)
+right_exit(MET3, "sn", sum(SN_BUS) // 2, min(straps["A"]) - 165)
 left_exit(MET2, "vbs", VBS_Y, -515)
 left_exit(MET2, "vgcg", VGCG_Y, -900)
 x, y = placed(GLN_WIRE, -300)
