@@ -12,7 +12,7 @@ all: main
 main: chain
 
 # LAYOUT
-# The script needs the klayout module, which the project's venv does not hold.
+# The script needs the klayout module: $PYTHON_EXE has it, and so does the venv of .ci/run.
 layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
