@@ -55,7 +55,11 @@ echo "dc_gain_db = $&low_db"
 if low_db > 0 and high_db < 0
   meas ac ugf_hz when loop_db=0 fall=last
   meas ac phase_at_ugf find loop_deg at=ugf_hz
-  let pm = 180 + phase_at_ugf
+
+  * The phase is wrapped into (-360, 0] deg, so that a loop that feeds back
+  * positively reads a negative margin instead of 180 deg more.
+  let phase_wrapped = phase_at_ugf - 360 * ceil(phase_at_ugf / 360)
+  let pm = 180 + phase_wrapped
   echo "pm_deg = $&pm"
 else
   echo "ERROR: the cmfb loop gain never crosses unity between 1 kHz and 10 GHz"
