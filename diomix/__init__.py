@@ -1,4 +1,5 @@
 from .mixer import (
+    GATE_PINS,
     IF_PINS,
     LO_PINS,
     RF_PINS,
@@ -13,6 +14,7 @@ from .tones import ToneFit, WindowError, fit_tones, window_mask, window_mean
 from .wrdata import Waveform, WaveformError, read_wrdata
 
 __all__ = [
+    "GATE_PINS",
     "IF_PINS",
     "LO_PINS",
     "RF_PINS",

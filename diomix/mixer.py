@@ -8,6 +8,7 @@ from .tones import fit_tones
 RF_PINS = ("v(rfp)", "v(rfn)")
 IF_PINS = ("v(ifp)", "v(ifn)")
 LO_PINS = ("v(lop)", "v(lon)")
+GATE_PINS = ("v(glp)", "v(gln)")
 
 
 class Worst(NamedTuple):
@@ -56,11 +57,15 @@ def conversion_gain_db(wave, f_rf, f_lo, t0, t1, tones=()):
     return ratio_db(abs(if_.at(f_if)), abs(rf.at(f_rf)), "conversion gain")
 
 
-def isolation_db(wave, f_lo, t0, t1, tones=()):
-    """Amplitude of v(lop)-v(lon) over v(ifp)-v(ifn), both at f_lo, in dB."""
+def isolation_db(wave, f_lo, t0, t1, tones=(), lo_pins=LO_PINS, if_pins=IF_PINS):
+    """Amplitude of the LO across lo_pins over that across if_pins, both at f_lo, in dB.
+
+    By default the LO is taken at the mixer's input pins. The core bench
+    takes it at the quad gates (GATE_PINS).
+    """
     freqs = distinct([f_lo, *tones])
-    lo = fit_tones(wave.time, differential(wave, LO_PINS), freqs, t0, t1)
-    leak = fit_tones(wave.time, differential(wave, IF_PINS), freqs, t0, t1)
+    lo = fit_tones(wave.time, differential(wave, lo_pins), freqs, t0, t1)
+    leak = fit_tones(wave.time, differential(wave, if_pins), freqs, t0, t1)
     return ratio_db(abs(lo.at(f_lo)), abs(leak.at(f_lo)), "LO-to-IF isolation")
 
 

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .mixer import conversion_gain_db, isolation_db, worst_of
+from .mixer import GATE_PINS, conversion_gain_db, isolation_db, worst_of
 from .tones import window_mask, window_mean
 from .wrdata import read_wrdata
 
@@ -46,6 +46,12 @@ ISO = Bench(
     window=20e-9,
     tones={"lo": F_LO},
     columns=("time", "v(lop)", "v(lon)", "v(ifp)", "v(ifn)"),
+)
+
+COREISO = Bench(
+    window=20e-9,
+    tones={"lo": F_LO},
+    columns=("time", "v(glp)", "v(gln)", "v(ifp)", "v(ifn)", "v(vcm)"),
 )
 
 
@@ -95,10 +101,18 @@ def iso_figures(wave, t0, t1, vdd):
     return {"iso_db": isolation_db(wave, ISO.tones["lo"], t0, t1, ISO.tones.values())}
 
 
+def coreiso_figures(wave, t0, t1, vdd):
+    iso_db = isolation_db(wave, COREISO.tones["lo"], t0, t1, COREISO.tones.values(), lo_pins=GATE_PINS)
+    common_mode = window_mean(wave.time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, t0, t1)
+    reference = window_mean(wave.time, wave["v(vcm)"], t0, t1)
+    return {"iso_db": iso_db, "vcm_err_mv": abs(common_mode - reference) * 1e3}
+
+
 BENCHES = {
     "chain": (CHAIN, chain_figures),
     "ifbw": (IFBW, ifbw_figures),
     "iso": (ISO, iso_figures),
+    "coreiso": (COREISO, coreiso_figures),
 }
 
 

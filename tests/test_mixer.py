@@ -3,7 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from diomix import conversion_gain_db, if_frequency, isolation_db, read_wrdata, worst_of
+from diomix import (
+    GATE_PINS,
+    WaveformError,
+    conversion_gain_db,
+    if_frequency,
+    isolation_db,
+    read_wrdata,
+    worst_of,
+)
 
 CASES = Path(__file__).parent / "cases"
 T0 = 150e-9
@@ -41,6 +49,18 @@ def test_gain_counts_the_differential_amplitude(name):
 def test_isolation():
     wave = read_wrdata(CASES / "iso.txt")
     assert isolation_db(wave, 2.4e9, 40e-9, 60e-9) == pytest.approx(60.0, abs=1e-4)
+
+
+def test_isolation_at_the_gates():
+    # 0.5 V of LO across the gates over 3.2 mV and 1.8 mV in antiphase on the IF pins
+    wave = read_wrdata(CASES / "coreiso.txt")
+    assert isolation_db(wave, 2.4e9, 40e-9, 60e-9, lo_pins=GATE_PINS) == pytest.approx(40.0, abs=1e-4)
+
+
+def test_isolation_pins_default_to_the_lo_input():
+    wave = read_wrdata(CASES / "coreiso.txt")
+    with pytest.raises(WaveformError, match=r"no column 'v\(lop\)'"):
+        isolation_db(wave, 2.4e9, 40e-9, 60e-9)
 
 
 @pytest.mark.parametrize("values, pick, expected", [

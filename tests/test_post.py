@@ -63,6 +63,29 @@ def test_iso_figures():
     assert figures("iso", CASES) == {"iso_db": pytest.approx(60.0, abs=1e-4)}
 
 
+def test_coreiso_figures():
+    result = figures("coreiso", CASES)
+    assert result == {"iso_db": pytest.approx(40.0, abs=1e-4), "vcm_err_mv": pytest.approx(3.5, abs=1e-6)}
+
+
+def test_coreiso_from_the_root(tmp_path):
+    shutil.copy(CASES / "coreiso.txt", tmp_path / "coreiso.txt")
+    done = run_post("coreiso", tmp_path, vdd=None)
+    assert done.returncode == 0, done.stderr
+    assert parse(done.stdout) == {"iso_db": pytest.approx(40.0, abs=1e-3), "vcm_err_mv": pytest.approx(3.5, abs=1e-4)}
+
+
+@pytest.mark.parametrize("source", ["coreiso_garbled.txt", "iso.txt", None])
+def test_bad_coreiso_file_exits_non_zero(tmp_path, source):
+    # iso.txt has the LO at lop and lon only, so it must not pass for a core run
+    if source is not None:
+        shutil.copy(CASES / source, tmp_path / "coreiso.txt")
+    done = run_post("coreiso", tmp_path, vdd=None)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "coreiso.txt" in done.stderr
+
+
 def test_main_prints_figures(capsys):
     assert main(["chain"], {"SIGNOFF_DIR": str(CASES), "SIGNOFF_VDD": "1.8"}) == 0
     printed = parse(capsys.readouterr().out)

@@ -106,6 +106,19 @@ def iso_case():
     return table(40e-9, 25e-12, 800, columns)
 
 
+def coreiso_case():
+    glp = signal(1.4, tone(0.26, F_LO), tone(0.05, 3 * F_LO), tone(0.02, 2 * F_LO))
+    gln = signal(1.4, tone(-0.24, F_LO), tone(-0.05, 3 * F_LO), tone(0.02, 2 * F_LO))
+    columns = {
+        "v(glp)": glp,
+        "v(gln)": gln,
+        "v(ifp)": signal(0.8965, tone(3.2e-3, F_LO, 0.3), tone(4e-3, 2 * F_LO)),
+        "v(ifn)": signal(0.8965, tone(-1.8e-3, F_LO, 0.3), tone(4e-3, 2 * F_LO)),
+        "v(vcm)": signal(0.9),
+    }
+    return table(40e-9, 25e-12, 800, columns)
+
+
 # BROKEN FILES
 def replace_field(text, line, field, new):
     lines = text.split("\n")
@@ -119,7 +132,7 @@ def cut_mid_row(text, line):
     return text[:start + 20]
 
 
-def broken_cases(tiny, chain):
+def broken_cases(tiny, chain, coreiso):
     lines = tiny.split("\n")
     swapped = lines[:4] + [lines[5], lines[4]] + lines[6:]
     return {
@@ -133,6 +146,7 @@ def broken_cases(tiny, chain):
         "bad_mid_row.txt": cut_mid_row(tiny, 8),
         "chain_truncated.txt": cut_mid_row(chain, 500),
         "chain_garbled.txt": replace_field(chain, 300, 6, "-9.4+99>0e-03"),
+        "coreiso_garbled.txt": replace_field(coreiso, 700, 3, "8.9o12345e-01"),
     }
 
 
@@ -142,6 +156,7 @@ def build():
         "v(ifn)": signal(0.9, tone(-0.1, 50e6)),
     })
     chain = chain_case()
+    coreiso = coreiso_case()
     upper_if = RF_AMPLITUDE * 10 ** (GAIN_DB / 20) / 2
     lower_if = upper_if
     cases = {
@@ -153,8 +168,9 @@ def build():
         "chain.txt": chain,
         "ifbw.txt": ifbw_case(),
         "iso.txt": iso_case(),
+        "coreiso.txt": coreiso,
     }
-    cases.update(broken_cases(tiny, chain))
+    cases.update(broken_cases(tiny, chain, coreiso))
     return cases
 
 

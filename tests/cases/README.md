@@ -10,7 +10,7 @@ python3 tests/cases/make_cases.py
 
 ## Signals
 
-The tones sit on whole periods of the measurement window, so the fit returns the typed amplitudes to within the eight printed digits. The files sample at 125 ps over 150 ns to 250 ns (25 ps over 40 ns to 60 ns for `iso.txt`), which is coarse but still below the Nyquist limit of every tone. Each case also carries LO leakage and IF harmonics that a correct fit must ignore.
+The tones sit on whole periods of the measurement window, so the fit returns the typed amplitudes to within the eight printed digits. The files sample at 125 ps over 150 ns to 250 ns (25 ps over 40 ns to 60 ns for `iso.txt` and `coreiso.txt`), which is coarse but still below the Nyquist limit of every tone. Each case also carries LO leakage and IF harmonics that a correct fit must ignore.
 
 | File | Contents | Known answer |
 | --- | --- | --- |
@@ -21,6 +21,7 @@ The tones sit on whole periods of the measurement window, so the fit returns the
 | `chain.txt` | every chain column | 11.3 dB, 21.24 mW at 1.8 V, 2.3 mA, 4.2 mV, 0.15 V, 0.38 V |
 | `ifbw.txt` | RF tones 2.41 GHz (20 mV) and 2.55 GHz (10 mV) | 11.3 dB, 9.1 dB, flatness 2.2 dB |
 | `iso.txt` | LO 0.6 V peak differential, 0.6 mV of it across ifp and ifn | isolation 60 dB |
+| `coreiso.txt` | LO 0.5 V peak differential at the quad gates (0.26 and 0.24 V with harmonics), 3.2 mV and 1.8 mV in antiphase on ifp and ifn | isolation 40 dB, common-mode error 3.5 mV |
 | `tiny.txt` | ten rows of ifp and ifn | reads cleanly |
 
 The chain answers are, in order, `cg_db`, `power_mw`, `limiter_ma`, `vcm_err_mv`, `xp_sp_min_v` (from xp minus sp) and `sp_min_v` (from sn).
@@ -41,3 +42,4 @@ These must raise an error and give no figure.
 | `bad_mid_row.txt` | cut inside a row, no final newline |
 | `chain_truncated.txt` | `chain.txt` cut inside row 500 |
 | `chain_garbled.txt` | `chain.txt` with a garbled `i(vdd)` field |
+| `coreiso_garbled.txt` | `coreiso.txt` with a garbled `v(ifp)` field |
