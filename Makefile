@@ -1,9 +1,10 @@
 CORNER ?= tt_027C_1v80
 CONFIG := signoff/diomix.toml
+CORE_CONFIG := signoff/core.toml
 EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim
 
-.PHONY: all main test pytest signoff $(BENCHES) opcheck clean
+.PHONY: all main test pytest signoff $(BENCHES) coreiso opcheck clean
 
 all: main
 
@@ -26,6 +27,10 @@ signoff:
 # ONE BENCH AT ONE CORNER
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CORE ALONE, 20 MISMATCH SAMPLES
+coreiso:
+	signoff sim $(CORE_CONFIG) $@ --corner $(CORNER)
 
 # OPERATING POINT AT THE CROSSING AND AT A FROZEN PHASE
 opcheck:
