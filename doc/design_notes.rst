@@ -87,6 +87,13 @@ With 20 um switches the chain gave 10.6 dB at tt but 4.8 dB at ss_085C_1v62_rclo
 
 The quad devices are now 40 um (eight fingers). At the same vblo the crossing leaves the CG 83 mV above Vdsat at ss_085C_1v62_rclow, and the gain there is 9.5 dB. The larger gate load is balanced by a smaller shunt capacitor in the limiter (10 by 10 um instead of 11 by 11 um), so the limiter edges and current did not change. The margin at this corner is still 17 mV short of the 100 mV that the stack budget aims at, because vblo cannot rise further at a 1.62 V supply.
 
+Core isolation bench
+--------------------
+
+``benches/coreiso.sp`` runs the core alone for core_lo_if_isolation. The sinks and the CG gate are fed from copies of the bias cell's replicas at the tt current of 40 uA, the LO is a 0.45 Vpp pulse a gate about 1.4 V with 60 ps edges behind 50 ohm, and the product's rfin, load and CMFB cells surround the core. We kept the real load and CMFB cells because they set the IF impedance at 2.4 GHz, and only the loop holds the IF common mode at 0.9 V over every corner and sample.
+
+At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak.
+
 Interface changes
 -----------------
 

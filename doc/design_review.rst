@@ -42,3 +42,28 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - Costs margin (s11, s11_stretch)
      - rfin is 12 pF (10.6 pF at cap low) with the bottom plate on the pin side and its parasitic estimated in the schematic.
      - The s11 bench prints s11_max_db at every corner, ff_n40C_1v98 included. The crossing run with ss transistors and low resistors and capacitors is not run yet.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once more for faults between the specification, the architecture and the locked limits. The findings that the benches cover so far are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - With the DDA's sense swapped, the operating point latches at four corners and the cmfb bench gives no figure, so cmfb_phase_margin errors instead of failing. At ff_n40C_1v98 the loop settles on its balanced point and the bench read 238.7 deg, which meets 45 deg.
+     - Blocks the planted-fault check
+     - The fault is judged on conversion_gain_typical, where the swapped loop gives -25.75 dB at tt (IF common mode at 0 V). The cmfb bench wraps the loop phase at the crossing into (-360, 0] deg before taking the margin.
+     - The fault entry cmfb_polarity in ``signoff/diomix.toml``. The cmfb bench at every corner: 68.7, 72.8, 76.6, 75.9 and 58.9 deg at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow and ff_n40C_1v98, unchanged, and -121.3 deg at ff_n40C_1v98 with the fault applied.
+   * - R10
+     - LO at the IF comes mostly from the sinks' current mismatch, about (4/pi)(I1 - I2)|Z_IF|. With the sinks in bias, a core bench fed by equal bench sinks sees only capacitive asymmetry, and the core's own isolation row could not fail.
+     - The locked core row would test nothing
+     - The sinks are in core. The coreiso bench runs the core with its own sinks, fed from bench replicas at the tt current density, with the product's rfin, load and CMFB cells around it and the LO at the quad gates.
+     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples. On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst sample over the five corners reads 49.8 dB.
