@@ -1,10 +1,11 @@
 CORNER ?= tt_027C_1v80
 PYTHON_EXE ?= python3
 CONFIG := signoff/diomix.toml
+CORE_CONFIG := signoff/core.toml
 EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim
 
-.PHONY: all main test pytest layout picture signoff $(BENCHES) opcheck clean
+.PHONY: all main test pytest layout picture signoff $(BENCHES) coreiso opcheck clean
 
 all: main
 
@@ -38,6 +39,10 @@ signoff: layout
 # ONE BENCH AT ONE CORNER
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CORE ALONE, 20 MISMATCH SAMPLES
+coreiso:
+	signoff sim $(CORE_CONFIG) $@ --corner $(CORNER)
 
 # OPERATING POINT AT THE CROSSING AND AT A FROZEN PHASE
 opcheck:
