@@ -6,8 +6,8 @@ xmn ifn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=43.5 as=43.5 p
 
 * DIFFERENTIAL LOAD
 * The bodies sit on the n-well at vdd, because the cell has no ground pin.
-xrp ifp mid vdd sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm half of Rdiff
-xrn ifn mid vdd sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm half of Rdiff
+xrp ifp mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35 $ 490 ohm half of Rdiff
+xrn ifn mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35 $ 490 ohm half of Rdiff
 
 * WIRE ESTIMATES
 * to vdd, the AC ground of this cell
