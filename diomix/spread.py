@@ -25,7 +25,7 @@ class Spread:
 
 
 def read_samples(paths):
-    """Sampled values of signoff's values.csv files, grouped by row and corner."""
+    """Sampled values of signoff's values.csv files, grouped by row and corner; nominal runs are left out."""
     groups = {}
     for path in paths:
         path = Path(path)
@@ -34,9 +34,12 @@ def read_samples(paths):
             if reader.fieldnames is None or any(name not in reader.fieldnames for name in COLUMNS):
                 raise ValueError(f"{path}: expected the columns {', '.join(COLUMNS)}")
             for line, record in enumerate(reader, start=2):
+                # Rows without samples are judged once at the nominal corner; they carry no spread.
                 where = SAMPLE.match(record["where"] or "")
                 if not where:
-                    raise ValueError(f"{path}:{line}: {record['where']!r} is not a mismatch sample")
+                    if "sample" in (record["where"] or ""):
+                        raise ValueError(f"{path}:{line}: {record['where']!r} is not a mismatch sample")
+                    continue
                 try:
                     value = float(record["value"])
                 except (TypeError, ValueError):

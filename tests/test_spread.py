@@ -54,7 +54,8 @@ def test_groups_by_row_and_corner(tmp_path):
     ("", "expected the columns"),
     (HEADER + "mismatch_gain,tt sample 1,1x,dB,schematic\n", "is not a number"),
     (HEADER + "mismatch_gain,tt sample 1,nan,dB,schematic\n", "not finite"),
-    (HEADER + "mismatch_gain,tt,1,dB,schematic\n", "not a mismatch sample"),
+    (HEADER + "mismatch_gain,tt sample x,1,dB,schematic\n", "not a mismatch sample"),
+    (HEADER + "conversion_gain,tt,1,dB,schematic\n", "no sampled values"),
     (HEADER + "mismatch_gain,tt sample 1,1,dB,schematic\nmismatch_gain,tt sample 1,2,dB,schematic\n",
      "appears twice"),
     (HEADER, "no sampled values"),
@@ -63,6 +64,15 @@ def test_bad_input_raises(tmp_path, text, message):
     path = write(tmp_path, "values.csv", text)
     with pytest.raises(ValueError, match=message):
         spreads(read_samples([path]))
+
+
+def test_nominal_rows_left_out(tmp_path):
+    path = write(tmp_path, "values.csv", HEADER
+                 + "conversion_gain,tt_027C_1v80,12.8,dB,schematic\n"
+                 + "mismatch_gain,tt_027C_1v80 sample 1,12,dB,schematic\n"
+                 + "mismatch_gain,tt_027C_1v80 sample 2,13,dB,schematic\n")
+    (item,) = spreads(read_samples([path]))
+    assert (item.row, item.mean) == ("mismatch_gain", 12.5)
 
 
 def test_single_sample_raises(tmp_path):
