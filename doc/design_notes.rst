@@ -139,3 +139,311 @@ Operating point at the crossing and at a frozen phase
      - 0.277
 
 Other levels: vblo is 1.278 V at ss_n40C_1v62 and 1.505 V at ss_085C_1v62_rclow, sp at the crossing is 0.165 V and 0.299 V, and xp - sp at the crossing is 0.212 V and 0.247 V. The CG current is 0.86 mA and 2.00 mA per side. Every device is in saturation at both states. The sinks meet the 50 mV that the bias plan asks for. The on switch is close to triode at the frozen phase at ss_085C_1v62_rclow, which the plan allows because it only lifts xp toward the IF level.
+
+Crossing runs
+-------------
+
+The locked corners leave out four crossings of process, temperature, supply and passives that the specification's ranges allow. We ran every block's short benches once at each of them, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - Supply
+     - Resistors and capacitors
+   * - ff_085C_1v62_rclow
+     - ff
+     - 85 C
+     - 1.62 V
+     - low
+   * - ss_n40C_1v62_rclow
+     - ss
+     - -40 C
+     - 1.62 V
+     - low
+   * - ff_n40C_1v98_rchigh
+     - ff
+     - -40 C
+     - 1.98 V
+     - high
+   * - ff_085C_1v98
+     - ff
+     - 85 C
+     - 1.98 V
+     - typical
+
+``make crossings`` makes the record. It calls ``signoff sim benches/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/crossings/NAME/BENCH`` once for each bench and corner, two calls at a time, with ``--at tramp=1e-7`` and ``--at tramp=1e-4`` as two calls for the start-up bench and ``--schematic`` for the operating-point bench. ``benches/crossings.toml`` includes ``signoff/diomix.toml``, adds the four corners and rows of its own for the limiter budgets and the CG headroom at the LO crossing. Every locked row is judged at the corner that the call names. The swing, edge and 100 mV headroom rows are stretch rows, so they are printed and gate nothing.
+
+Every figure below is from the schematic, since the core is not drawn yet. Once the core has its layout key in ``signoff/diomix.toml``, the same target simulates the extracted core, except ``opcheck``, which reads device parameters and therefore stays on the schematic. The figures are those after the Rdiff change described below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit or budget
+     - ff_085C_1v62_rclow
+     - ss_n40C_1v62_rclow
+     - ff_n40C_1v98_rchigh
+     - ff_085C_1v98
+   * - Conversion gain (dB)
+     - >= 8
+     - 8.83
+     - 11.92
+     - 12.24
+     - 10.39
+   * - IF flatness, 10 to 150 MHz (dB)
+     - <= 3
+     - 0.41
+     - 0.62
+     - 0.89
+     - 0.55
+   * - S11, frozen phase (dB)
+     - <= -8
+     - -11.29
+     - -11.41
+     - -11.11
+     - -11.21
+   * - S11, both gates at vblo (dB)
+     -
+     - -11.75
+     - -11.42
+     - -11.02
+     - -11.74
+   * - CMFB phase margin (deg)
+     - >= 45
+     - 74.4
+     - 68.2
+     - 65.9
+     - 66.6
+   * - Start-up, 100 ns and 100 us ramps (%)
+     - 95 to 105
+     - 100.002, 99.9997
+     - 99.9997, 100.000
+     - 100.000, 100.000
+     - 100.000, 100.000
+   * - Supply power (mW)
+     - <= 24 at tt
+     - 10.17
+     - 7.34
+     - 9.97
+     - 13.40
+   * - IF common-mode error, chain (mV)
+     - <= 20
+     - 2.95
+     - 5.61
+     - 0.12
+     - 1.24
+   * - CG Vds - Vdsat at the LO crossing (V)
+     - >= 0.1 aimed
+     - 0.128
+     - 0.131
+     - 0.156
+     - 0.159
+   * - Sink Vds - Vdsat at the LO crossing (V)
+     - >= 0.05
+     - 0.052
+     - 0.060
+     - 0.078
+     - 0.080
+   * - Load PMOS Vds - Vdsat at the LO crossing (V)
+     -
+     - 0.307
+     - 0.425
+     - 0.829
+     - 0.687
+   * - Least xp - sp in the chain (V)
+     -
+     - 0.314
+     - 0.184
+     - 0.301
+     - 0.349
+   * - Gate swing (Vpp)
+     - 0.4 to 0.5
+     - 0.405
+     - 0.401
+     - 0.551
+     - 0.512
+   * - Gate maximum (V)
+     - <= 1.98
+     - 1.644
+     - 1.599
+     - 1.506
+     - 1.727
+   * - Rise / fall at the quad gates (ps)
+     - <= 80 at ss_085C_1v62
+     - 52.2 / 46.5
+     - 91.5 / 61.1
+     - 43.2 / 35.6
+     - 42.8 / 40.2
+   * - Duty cycle (%)
+     - 50 +- 2
+     - 50.00
+     - 50.08
+     - 50.00
+     - 50.00
+   * - Limiter current (mA)
+     - <= 2.5 at tt
+     - 2.20
+     - 1.57
+     - 2.84
+     - 3.09
+
+Every binding row is met at every crossing. Before the Rdiff change, conversion gain missed at ff_085C_1v62_rclow, as described in the next section. The other figures outside their budget gate nothing:
+
+- The rising edge is 91.5 ps at ss_n40C_1v62_rclow, as at the locked ss_n40C_1v62 (90.8 ps). The 80 ps budget applies at ss_085C_1v62 only, and the chain converts with 11.9 dB there.
+- The gate swing is 0.551 Vpp at ff_n40C_1v98_rchigh and 0.512 Vpp at ff_085C_1v98, above the 0.4 to 0.5 Vpp budget. The limiter output stage swings rail to rail, and the MIM divider (xco over xsh) sets the share of it that reaches the gates. That share rises with the MIM corner, since the switch gate capacitance in the divider does not follow it. At ff and 1.98 V it is 0.256, 0.259 and 0.278 of the supply with capacitors low, typical and high. The gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.301 V at ff_n40C_1v98_rchigh.
+- The 100 ns supply ramp at ff_n40C_1v98_rchigh leaves the IF common mode 371 mV high when the start-up bench reads it, 5 us after the ramp. The reference itself is at 100.000 %, so the row is met. A development deck that runs on to 40 us shows the common mode within 0.25 mV by 10 us. Right after the ramp vctl sits near 0.2 V, the PMOS loads pull the IF pins toward the supply, and vctl then rises at about 0.1 V/us, which is the DDA output current of about 1.3 uA charging the 12.8 pF compensation capacitor. At this corner vctl must climb to 0.63 V, higher than at any locked corner, while the DDA tails are low because the high resistors lower the constant-gm current. No row covers settling time. If one is wanted, a larger output unit in cmfb would slew faster, but that also moves the dominant pole, so it was not changed here.
+
+Run time of one bench at one corner, one ngspice thread, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time (s)
+   * - chain
+     - 20 to 23
+   * - ifbw
+     - 20 to 23
+   * - lolim
+     - 8 to 9
+   * - s11
+     - 6 to 7
+   * - startup, each ramp
+     - 1.6 to 1.8
+   * - cmfb
+     - 0.8 to 0.9
+   * - opcheck
+     - 0.7 to 0.9
+
+The whole ``make crossings`` took 127 s at two calls at a time.
+
+Conversion gain 7.6 dB at ff_085C_1v62_rclow
+--------------------------------------------
+
+The first crossing run gave 7.63 dB of conversion gain at ff_085C_1v62_rclow (``make crossings``, chain bench, schematic), against the 8 dB limit. The ifbw bench agreed (7.61 dB at 10 MHz). Every other crossing met the row. The operating point is sound. At the LO crossing the CG is 128 mV above Vdsat and the sinks 52 mV, and every device is in saturation (``opcheck``).
+
+We compared the corner with ss_085C_1v62_rclow (9.51 dB at the time), which differs only in process. Development decks at a frozen LO phase (schematic) gave the figures below:
+
+- R_L per side, from an .ac of the IF node, is 299 ohm against 304 ohm, so the load costs only 0.15 dB.
+- With the IF pins shorted for AC at 2.41 GHz, the quad delivers 8.25 mA of differential current per volt of differential source EMF, against 8.99 mA (0.75 dB less). The short CG (L = 0.15 um) has an output conductance of 2.54 mS at ff against 1.37 mS at ss, and its gm + gmb is 18.1 mS against 20.9 mS at nearly the same current (1.82 and 2.00 mA).
+- The lower gm raises R_in from 45 to 51 ohm, so the port voltage to which the gain is referred is about 0.5 dB higher for the same source.
+- The chain falls about 2.3 dB short of the frozen-phase estimate (2/pi) G R_L, referred to the port voltage, at ff_085C_1v62_rclow, against 1.8 dB at ss_085C_1v62_rclow and 1.0 dB at tt. The extra 0.5 dB is lost in the commutation, with the gate swing at the bottom of its range (0.405 Vpp at 1.62 V).
+
+The loss therefore lies in the core, where the CG's output conductance and gm at ff, 85 C and the high current of the low resistors fall short of what the constant-gm bias assumes. The core sizes are held for the layout, so we recovered the gain in the load. Each half of Rdiff is now 490 ohm instead of 400 ohm (res_high_po, w = 5.73 um, l = 7.35 um instead of 5.77 um). R_L per side at tt rises from 366 to 440 ohm, inside the 300 to 450 ohm budget. Rdiff carries no DC, so no operating point moved. The gain at ff_085C_1v62_rclow is now 8.83 dB.
+
+The locked corners were run again with ``signoff run signoff/diomix.toml -j 2`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain before (dB)
+     - Gain after (dB)
+     - IF flatness after (dB)
+   * - tt_027C_1v80
+     - 11.30
+     - 12.76
+     - 0.80
+   * - ss_n40C_1v62
+     - 10.98
+     - 12.51
+     - 1.08
+   * - ss_085C_1v62
+     - 11.15
+     - 12.57
+     - 1.01
+   * - ss_085C_1v62_rclow
+     - 9.51
+     - 10.83
+     - 0.52
+   * - ff_n40C_1v98
+     - 10.41
+     - 11.83
+     - 0.52
+
+S11 and the CMFB phase margin did not move (worst -10.61 dB at ss_n40C_1v62 and 58.8 deg at ff_n40C_1v98), the worst isolation of the 20 samples at tt is 53.64 dB, and start-up stays within 99.998 to 100.000 %.
+
+The higher gain also narrows the planned Rdiff-at-half slip. With w doubled on both halves of the new Rdiff, the chain gives 7.58 dB at tt_027C_1v80 (schematic, a development copy of the cells), instead of about 6 dB with the old Rdiff. The slip still fails conversion_gain_typical, but by 0.42 dB only.
+
+The crossing keeps 0.8 dB of margin on the schematic, short of the 10 dB that the gain budget aims at for every corner. The drawn core will add wiring at xp, so this corner should be run again on the extracted core. A longer CG channel is expected to lower its output conductance at ff and return most of the loss at its source. That is a change of the core sizes and is not made here. The case stays a row in ``benches/crossings.toml``, which CI does not run, so it is listed in ``signoff/pending`` until ff_085C_1v62_rclow is a corner of ``signoff/diomix.toml``.
+
+Mismatch record
+---------------
+
+We ran the chain and limiter benches with 20 fixed-seed mismatch samples at tt_027C_1v80 and at ss_085C_1v62_rclow, the locked corner of least gain. ``make mismatch`` makes the record. It calls ``signoff sim benches/mismatch.toml BENCH --corner NAME --samples 20 -j 2 --out build/signoff/mismatch/NAME/BENCH`` for each bench and corner, then ``python3 -m diomix.spread`` on the ``values.csv`` files, which prints the mean, sigma and range of each sampled row. ``benches/mismatch.toml`` includes ``signoff/diomix.toml`` and adds three sampled rows on chain.cg_db, chain.vcm_err_mv and lolim.duty_pct at those two corners, since ``--samples`` samples only rows that have samples.
+
+The figures are from the schematic, with the Rdiff change above. Once the core has its layout key in ``signoff/diomix.toml``, the same target simulates the extracted core. Sigma is the sample standard deviation (n - 1), as ``signoff sim`` prints it. vcm_err_mv is a magnitude, so its mean and sigma describe the size of the error rather than a signed spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Without mismatch
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Worst sample
+     - Limit or budget
+   * - cg_db (dB)
+     - tt_027C_1v80
+     - 12.76
+     - 12.71
+     - 0.218
+     - 12.29
+     - 13.05
+     - 12.29 (sample 5)
+     - >= 8
+   * - cg_db (dB)
+     - ss_085C_1v62_rclow
+     - 10.83
+     - 10.75
+     - 0.226
+     - 10.29
+     - 11.06
+     - 10.29 (sample 9)
+     - >= 8
+   * - vcm_err_mv (mV)
+     - tt_027C_1v80
+     - 1.52
+     - 3.41
+     - 2.30
+     - 0.46
+     - 7.96
+     - 7.96 (sample 2)
+     - <= 20
+   * - vcm_err_mv (mV)
+     - ss_085C_1v62_rclow
+     - 4.37
+     - 5.07
+     - 2.71
+     - 0.17
+     - 9.69
+     - 9.69 (sample 7)
+     - <= 20
+   * - duty_pct (%)
+     - tt_027C_1v80
+     - 50.00
+     - 50.02
+     - 0.19
+     - 49.72
+     - 50.38
+     - 50.38 (sample 5)
+     - 50 +- 2
+   * - duty_pct (%)
+     - ss_085C_1v62_rclow
+     - 50.00
+     - 49.98
+     - 0.44
+     - 49.25
+     - 50.79
+     - 50.79 (sample 18)
+     - 50 +- 2
+
+Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) in both benches and at both corners. Both decks hold one diomix instance and no other random device, and the limiter current of each sample agrees between the chain and lolim runs to within 1.5 uA, while it spreads by 10 to 12 uA across the samples. The chain and the limiter therefore saw the same device draws.
+
+One chain run took 22 to 26 s of one thread and one lolim run about 9 s. The whole ``make mismatch`` took 675 s with two samples at a time.
