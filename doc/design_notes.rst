@@ -446,4 +446,4 @@ The figures are from the schematic, with the Rdiff change above. Once the core h
 
 Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) in both benches and at both corners. Both decks hold one diomix instance and no other random device, and the limiter current of each sample agrees between the chain and lolim runs to within 1.5 uA, while it spreads by 10 to 12 uA across the samples. The chain and the limiter therefore saw the same device draws.
 
-One chain run took 22 to 26 s of one thread and one lolim run about 9 s. The whole ``make mismatch`` took 675 s with two samples at a time.
+One chain run took 22 to 26 s of one thread and one lolim run about 9 s. The whole ``make mismatch`` took 616 to 675 s over two runs, with two samples at a time.
