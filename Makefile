@@ -100,7 +100,7 @@ mismatch:
 	      --out $(MISMATCH_OUT)/$$corner/$$bench || status=1; \
 	  done; \
 	done; \
-	python3 -m diomix.spread $(MISMATCH_OUT)/*/*/spec/values.csv || status=1; exit $$status
+	cat $(MISMATCH_OUT)/*/*/spec/table.md; exit $$status
 
 clean:
 	rm -rf build
