@@ -13,8 +13,8 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 # DEVICE GRID, IN NM
 WIDTH = 5000                  # every finger
 SD = 280                      # source or drain strip with one licon column
-SINK_L, SHORT_L = 500, 150
-SINK_PITCH, SHORT_PITCH = SD + SINK_L, SD + SHORT_L
+SINK_L, CG_L, SHORT_L = 500, 180, 150
+SINK_PITCH, CG_PITCH, SHORT_PITCH = SD + SINK_L, SD + CG_L, SD + SHORT_L
 PATTERN = "ABBAABBA"          # A on sp and xp, B on sn and xn
 
 layout = db.Layout()
@@ -174,21 +174,21 @@ CG_TOP = CG_Y + WIDTH
 CHANNEL_TAP = (CG_TOP + 700, CG_TOP + 1110)
 XN_BUS = (CG_TOP + 1300, CG_TOP + 1600)
 XP_BUS = (CG_TOP + 2000, CG_TOP + 2300)
-GAP = 4 * SINK_PITCH - (4 * SHORT_PITCH + SD)     # between CG islands
-DUMMY = 2 * SD + SHORT_L                          # width of a one-finger dummy island
+GAP = 4 * SINK_PITCH - (4 * CG_PITCH + SD)     # between CG islands
+DUMMY = 2 * SD + CG_L                          # width of a one-finger dummy island
 cg_fingers = []
 drains = {"A": [], "B": []}
 for unit, kind in enumerate(PATTERN):
     center = sink_x(4 * unit + 3)
-    left = center - 2 * SHORT_PITCH - SD // 2
-    pen.box(DIFF, left, CG_Y, left + 4 * SHORT_PITCH + SD, CG_TOP)
+    left = center - 2 * CG_PITCH - SD // 2
+    pen.box(DIFF, left, CG_Y, left + 4 * CG_PITCH + SD, CG_TOP)
     pen.box(MET1, center - 1000, UNIT_BAR[0], center + 1000, UNIT_BAR[1])
     for finger in range(4):
-        x = left + SD + finger * SHORT_PITCH
+        x = left + SD + finger * CG_PITCH
         cg_fingers.append(x)
-        pen.box(POLY, x, CG_Y - 420, x + SHORT_L, CG_TOP + 130)
+        pen.box(POLY, x, CG_Y - 420, x + CG_L, CG_TOP + 130)
     for index in range(5):
-        x = center + (index - 2) * SHORT_PITCH
+        x = center + (index - 2) * CG_PITCH
         low, high = strip(pen, x, CG_Y, CG_TOP)
         if index % 2 == 0:
             pen.box(MET1, x - 115, UNIT_BAR[1] - 100, x + 115, low + 100)
@@ -198,7 +198,7 @@ for unit, kind in enumerate(PATTERN):
             via(pen, x, sum(XP_BUS if kind == "A" else XN_BUS) // 2, MET1, MET2)
 cg_span = (sink_x(3) - 1000 - GAP - DUMMY, sink_x(4 * 7 + 3) + 1000 + GAP + DUMMY)
 pen.box(NSDM, cg_span[0] - 125, CG_Y - 125, cg_span[1] + 125, CG_TOP + 125)
-bar_left, _ = poly_bar(pen, cg_fingers[0], cg_fingers[-1] + SHORT_L, CG_Y - 420)
+bar_left, _ = poly_bar(pen, cg_fingers[0], cg_fingers[-1] + CG_L, CG_Y - 420)
 pen.box(LI, -1000, CG_Y - 370, bar_left, CG_Y - 200)
 VGCG_Y = CG_Y - 285
 via(pen, -900, VGCG_Y, LI, MET2)
@@ -206,8 +206,8 @@ via(pen, -900, VGCG_Y, LI, MET2)
 # end dummies, tied up to the channel tap
 for left in (cg_span[0], cg_span[1] - DUMMY):
     pen.box(DIFF, left, CG_Y, left + DUMMY, CG_TOP)
-    pen.box(POLY, left + SD, CG_Y - 130, left + SD + SHORT_L, CG_TOP + 150)
-    poly_pad(pen, left + SD + SHORT_L // 2, CG_TOP + 150)
+    pen.box(POLY, left + SD, CG_Y - 130, left + SD + CG_L, CG_TOP + 150)
+    poly_pad(pen, left + SD + CG_L // 2, CG_TOP + 150)
     for x in (left + SD // 2, left + DUMMY - SD // 2):
         strip(pen, x, CG_Y, CG_TOP, metal=False)
     pen.box(LI, left + 55, CG_TOP - 200, left + DUMMY - 55, CHANNEL_TAP[0] + 100)
