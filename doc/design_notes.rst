@@ -1,7 +1,7 @@
 Design notes
 ============
 
-We keep here each design failure met while building the circuit, with its cause and the fix, then the changes to the planned interface and the operating-point record. Every figure is from the schematic (junction areas and estimated wire loads, no extraction) and names the run that made it.
+We keep here each design failure met while building the circuit, with its cause and the fix, then the drawn core, the changes to the planned interface and the operating-point, crossing and mismatch records. Every figure names the run that made it and says whether the core was a schematic (junction areas and estimated wire loads) or extracted from its layout (capacitance only). The other blocks are schematics in every run.
 
 Bias reference stuck near zero current at ss_n40C_1v62
 -------------------------------------------------------
@@ -96,6 +96,43 @@ Core isolation bench
 
 At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak.
 
+Drawn core
+----------
+
+``layout/core.py`` draws the core with klayout.db shapes into ``build/gds/core.gds`` (``make layout``), and ``doc/core_layout.png`` is rendered from that GDS by ``layout/render.py`` (``make picture``). Every finger is 5 um wide, as in the schematic.
+
+- The two sinks lie in two rows of 32 fingers at L = 0.5 um, each row ABBAABBA in units of four fingers, with a grounded dummy finger at each end and a tapped vss bus between the rows.
+- The CG pair stands over the sinks as one island of four fingers over each sink unit, in the same ABBA order, with a grounded dummy island at each end. Each island's sources join the sink drains below it on a short met1 bar, so sp and sn stay short.
+- The quad is a 2 x 2 common centroid with xm3 and xm4 on one diagonal and xm5 and xm6 on the other. Every gate finger crosses both columns and is contacted at both ends. xp and xn change sides at the centre strip, and the ifp and ifn buses are mirror images about the quad centre, so glp and gln couple equally onto them.
+- A p-tap ring on vss surrounds the core, every port leaves over the ring on met2 or met3 and is labelled there, and xp and xn are labelled on their buses for the benches' probes.
+
+``signoff run signoff/core.toml`` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match of the eight devices and nine ports, 1058.8 um2 (31.0 by 34.1 um with the ring) and 179.5 fF of wiring capacitance. The planted quad slip (``tests/faults/quad_cross.patch``) fails LVS. The extracted coupling from each quad gate to each IF bus is 0.90 to 0.93 fF. The largest asymmetries are gln to xp, 1.27 fF against 0.87 fF to xn, because the xp bus runs nearer the gln wire, and sp to vss, 20.6 fF against 19.4 fF for sn. These figures are from the layout as first drawn with L = 0.15 um in the CG pair. The longer CG fingers changed the area and the wiring capacitance by under 1 %.
+
+Design failures met while drawing:
+
+- Centred contact arrays landed off the 5 nm grid (KLayout rule x.1b). Array origins are now rounded to 5 nm.
+- Poly contacts at the sink gate bars and the CG dummy pads sat too close to the p-tap (Magic's licon.9 with psdm.5a, 0.235 um). The channel between the sink rows was widened by 100 nm and the tap below the quad moved up by 100 nm.
+- LVS refused the wire-estimate capacitors on xp and xn as ideal elements. They were removed from ``cells/core.spice``, since extraction now gives those loads.
+- With every quad finger through both columns, the strips of the two columns line up, so xp and xn could not both run along the channel. They now cross at the centre strip.
+- The first ifn bus sat 0.6 um farther from the quad centre than ifp, and glp coupled 0.933 fF to ifp against 0.907 fF to ifn. The buses are now mirrored.
+
+The extracted core against the schematic, chain bench (``signoff sim signoff/diomix.toml chain``, with and without ``--schematic``), with the CG at L = 0.15 um and Rdiff at 490 ohm a half:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - cg_db at tt_027C_1v80
+     - cg_db at ss_085C_1v62_rclow
+   * - Schematic with wire estimates
+     - 12.76
+     - 10.83
+   * - Extracted core
+     - 12.72
+     - 10.71
+
+At the other three locked corners the extracted core reads 12.49, 12.49 and 11.82 dB against 12.51, 12.57 and 11.83 dB on the schematic (ss_n40C_1v62, ss_085C_1v62, ff_n40C_1v98), so extraction costs 0.01 to 0.12 dB there. The extracted figures are from ``signoff run signoff/diomix.toml`` and the schematic ones from the same run before the core had its layout key. At ff_085C_1v62_rclow it cost 0.22 dB (8.83 to 8.61 dB), which led to the longer CG of the section on the gain at ff_085C_1v62_rclow below.
+
 Interface changes
 -----------------
 
@@ -187,7 +224,7 @@ The locked corners leave out four crossings of process, temperature, supply and 
 
 ``make crossings`` makes the record. It calls ``signoff sim benches/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/crossings/NAME/BENCH`` once for each bench and corner, two calls at a time, with ``--at tramp=1e-7`` and ``--at tramp=1e-4`` as two calls for the start-up bench and ``--schematic`` for the operating-point bench. ``benches/crossings.toml`` includes ``signoff/diomix.toml``, adds the four corners and rows of its own for the limiter budgets and the CG headroom at the LO crossing. Every locked row is judged at the corner that the call names. The swing, edge and 100 mV headroom rows are stretch rows, so they are printed and gate nothing.
 
-Every figure below is from the schematic, since the core is not drawn yet. Once the core has its layout key in ``signoff/diomix.toml``, the same target simulates the extracted core, except ``opcheck``, which reads device parameters and therefore stays on the schematic. The figures are those after the Rdiff change described below.
+Every figure below is from the extracted core and the schematics of the other blocks, with the CG at 0.18 um and Rdiff at 490 ohm a half, except the operating-point rows, which ``opcheck`` reads from the schematic because it needs device parameters. ff_085C_1v62_rclow is now a corner of ``signoff/diomix.toml``, and the target still runs it with the other three.
 
 .. list-table::
    :header-rows: 1
@@ -200,114 +237,116 @@ Every figure below is from the schematic, since the core is not drawn yet. Once 
      - ff_085C_1v98
    * - Conversion gain (dB)
      - >= 8
-     - 8.83
-     - 11.92
-     - 12.24
-     - 10.39
+     - 9.82
+     - 11.98
+     - 13.66
+     - 11.98
    * - IF flatness, 10 to 150 MHz (dB)
      - <= 3
-     - 0.41
-     - 0.62
-     - 0.89
-     - 0.55
+     - 0.45
+     - 0.64
+     - 0.99
+     - 0.68
    * - S11, frozen phase (dB)
      - <= -8
-     - -11.29
-     - -11.41
-     - -11.11
-     - -11.21
+     - -11.65
+     - -11.37
+     - -11.71
+     - -11.86
    * - S11, both gates at vblo (dB)
      -
-     - -11.75
-     - -11.42
-     - -11.02
-     - -11.74
+     - -11.71
+     - -11.28
+     - -11.58
+     - -11.91
    * - CMFB phase margin (deg)
      - >= 45
-     - 74.4
+     - 74.7
      - 68.2
-     - 65.9
-     - 66.6
+     - 66.7
+     - 67.3
    * - Start-up, 100 ns and 100 us ramps (%)
      - 95 to 105
-     - 100.002, 99.9997
-     - 99.9997, 100.000
+     - 100.000, 99.9997
+     - 99.9989, 100.000
      - 100.000, 100.000
      - 100.000, 100.000
    * - Supply power (mW)
      - <= 24 at tt
-     - 10.17
-     - 7.34
-     - 9.97
-     - 13.40
+     - 10.04
+     - 7.39
+     - 9.80
+     - 13.21
    * - IF common-mode error, chain (mV)
      - <= 20
-     - 2.95
-     - 5.61
-     - 0.12
+     - 2.96
+     - 5.52
+     - 0.10
      - 1.24
    * - CG Vds - Vdsat at the LO crossing (V)
      - >= 0.1 aimed
-     - 0.128
-     - 0.131
-     - 0.156
-     - 0.159
+     - 0.137
+     - 0.115
+     - 0.164
+     - 0.169
    * - Sink Vds - Vdsat at the LO crossing (V)
      - >= 0.05
-     - 0.052
-     - 0.060
-     - 0.078
-     - 0.080
+     - 0.044
+     - 0.073
+     - 0.069
+     - 0.069
    * - Load PMOS Vds - Vdsat at the LO crossing (V)
      -
-     - 0.307
-     - 0.425
+     - 0.308
+     - 0.424
      - 0.829
-     - 0.687
+     - 0.688
    * - Least xp - sp in the chain (V)
      -
-     - 0.314
-     - 0.184
-     - 0.301
-     - 0.349
+     - 0.324
+     - 0.188
+     - 0.315
+     - 0.362
    * - Gate swing (Vpp)
      - 0.4 to 0.5
-     - 0.405
-     - 0.401
-     - 0.551
-     - 0.512
+     - 0.395
+     - 0.403
+     - 0.539
+     - 0.501
    * - Gate maximum (V)
      - <= 1.98
-     - 1.644
-     - 1.599
-     - 1.506
-     - 1.727
+     - 1.638
+     - 1.588
+     - 1.498
+     - 1.720
    * - Rise / fall at the quad gates (ps)
      - <= 80 at ss_085C_1v62
-     - 52.2 / 46.5
-     - 91.5 / 61.1
-     - 43.2 / 35.6
-     - 42.8 / 40.2
+     - 54.1 / 47.8
+     - 87.0 / 60.6
+     - 44.3 / 36.5
+     - 44.4 / 41.4
    * - Duty cycle (%)
      - 50 +- 2
      - 50.00
-     - 50.08
+     - 50.03
      - 50.00
      - 50.00
    * - Limiter current (mA)
      - <= 2.5 at tt
-     - 2.20
-     - 1.57
-     - 2.84
-     - 3.09
+     - 2.12
+     - 1.61
+     - 2.75
+     - 2.99
 
-Every binding row is met at every crossing. Before the Rdiff change, conversion gain missed at ff_085C_1v62_rclow, as described in the next section. The other figures outside their budget gate nothing:
+Every binding row is met at every crossing. Conversion gain missed at ff_085C_1v62_rclow before Rdiff was raised and the CG lengthened, as described in the next section. The figures outside their block budget gate nothing:
 
-- The rising edge is 91.5 ps at ss_n40C_1v62_rclow, as at the locked ss_n40C_1v62 (90.8 ps). The 80 ps budget applies at ss_085C_1v62 only, and the chain converts with 11.9 dB there.
-- The gate swing is 0.551 Vpp at ff_n40C_1v98_rchigh and 0.512 Vpp at ff_085C_1v98, above the 0.4 to 0.5 Vpp budget. The limiter output stage swings rail to rail, and the MIM divider (xco over xsh) sets the share of it that reaches the gates. That share rises with the MIM corner, since the switch gate capacitance in the divider does not follow it. At ff and 1.98 V it is 0.256, 0.259 and 0.278 of the supply with capacitors low, typical and high. The gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.301 V at ff_n40C_1v98_rchigh.
-- The 100 ns supply ramp at ff_n40C_1v98_rchigh leaves the IF common mode 371 mV high when the start-up bench reads it, 5 us after the ramp. The reference itself is at 100.000 %, so the row is met. A development deck that runs on to 40 us shows the common mode within 0.25 mV by 10 us. Right after the ramp vctl sits near 0.2 V, the PMOS loads pull the IF pins toward the supply, and vctl then rises at about 0.1 V/us, which is the DDA output current of about 1.3 uA charging the 12.8 pF compensation capacitor. At this corner vctl must climb to 0.63 V, higher than at any locked corner, while the DDA tails are low because the high resistors lower the constant-gm current. No row covers settling time. If one is wanted, a larger output unit in cmfb would slew faster, but that also moves the dominant pole, so it was not changed here.
+- The rising edge is 87.0 ps at ss_n40C_1v62_rclow, as at the locked ss_n40C_1v62 (86.9 ps). The 80 ps budget applies at ss_085C_1v62 only, and the chain converts with 12.0 dB there.
+- The sink sits 44 mV above Vdsat at the LO crossing at ff_085C_1v62_rclow, 6 mV short of the 50 mV that the bias plan asks for, because the constant-gm current is highest there. The sink is still saturated and the chain gives 9.82 dB.
+- The gate swing is 0.395 Vpp at ff_085C_1v62_rclow, 5 mV under the 0.4 Vpp budget, because the swing follows the 1.62 V supply through the capacitive divider.
+- The gate swing is 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.4 to 0.5 Vpp budget. The limiter output stage swings rail to rail, and the MIM divider (xco over xsh) sets the share of it that reaches the gates. That share rises with the MIM corner, since the switch gate capacitance in the divider does not follow it. At ff and 1.98 V it is 0.256, 0.259 and 0.278 of the supply with capacitors low, typical and high. The gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.315 V at ff_n40C_1v98_rchigh.
+- The 100 ns supply ramp at ff_n40C_1v98_rchigh leaves the IF common mode 329 mV high when the start-up bench reads it, 5 us after the ramp (371 mV with the CG at 0.15 um on the schematic). The reference itself is at 100.000 %, so the row is met. A development deck that runs on to 40 us shows the common mode within 0.25 mV by 10 us. Right after the ramp vctl sits near 0.2 V, the PMOS loads pull the IF pins toward the supply, and vctl then rises at about 0.1 V/us, which is the DDA output current of about 1.3 uA charging the 12.8 pF compensation capacitor. At this corner vctl must climb to 0.63 V, higher than at any locked corner, while the DDA tails are low because the high resistors lower the constant-gm current. No row covers settling time. If one is wanted, a larger output unit in cmfb would slew faster, but that also moves the dominant pole, so it was not changed here.
 
-Run time of one bench at one corner, one ngspice thread, schematic:
+Run time of one bench at one corner, one ngspice thread, schematic core, with nothing else running:
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +368,7 @@ Run time of one bench at one corner, one ngspice thread, schematic:
    * - opcheck
      - 0.7 to 0.9
 
-The whole ``make crossings`` took 127 s at two calls at a time.
+The whole ``make crossings`` took 127 s at two calls at a time with the schematic core, and 8 minutes with the extracted core while ``make mismatch`` ran beside it.
 
 Conversion gain 7.6 dB at ff_085C_1v62_rclow
 --------------------------------------------
@@ -377,9 +416,36 @@ The locked corners were run again with ``signoff run signoff/diomix.toml -j 2`` 
 
 S11 and the CMFB phase margin did not move (worst -10.61 dB at ss_n40C_1v62 and 58.8 deg at ff_n40C_1v98), the worst isolation of the 20 samples at tt is 53.64 dB, and start-up stays within 99.998 to 100.000 %.
 
-The higher gain also narrows the planned Rdiff-at-half slip. With w doubled on both halves of the new Rdiff, the chain gives 7.58 dB at tt_027C_1v80 (schematic, a development copy of the cells), instead of about 6 dB with the old Rdiff. The slip still fails conversion_gain_typical, but by 0.42 dB only.
+The higher gain also narrows the planned Rdiff-at-half slip. With w doubled on both halves of the new Rdiff, the chain gives 7.58 dB at tt_027C_1v80 (schematic, a development copy of the cells), instead of about 6 dB with the old Rdiff. With the CG at 0.18 um (below) and the extracted core, the same slip gives 7.68 dB (``signoff sim signoff/diomix.toml chain --corner tt_027C_1v80`` on a patched copy). The slip still fails conversion_gain_typical, but by 0.32 dB only.
 
-The crossing keeps 0.8 dB of margin on the schematic, short of the 10 dB that the gain budget aims at for every corner. The drawn core will add wiring at xp, so this corner should be run again on the extracted core. A longer CG channel is expected to lower its output conductance at ff and return most of the loss at its source. That is a change of the core sizes and is not made here. The case stays a row in ``benches/crossings.toml``, which CI does not run, so it is listed in ``signoff/pending`` until ff_085C_1v62_rclow is a corner of ``signoff/diomix.toml``.
+The crossing kept only 0.8 dB of margin on the schematic, and 0.61 dB on the extracted core (8.61 dB, ``signoff run signoff/diomix.toml``, CG at L = 0.15 um). The loss lies at its source, the CG's output conductance, so the CG pair is now 0.18 um long, and so is the CG replica in bias that sets vgcg. We tried 0.18 and 0.20 um on the schematic at ff_085C_1v62_rclow (10.06 and 9.56 dB) and kept 0.18 um, because at 0.20 um the larger Vgs eats the headroom at the crossing. The longer channel raises Vdsat, so the CG at ss_085C_1v62_rclow sits 60 mV above Vdsat at the LO crossing instead of 83 mV (``make opcheck``), and the gain there falls from 10.71 to 9.92 dB. The least gain over the six corners rises from 8.61 to 9.82 dB on the extracted core. ``signoff run signoff/diomix.toml`` with the drawn core at L = 0.18 um gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CG at 0.15 um, extracted (dB)
+     - CG at 0.18 um, extracted (dB)
+   * - tt_027C_1v80
+     - 12.72
+     - 12.89
+   * - ss_n40C_1v62
+     - 12.49
+     - 12.58
+   * - ss_085C_1v62
+     - 12.49
+     - 12.07
+   * - ss_085C_1v62_rclow
+     - 10.71
+     - 9.92
+   * - ff_n40C_1v98
+     - 11.82
+     - 13.24
+   * - ff_085C_1v62_rclow
+     - 8.61
+     - 9.82
+
+Every binding transistor row now keeps at least 1 dB of margin at every corner. ff_085C_1v62_rclow is a corner of ``signoff/diomix.toml``, so CI holds every row to it.
 
 Mismatch record
 ---------------
