@@ -94,7 +94,7 @@ Core isolation bench
 
 ``benches/coreiso.sp`` runs the core alone for core_lo_if_isolation. The sinks and the CG gate are fed from copies of the bias cell's replicas at the tt current of 40 uA, the LO is a 0.45 Vpp pulse a gate about 1.4 V with 60 ps edges behind 50 ohm, and the product's rfin, load and CMFB cells surround the core. We kept the real load and CMFB cells because they set the IF impedance at 2.4 GHz, and only the loop holds the IF common mode at 0.9 V over every corner and sample.
 
-At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak.
+At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak. On the drawn core, with the CG at 0.18 um, ``signoff run signoff/core.toml`` reads 54.69 dB in the worst of the 20 samples at tt_027C_1v80 (sample 6, best 81.66 dB), the row's one corner.
 
 Drawn core
 ----------
