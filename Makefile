@@ -89,6 +89,7 @@ crossings:
 MISMATCH_CONFIG := benches/mismatch.toml
 MISMATCH_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow
 MISMATCH_OUT := build/signoff/mismatch
+MISMATCH_JOBS ?= 2
 
 mismatch:
 	@rm -rf $(MISMATCH_OUT)
@@ -96,7 +97,7 @@ mismatch:
 	  for bench in chain lolim; do \
 	    mkdir -p $(MISMATCH_OUT)/$$corner; \
 	    /usr/bin/time -f "$$bench $$corner: %e s" \
-	      signoff sim $(MISMATCH_CONFIG) $$bench --corner $$corner --samples 20 -j 2 \
+	      signoff sim $(MISMATCH_CONFIG) $$bench --corner $$corner --samples 20 -j $(MISMATCH_JOBS) \
 	      --out $(MISMATCH_OUT)/$$corner/$$bench || status=1; \
 	  done; \
 	done; \

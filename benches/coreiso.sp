@@ -19,7 +19,7 @@ vcm vcm 0 0.9
 ibs vdd vbs 40u
 xmsd vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 icg vdd vgcg 40u
-xmcgr vgcg vgcg spr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcgr vgcg vgcg spr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.165 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsp spr 0 0 sky130_fd_pr__res_high_po w=1.41 l=30
 xcg vgcg 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -27,7 +27,7 @@ xmsd vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * CG replica at its own current density over rsp; sp sits at I * rsp
 xmpg1 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmpg2 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmcgr vgcg vgcg spr vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcgr vgcg vgcg spr vss sky130_fd_pr__nfet_01v8 w=2 l=0.165 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsp spr vss vss sky130_fd_pr__res_high_po w=1.41 l=30
 xcg vgcg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -7,10 +7,10 @@ xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd
 
 * COMMON-GATE PAIR
 * 1/(gm+gmb) = 50 ohm per side at 1.6 mA, gm/Id about 12
-* l=0.18, not 0.15: the minimum length doubles gds at ff and 85 C, which cost 1.2 dB
-* of gain at ff_085C_1v62_rclow
-xm1 xp vgcg sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.18 nf=16 ad=11.6 as=11.6 pd=169.3 ps=169.3
-xm2 xn vgcg sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.18 nf=16 ad=11.6 as=11.6 pd=169.3 ps=169.3
+* l=0.165, not 0.15: the minimum length doubles gds at ff and 85 C, which cost 1.2 dB at
+* ff_085C_1v62_rclow; 0.18 gives its headroom at the crossing away at ss_085C_1v62_rclow
+xm1 xp vgcg sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.165 nf=16 ad=11.6 as=11.6 pd=169.3 ps=169.3
+xm2 xn vgcg sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.165 nf=16 ad=11.6 as=11.6 pd=169.3 ps=169.3
 
 * SWITCHING QUAD
 * 6 um2 each; 40 um keeps Vgs at half current low enough that the vblo replica

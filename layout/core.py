@@ -13,7 +13,7 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 # DEVICE GRID, IN NM
 WIDTH = 5000                  # every finger
 SD = 280                      # source or drain strip with one licon column
-SINK_L, CG_L, SHORT_L = 500, 180, 150
+SINK_L, CG_L, SHORT_L = 500, 165, 150
 SINK_PITCH, CG_PITCH, SHORT_PITCH = SD + SINK_L, SD + CG_L, SD + SHORT_L
 PATTERN = "ABBAABBA"          # A on sp and xp, B on sn and xn
 
@@ -207,7 +207,7 @@ via(pen, -900, VGCG_Y, LI, MET2)
 for left in (cg_span[0], cg_span[1] - DUMMY):
     pen.box(DIFF, left, CG_Y, left + DUMMY, CG_TOP)
     pen.box(POLY, left + SD, CG_Y - 130, left + SD + CG_L, CG_TOP + 150)
-    poly_pad(pen, left + SD + CG_L // 2, CG_TOP + 150)
+    poly_pad(pen, left + SD + CG_L // 10 * 5, CG_TOP + 150)     # centre on the 5 nm grid
     for x in (left + SD // 2, left + DUMMY - SD // 2):
         strip(pen, x, CG_Y, CG_TOP, metal=False)
     pen.box(LI, left + 55, CG_TOP - 200, left + DUMMY - 55, CHANNEL_TAP[0] + 100)
