@@ -87,14 +87,14 @@ Conversion gain 4.8 dB at ss_085C_1v62_rclow
 
 With 20 um switches the chain gave 10.6 dB at tt but 4.8 dB at ss_085C_1v62_rclow (``signoff sim signoff/diomix.toml chain``). The operating point at the crossing (``make opcheck``) showed the CG device 9 mV from triode there. At the highest current the switches needed 1.2 V of Vgs at half current, so vblo sat at 1.505 V, within 0.12 V of the supply, and the replica mirror could not lift it further. The CG drain conductance rose to 2.5 mS against 1.5 mS of switch transconductance, and the current split lost about 2 dB besides the 3 dB of the low resistors.
 
-The quad devices are now 40 um (eight fingers). At the same vblo the crossing leaves the CG 83 mV above Vdsat at ss_085C_1v62_rclow, and the gain there is 9.5 dB. The larger gate load is balanced by a smaller shunt capacitor in the limiter (10 by 10 um instead of 11 by 11 um), so the limiter edges and current did not change. The margin at this corner is still 17 mV short of the 100 mV that the stack budget aims at, because vblo cannot rise further at a 1.62 V supply.
+The quad devices are now 40 um (eight fingers). At the same vblo the crossing leaves the CG 83 mV above Vdsat at ss_085C_1v62_rclow, and the gain there is 9.5 dB. The larger gate load is balanced by a smaller shunt capacitor in the limiter (10 by 10 um instead of 11 by 11 um), so the limiter edges and current did not change. The margin at this corner is still 17 mV short of the 100 mV that the stack budget aims at, because vblo cannot rise further at a 1.62 V supply. The operating-point record below gives the figures of the present design.
 
 Core isolation bench
 --------------------
 
 ``benches/coreiso.sp`` runs the core alone for core_lo_if_isolation. The sinks and the CG gate are fed from copies of the bias cell's replicas at the tt current of 40 uA, the LO is a 0.45 Vpp pulse a gate about 1.4 V with 60 ps edges behind 50 ohm, and the product's rfin, load and CMFB cells surround the core. We kept the real load and CMFB cells because they set the IF impedance at 2.4 GHz, and only the loop holds the IF common mode at 0.9 V over every corner and sample.
 
-At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak. On the drawn core, with the CG at 0.18 um, ``signoff run signoff/core.toml`` reads 54.69 dB in the worst of the 20 samples at tt_027C_1v80 (sample 6, best 81.66 dB), the row's one corner.
+At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak. On the drawn core, with the CG at 0.165 um, ``signoff run signoff/core.toml`` reads 52.95 dB in the worst of the 20 samples at tt_027C_1v80 (sample 6, best 81.52 dB), the row's one corner.
 
 Drawn core
 ----------
@@ -106,7 +106,7 @@ Drawn core
 - The quad is a 2 x 2 common centroid with xm3 and xm4 on one diagonal and xm5 and xm6 on the other. Every gate finger crosses both columns and is contacted at both ends. xp and xn change sides at the centre strip, and the ifp and ifn buses are mirror images about the quad centre, so glp and gln couple equally onto them.
 - A p-tap ring on vss surrounds the core, every port leaves over the ring on met2 or met3 and is labelled there, and xp and xn are labelled on their buses for the benches' probes.
 
-``signoff run signoff/core.toml`` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match of the eight devices and nine ports, 1058.8 um2 (31.0 by 34.1 um with the ring) and 179.5 fF of wiring capacitance. The planted quad slip (``tests/faults/quad_cross.patch``) fails LVS. The extracted coupling from each quad gate to each IF bus is 0.90 to 0.93 fF. The largest asymmetries are gln to xp, 1.27 fF against 0.87 fF to xn, because the xp bus runs nearer the gln wire, and sp to vss, 20.6 fF against 19.4 fF for sn. These figures are from the layout as first drawn with L = 0.15 um in the CG pair. The longer CG fingers changed the area and the wiring capacitance by under 1 %.
+``signoff run signoff/core.toml`` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match of the eight devices and nine ports, 1058.3 um2 (31.0 by 34.1 um with the ring) and 179.8 fF of wiring capacitance, with the CG at its present 0.165 um. The planted quad slip (``tests/faults/quad_cross.patch``) fails LVS. The extracted coupling from each quad gate to each IF bus is 0.90 to 0.93 fF. The largest asymmetries are gln to xp, 1.27 fF against 0.87 fF to xn, because the xp bus runs nearer the gln wire, and sp to vss, 20.6 fF against 19.4 fF for sn. These coupling figures were read from the layout as first drawn, with the CG at 0.15 um. The area and the wiring capacitance then were 1057.8 um2 and 180.2 fF, so the longer CG fingers moved them by under 1 %.
 
 Design failures met while drawing:
 
@@ -155,7 +155,7 @@ Interface changes
 Operating point at the crossing and at a frozen phase
 -----------------------------------------------------
 
-``make opcheck`` runs ``benches/opcheck.sp`` with ``signoff sim --schematic`` at ss_n40C_1v62 and ss_085C_1v62_rclow. The quad gates are held at vblo +- 0.225 V for the frozen phase and both at vblo for the crossing. The table gives Vds - Vdsat in volts on the p side (the n side is its mirror with no RF signal).
+``make opcheck`` runs ``benches/opcheck.sp`` with ``signoff sim --schematic`` at ss_n40C_1v62 and ss_085C_1v62_rclow. The figures below are with the CG at 0.165 um and the sinks in core. The quad gates are held at vblo +- 0.225 V for the frozen phase and both at vblo for the crossing. The table gives Vds - Vdsat in volts on the p side (the n side is its mirror with no RF signal).
 
 .. list-table::
    :header-rows: 1
@@ -165,28 +165,28 @@ Operating point at the crossing and at a frozen phase
      - ss_n40C_1v62 crossing
      - ss_085C_1v62_rclow frozen
      - ss_085C_1v62_rclow crossing
-   * - CG sink (xcore.xmsp, then in bias)
-     - 0.062
-     - 0.055
-     - 0.076
-     - 0.069
+   * - CG sink (xcore.xmsp)
+     - 0.070
+     - 0.064
+     - 0.075
+     - 0.068
    * - CG device (xcore.xm1)
-     - 0.268
-     - 0.124
-     - 0.179
-     - 0.083
+     - 0.261
+     - 0.117
+     - 0.170
+     - 0.074
    * - Switch, on (xcore.xm3)
      - 0.263
      - 0.439
      - 0.034
      - 0.188
    * - Load PMOS (xload.xmp)
+     - 0.473
      - 0.474
-     - 0.475
      - 0.276
      - 0.277
 
-Other levels: vblo is 1.278 V at ss_n40C_1v62 and 1.505 V at ss_085C_1v62_rclow, sp at the crossing is 0.165 V and 0.299 V, and xp - sp at the crossing is 0.212 V and 0.247 V. The CG current is 0.86 mA and 2.00 mA per side. Every device is in saturation at both states. The sinks meet the 50 mV that the bias plan asks for. The on switch is close to triode at the frozen phase at ss_085C_1v62_rclow, which the plan allows because it only lifts xp toward the IF level.
+Other levels: vblo is 1.278 V at ss_n40C_1v62 and 1.505 V at ss_085C_1v62_rclow, sp at the crossing is 0.173 V and 0.298 V, and xp - sp at the crossing is 0.203 V and 0.248 V. The CG current is 0.86 mA and 2.00 mA per side. Every device is in saturation at both states. The sinks meet the 50 mV that the bias plan asks for. The CG at the crossing at ss_085C_1v62_rclow is 26 mV short of the 100 mV that the stack budget aims at, because vblo sits within 0.12 V of the 1.62 V supply and cannot rise further, and the CG length is set for the gain over both high-current corners (see the section on the gain at ff_085C_1v62_rclow). The on switch is close to triode at the frozen phase at ss_085C_1v62_rclow, which the plan allows because it only lifts xp toward the IF level.
 
 Crossing runs
 -------------
@@ -224,7 +224,7 @@ The locked corners leave out four crossings of process, temperature, supply and 
 
 ``make crossings`` makes the record. It calls ``signoff sim benches/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/crossings/NAME/BENCH`` once for each bench and corner, two calls at a time, with ``--at tramp=1e-7`` and ``--at tramp=1e-4`` as two calls for the start-up bench and ``--schematic`` for the operating-point bench. ``benches/crossings.toml`` includes ``signoff/diomix.toml``, adds the four corners and rows of its own for the limiter budgets and the CG headroom at the LO crossing. Every locked row is judged at the corner that the call names. The swing, edge and 100 mV headroom rows are stretch rows, so they are printed and gate nothing.
 
-Every figure below is from the extracted core and the schematics of the other blocks, with the CG at 0.18 um and Rdiff at 490 ohm a half, except the operating-point rows, which ``opcheck`` reads from the schematic because it needs device parameters. ff_085C_1v62_rclow is now a corner of ``signoff/diomix.toml``, and the target still runs it with the other three.
+Every figure below is from the extracted core and the schematics of the other blocks, with the CG at 0.165 um and Rdiff at 490 ohm a half, except the operating-point rows, which ``opcheck`` reads from the schematic because it needs device parameters. ff_085C_1v62_rclow is now a corner of ``signoff/diomix.toml``, and the target still runs it with the other three.
 
 .. list-table::
    :header-rows: 1
@@ -237,76 +237,76 @@ Every figure below is from the extracted core and the schematics of the other bl
      - ff_085C_1v98
    * - Conversion gain (dB)
      - >= 8
-     - 9.82
-     - 11.98
-     - 13.66
-     - 11.98
+     - 9.87
+     - 12.22
+     - 12.83
+     - 11.87
    * - IF flatness, 10 to 150 MHz (dB)
      - <= 3
-     - 0.45
+     - 0.44
      - 0.64
-     - 0.99
-     - 0.68
+     - 0.96
+     - 0.64
    * - S11, frozen phase (dB)
      - <= -8
-     - -11.65
-     - -11.37
      - -11.71
-     - -11.86
+     - -11.45
+     - -11.21
+     - -11.88
    * - S11, both gates at vblo (dB)
      -
-     - -11.71
-     - -11.28
-     - -11.58
-     - -11.91
+     - -11.90
+     - -11.38
+     - -11.21
+     - -12.10
    * - CMFB phase margin (deg)
      - >= 45
      - 74.7
      - 68.2
-     - 66.7
-     - 67.3
+     - 66.5
+     - 67.0
    * - Start-up, 100 ns and 100 us ramps (%)
      - 95 to 105
-     - 100.000, 99.9997
-     - 99.9989, 100.000
+     - 100.000, 100.000
+     - 99.999, 100.000
      - 100.000, 100.000
      - 100.000, 100.000
    * - Supply power (mW)
      - <= 24 at tt
-     - 10.04
-     - 7.39
-     - 9.80
-     - 13.21
+     - 10.12
+     - 7.38
+     - 9.81
+     - 13.27
    * - IF common-mode error, chain (mV)
      - <= 20
-     - 2.96
+     - 3.00
      - 5.52
-     - 0.10
-     - 1.24
+     - 0.11
+     - 1.22
    * - CG Vds - Vdsat at the LO crossing (V)
      - >= 0.1 aimed
-     - 0.137
-     - 0.115
-     - 0.164
-     - 0.169
+     - 0.125
+     - 0.124
+     - 0.155
+     - 0.156
    * - Sink Vds - Vdsat at the LO crossing (V)
      - >= 0.05
-     - 0.044
-     - 0.073
-     - 0.069
-     - 0.069
+     - 0.064
+     - 0.068
+     - 0.070
+     - 0.089
    * - Load PMOS Vds - Vdsat at the LO crossing (V)
      -
-     - 0.308
+     - 0.305
      - 0.424
      - 0.829
-     - 0.688
+     - 0.687
    * - Least xp - sp in the chain (V)
      -
-     - 0.324
-     - 0.188
-     - 0.315
-     - 0.362
+     - 0.303
+     - 0.193
+     - 0.312
+     - 0.340
    * - Gate swing (Vpp)
      - 0.4 to 0.5
      - 0.395
@@ -321,9 +321,9 @@ Every figure below is from the extracted core and the schematics of the other bl
      - 1.720
    * - Rise / fall at the quad gates (ps)
      - <= 80 at ss_085C_1v62
-     - 54.1 / 47.8
-     - 87.0 / 60.6
-     - 44.3 / 36.5
+     - 54.0 / 47.8
+     - 87.1 / 60.5
+     - 44.2 / 36.5
      - 44.4 / 41.4
    * - Duty cycle (%)
      - 50 +- 2
@@ -340,11 +340,10 @@ Every figure below is from the extracted core and the schematics of the other bl
 
 Every binding row is met at every crossing. Conversion gain missed at ff_085C_1v62_rclow before Rdiff was raised and the CG lengthened, as described in the next section. The figures outside their block budget gate nothing:
 
-- The rising edge is 87.0 ps at ss_n40C_1v62_rclow, as at the locked ss_n40C_1v62 (86.9 ps). The 80 ps budget applies at ss_085C_1v62 only, and the chain converts with 12.0 dB there.
-- The sink sits 44 mV above Vdsat at the LO crossing at ff_085C_1v62_rclow, 6 mV short of the 50 mV that the bias plan asks for, because the constant-gm current is highest there. The sink is still saturated and the chain gives 9.82 dB.
+- The rising edge is 87.1 ps at ss_n40C_1v62_rclow, as at the locked ss_n40C_1v62 (86.9 ps). The 80 ps budget applies at ss_085C_1v62 only, and the chain converts with 12.2 dB there.
 - The gate swing is 0.395 Vpp at ff_085C_1v62_rclow, 5 mV under the 0.4 Vpp budget, because the swing follows the 1.62 V supply through the capacitive divider.
-- The gate swing is 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.4 to 0.5 Vpp budget. The limiter output stage swings rail to rail, and the MIM divider (xco over xsh) sets the share of it that reaches the gates. That share rises with the MIM corner, since the switch gate capacitance in the divider does not follow it. At ff and 1.98 V it is 0.256, 0.259 and 0.278 of the supply with capacitors low, typical and high. The gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.315 V at ff_n40C_1v98_rchigh.
-- The 100 ns supply ramp at ff_n40C_1v98_rchigh leaves the IF common mode 329 mV high when the start-up bench reads it, 5 us after the ramp (371 mV with the CG at 0.15 um on the schematic). The reference itself is at 100.000 %, so the row is met. A development deck that runs on to 40 us shows the common mode within 0.25 mV by 10 us. Right after the ramp vctl sits near 0.2 V, the PMOS loads pull the IF pins toward the supply, and vctl then rises at about 0.1 V/us, which is the DDA output current of about 1.3 uA charging the 12.8 pF compensation capacitor. At this corner vctl must climb to 0.63 V, higher than at any locked corner, while the DDA tails are low because the high resistors lower the constant-gm current. No row covers settling time. If one is wanted, a larger output unit in cmfb would slew faster, but that also moves the dominant pole, so it was not changed here.
+- The gate swing is 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.4 to 0.5 Vpp budget. The limiter output stage swings rail to rail, and the MIM divider (xco over xsh) sets the share of it that reaches the gates. That share rises with the MIM corner, since the switch gate capacitance in the divider does not follow it. At ff and 1.98 V it is 0.256, 0.259 and 0.278 of the supply with capacitors low, typical and high. The gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.312 V at ff_n40C_1v98_rchigh.
+- The 100 ns supply ramp at ff_n40C_1v98_rchigh leaves the IF common mode 323 mV high when the start-up bench reads it, 5 us after the ramp (371 mV with the CG at 0.15 um on the schematic). The reference itself is at 100.000 %, so the row is met. A development deck that runs on to 40 us shows the common mode within 0.25 mV by 10 us. Right after the ramp vctl sits near 0.2 V, the PMOS loads pull the IF pins toward the supply, and vctl then rises at about 0.1 V/us, which is the DDA output current of about 1.3 uA charging the 12.8 pF compensation capacitor. At this corner vctl must climb to 0.63 V, higher than at any locked corner, while the DDA tails are low because the high resistors lower the constant-gm current. No row covers settling time. If one is wanted, a larger output unit in cmfb would slew faster, but that also moves the dominant pole, so it was not changed here.
 
 Run time of one bench at one corner, one ngspice thread, schematic core, with nothing else running:
 
@@ -368,7 +367,7 @@ Run time of one bench at one corner, one ngspice thread, schematic core, with no
    * - opcheck
      - 0.7 to 0.9
 
-The whole ``make crossings`` took 127 s at two calls at a time with the schematic core, and 8 minutes with the extracted core while ``make mismatch`` ran beside it.
+The whole ``make crossings`` took 127 s at two calls at a time with the schematic core, and about 9 minutes with the extracted core while ``make mismatch`` ran beside it.
 
 Conversion gain 7.6 dB at ff_085C_1v62_rclow
 --------------------------------------------
@@ -416,36 +415,71 @@ The locked corners were run again with ``signoff run signoff/diomix.toml -j 2`` 
 
 S11 and the CMFB phase margin did not move (worst -10.61 dB at ss_n40C_1v62 and 58.8 deg at ff_n40C_1v98), the worst isolation of the 20 samples at tt is 53.64 dB, and start-up stays within 99.998 to 100.000 %.
 
-The higher gain also narrows the planned Rdiff-at-half slip. With w doubled on both halves of the new Rdiff, the chain gives 7.58 dB at tt_027C_1v80 (schematic, a development copy of the cells), instead of about 6 dB with the old Rdiff. With the CG at 0.18 um (below) and the extracted core, the same slip gives 7.68 dB (``signoff sim signoff/diomix.toml chain --corner tt_027C_1v80`` on a patched copy). The slip still fails conversion_gain_typical, but by 0.32 dB only.
+The higher gain also narrows the planned Rdiff-at-half slip. With w doubled on both halves of the new Rdiff, the chain gives 7.58 dB at tt_027C_1v80 (schematic, a development copy of the cells), instead of about 6 dB with the old Rdiff. With the CG at its present 0.165 um (below) and the extracted core, the same slip gives 7.75 dB (``signoff sim signoff/diomix.toml chain --corner tt_027C_1v80`` on a patched copy). The slip still fails conversion_gain_typical, but by 0.25 dB only.
 
-The crossing kept only 0.8 dB of margin on the schematic, and 0.61 dB on the extracted core (8.61 dB, ``signoff run signoff/diomix.toml``, CG at L = 0.15 um). The loss lies at its source, the CG's output conductance, so the CG pair is now 0.18 um long, and so is the CG replica in bias that sets vgcg. We tried 0.18 and 0.20 um on the schematic at ff_085C_1v62_rclow (10.06 and 9.56 dB) and kept 0.18 um, because at 0.20 um the larger Vgs eats the headroom at the crossing. The longer channel raises Vdsat, so the CG at ss_085C_1v62_rclow sits 60 mV above Vdsat at the LO crossing instead of 83 mV (``make opcheck``), and the gain there falls from 10.71 to 9.92 dB. The least gain over the six corners rises from 8.61 to 9.82 dB on the extracted core. ``signoff run signoff/diomix.toml`` with the drawn core at L = 0.18 um gives:
+The crossing kept only 0.8 dB of margin on the schematic, and 0.61 dB on the extracted core (8.61 dB, ``signoff run signoff/diomix.toml``, CG at L = 0.15 um). The loss lies at its source, the CG's output conductance, so we lengthened the CG pair, and with it the CG replica in bias that sets vgcg.
+
+We first took 0.18 um. It raised the extracted gain at ff_085C_1v62_rclow to 9.82 dB, but the longer channel raises Vdsat, and the CG at ss_085C_1v62_rclow then sat 60 mV above Vdsat at the LO crossing instead of 83 mV (``make opcheck``). The mismatch record (``make mismatch``) found the cost. At ss_085C_1v62_rclow the worst of 20 samples read 8.07 dB on the extracted core, with a gain sigma of 0.49 dB. Gain fell with supply power over the samples, because mismatch in bias moves the core current by about 6 % (one sigma of the CG current in a sampled operating point, schematic), and the higher current takes the CG toward triode at the crossing. We then ran the chain with 20 samples on the schematic at both high-current corners for three lengths (``signoff sim benches/mismatch.toml chain --schematic --corner NAME --samples 20``, the same seeds for each length):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CG length (um)
+     - ff_085C_1v62_rclow nominal (dB)
+     - ff_085C_1v62_rclow worst sample (dB)
+     - ss_085C_1v62_rclow worst sample (dB)
+     - ss_085C_1v62_rclow gain sigma (dB)
+   * - 0.15
+     - 8.82
+     - 8.38
+     - 10.28
+     - 0.23
+   * - 0.165
+     - 10.10
+     - 9.61
+     - 9.79
+     - 0.28
+   * - 0.18
+     - 10.06
+     - 9.51
+     - 9.31
+     - 0.31
+
+The CG pair and its replica are now 0.165 um long, which gives the best worst sample over both corners. The CG sits 74 mV above Vdsat at the crossing at ss_085C_1v62_rclow (``make opcheck``, schematic). ``signoff run signoff/diomix.toml`` on the extracted core gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - CG at 0.15 um, extracted (dB)
-     - CG at 0.18 um, extracted (dB)
+     - CG at 0.15 um (dB)
+     - CG at 0.18 um (dB)
+     - CG at 0.165 um (dB)
    * - tt_027C_1v80
      - 12.72
      - 12.89
+     - 12.96
    * - ss_n40C_1v62
      - 12.49
      - 12.58
+     - 12.75
    * - ss_085C_1v62
      - 12.49
      - 12.07
+     - 12.33
    * - ss_085C_1v62_rclow
      - 10.71
      - 9.92
+     - 10.32
    * - ff_n40C_1v98
      - 11.82
      - 13.24
+     - 12.51
    * - ff_085C_1v62_rclow
      - 8.61
      - 9.82
+     - 9.87
 
-Every binding transistor row now keeps at least 1 dB of margin at every corner. ff_085C_1v62_rclow is a corner of ``signoff/diomix.toml``, so CI holds every row to it.
+Every binding transistor row keeps at least 1 dB of margin at every corner, and ff_085C_1v62_rclow is a corner of ``signoff/diomix.toml``, so CI holds every row to it. The spread of the core current over mismatch is left as it is. A sampled operating point at ss_085C_1v62_rclow with the reference devices at 4/1 um instead of 2/0.5 um (schematic, Rs retuned) left the one-sigma spread of the CG current at 5.7 % against 6.1 %, so the reference devices are not its main source. The mirrors that copy the reference current are the next suspects, and we have not run them apart.
 
 Mismatch record
 ---------------

@@ -16,7 +16,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - At the LO crossing both switches carry I/2 and xp falls to vblo - Vgs(I/2). With vblo fixed at 1.0 to 1.1 V, xp drops below sp at ss_n40C_1v62 and the CG leaves saturation twice a period, which modulates R_in at 4.8 GHz and costs up to 4 dB.
      - Binding rows at risk (conversion_gain, s11, model_gain_error)
      - vblo comes from a replica of the stack (a switch at the crossing density over a resistor that sets sp + Vdsat(CG) + 0.1 V), the gate swing is 0.4 to 0.5 Vpp, and the gate stays under 1.98 V.
-     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow, and ``make crossings`` at the four crossing corners. With the CG at 0.18 um the CG is 109 mV and 60 mV above Vdsat at the crossing at those two locked corners (schematic), so ss_085C_1v62_rclow is 40 mV short of the 100 mV aim. The longer CG was taken for 1.2 dB of gain at ff_085C_1v62_rclow, and the chain still gives 9.92 dB at ss_085C_1v62_rclow on the extracted core (design notes, the section on the gain at ff_085C_1v62_rclow).
+     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow, and ``make crossings`` at the four crossing corners. With the CG at 0.165 um the CG is 117 mV and 74 mV above Vdsat at the crossing at those two locked corners (schematic), so ss_085C_1v62_rclow is 26 mV short of the 100 mV aim, because vblo sits within 0.12 V of the supply there. The CG length was chosen for the best worst mismatch sample at both high-current corners, and the chain gives 10.32 dB at ss_085C_1v62_rclow on the extracted core (design notes, the section on the gain at ff_085C_1v62_rclow).
    * - R2
      - The constant-gm current is 0.56 times the typical current at ss_n40C_1v62 but up to 1.7 times at 85 C with low resistors. Sinks and loads sized at the low-current corner leave saturation at the high-current one, and a triode sink shunts the RF input.
      - Binding rows at risk (conversion_gain, s11)
@@ -66,14 +66,14 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - With the DDA's sense swapped, the operating point latches at four corners and the cmfb bench gives no figure, so cmfb_phase_margin errors instead of failing. At ff_n40C_1v98 the loop settles on its balanced point and the bench read 238.7 deg, which meets 45 deg.
      - Blocks the planted-fault check
      - The fault is judged on conversion_gain_typical, where the swapped loop gives -25.75 dB at tt (IF common mode at 0 V). The cmfb bench wraps the loop phase at the crossing into (-360, 0] deg before taking the margin.
-     - The fault entry cmfb_polarity in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml``. The cmfb bench at every corner: 68.9, 72.8, 76.6, 75.8, 59.3 and 74.7 deg at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (extracted core), and -121.3 deg at ff_n40C_1v98 with the fault applied (schematic).
+     - The fault entry cmfb_polarity in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml``. The cmfb bench at every corner: 68.8, 72.9, 76.6, 75.8, 59.2 and 74.7 deg at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (extracted core), and -121.3 deg at ff_n40C_1v98 with the fault applied (schematic).
    * - R9
      - Each half of Rdiff keeps about 84 ohm in its heads, so Rdiff typed at half its length gives 7.30 dB at tt, only 0.7 dB under the limit, and a later gain increase lets the slip pass.
      - The model-moving fault can go uncaught
      - The slip is typed as exactly half the value, with w doubled on both halves.
-     - Not built yet: the fault entry comes with the model and stands in ``signoff/pending``. Since Rdiff was raised to 490 ohm a half and the CG lengthened, the slip as planned gives 7.68 dB at tt on the extracted core (one chain run on a patched copy), so it still fails conversion_gain_typical, by 0.32 dB.
+     - Not built yet: the fault entry comes with the model and stands in ``signoff/pending``. Since Rdiff was raised to 490 ohm a half and the CG lengthened, the slip as planned gives 7.75 dB at tt on the extracted core (one chain run on a patched copy), so it still fails conversion_gain_typical, but by 0.25 dB only.
    * - R10
      - LO at the IF comes mostly from the sinks' current mismatch, about (4/pi)(I1 - I2)|Z_IF|. With the sinks in bias, a core bench fed by equal bench sinks sees only capacitive asymmetry, and the core's own isolation row could not fail.
      - The locked core row would test nothing
      - The sinks are in core. The coreiso bench runs the core with its own sinks, fed from bench replicas at the tt current density, with the product's rfin, load and CMFB cells around it and the LO at the quad gates.
-     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 54.69 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term comes with the model, which is not built yet.
+     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 52.95 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term comes with the model, which is not built yet.

@@ -22,19 +22,19 @@ The figures below are the worst over the six corners of `signoff/diomix.toml` (t
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| conversion_gain | >= 8 dB | 9.82 dB | ff_085C_1v62_rclow | chain |
-| conversion_gain_typical | >= 8 dB | 12.89 dB | tt_027C_1v80 | chain |
-| supply_power | <= 24 mW | 9.87 mW | tt_027C_1v80 | chain |
-| if_bandwidth | <= 3 dB | 1.09 dB | ss_n40C_1v62 | ifbw |
-| s11 | <= -8 dB | -10.50 dB | ss_n40C_1v62 | s11 |
-| s11_stretch | <= -10 dB | -10.50 dB | ss_n40C_1v62 | s11 |
-| lo_if_isolation | >= 35 dB | 54.80 dB (worst of 20 samples) | tt_027C_1v80 | iso |
-| cmfb_phase_margin | >= 45 deg | 59.3 deg | ff_n40C_1v98 | cmfb |
+| conversion_gain | >= 8 dB | 9.87 dB | ff_085C_1v62_rclow | chain |
+| conversion_gain_typical | >= 8 dB | 12.96 dB | tt_027C_1v80 | chain |
+| supply_power | <= 24 mW | 9.86 mW | tt_027C_1v80 | chain |
+| if_bandwidth | <= 3 dB | 1.10 dB | ss_n40C_1v62 | ifbw |
+| s11 | <= -8 dB | -10.67 dB | ss_n40C_1v62 | s11 |
+| s11_stretch | <= -10 dB | -10.67 dB | ss_n40C_1v62 | s11 |
+| lo_if_isolation | >= 35 dB | 54.12 dB (worst of 20 samples) | tt_027C_1v80 | iso |
+| cmfb_phase_margin | >= 45 deg | 59.2 deg | ff_n40C_1v98 | cmfb |
 | bias_startup | 95 to 105 % | 99.994 to 100.001 % | all, both ramps | startup |
-| core_lo_if_isolation | >= 35 dB | 54.69 dB (worst of 20 samples) | tt_027C_1v80 | coreiso |
+| core_lo_if_isolation | >= 35 dB | 52.95 dB (worst of 20 samples) | tt_027C_1v80 | coreiso |
 | iip3, nf_dsb, nf_dsb_stretch, model_gain_error | | not built | | model |
 
-The chain gain is 12.89, 12.58, 12.07, 9.92, 13.24 and 9.82 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.8 um2 and carries 179.5 fF of wiring capacitance, with zero DRC errors and an LVS match. Both planted faults are caught: the CMFB polarity swap by conversion_gain_typical and the quad cross-connection slip by LVS. CROSSING_AND_MISMATCH Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
+The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. Both planted faults are caught: the CMFB polarity swap by conversion_gain_typical and the quad cross-connection slip by LVS. CROSSING_AND_MISMATCH Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
 `signoff` labels every row of the models configuration "on the schematic", and its values.csv says "schematic" in the netlist column, although the runs simulate Magic's extraction of the core. The run folders show which: `build/signoff/diomix/netlists/core.spice` is the extraction, and the spec notes list rfin, bias, load, cmfb and lolim alone as simulated from their SPICE netlists.
 
