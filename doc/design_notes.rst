@@ -484,9 +484,9 @@ Every binding transistor row keeps at least 1 dB of margin at every corner, and 
 Mismatch record
 ---------------
 
-We ran the chain and limiter benches with 20 fixed-seed mismatch samples at tt_027C_1v80 and at ss_085C_1v62_rclow, the locked corner of least gain. ``make mismatch`` makes the record. It calls ``signoff sim benches/mismatch.toml BENCH --corner NAME --samples 20 -j 2 --out build/signoff/mismatch/NAME/BENCH`` for each bench and corner, then ``python3 -m diomix.spread`` on the ``values.csv`` files, which prints the mean, sigma and range of each sampled row. ``benches/mismatch.toml`` includes ``signoff/diomix.toml`` and adds three sampled rows on chain.cg_db, chain.vcm_err_mv and lolim.duty_pct at those two corners, since ``--samples`` samples only rows that have samples.
+We ran the chain and limiter benches with 20 fixed-seed mismatch samples at tt_027C_1v80 and at ss_085C_1v62_rclow, the locked corner of least gain. ``make mismatch`` makes the record. It calls ``signoff sim benches/mismatch.toml BENCH --corner NAME --samples 20 --out build/signoff/mismatch/NAME/BENCH`` for each bench and corner, and prints the tables that signoff writes. ``benches/mismatch.toml`` includes ``signoff/diomix.toml`` and adds sampled rows on chain.cg_db, chain.vcm_err_mv and lolim.duty_pct at those two corners, since ``--samples`` samples only rows that have samples. Each figure has two rows there, one that judges every sample and prints the least and greatest, and a stretch row with ``statistic = "sigma"`` that prints the sample standard deviation (n - 1).
 
-The figures are from the schematic, with the Rdiff change above. Once the core has its layout key in ``signoff/diomix.toml``, the same target simulates the extracted core. Sigma is the sample standard deviation (n - 1), as ``signoff sim`` prints it. vcm_err_mv is a magnitude, so its mean and sigma describe the size of the error rather than a signed spread.
+The figures below are from the extracted core with the CG at 0.165 um and Rdiff at 490 ohm a half (``make mismatch MISMATCH_JOBS=6``). vcm_err_mv is a magnitude, so its sigma describes the size of the error rather than a signed spread.
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +494,6 @@ The figures are from the schematic, with the Rdiff change above. Once the core h
    * - Figure
      - Corner
      - Without mismatch
-     - Mean
      - Sigma
      - Least
      - Greatest
@@ -502,59 +501,55 @@ The figures are from the schematic, with the Rdiff change above. Once the core h
      - Limit or budget
    * - cg_db (dB)
      - tt_027C_1v80
-     - 12.76
-     - 12.71
-     - 0.218
-     - 12.29
-     - 13.05
-     - 12.29 (sample 5)
+     - 12.96
+     - 0.242
+     - 12.43
+     - 13.42
+     - 12.43 (sample 7)
      - >= 8
    * - cg_db (dB)
      - ss_085C_1v62_rclow
-     - 10.83
-     - 10.75
-     - 0.226
-     - 10.29
-     - 11.06
-     - 10.29 (sample 9)
+     - 10.32
+     - 0.453
+     - 8.62
+     - 10.67
+     - 8.62 (sample 11)
      - >= 8
    * - vcm_err_mv (mV)
      - tt_027C_1v80
      - 1.52
-     - 3.41
-     - 2.30
-     - 0.46
-     - 7.96
-     - 7.96 (sample 2)
+     - 2.96
+     - 0.10
+     - 9.00
+     - 9.00 (sample 7)
      - <= 20
    * - vcm_err_mv (mV)
      - ss_085C_1v62_rclow
-     - 4.37
-     - 5.07
-     - 2.71
-     - 0.17
-     - 9.69
-     - 9.69 (sample 7)
+     - 4.31
+     - 2.94
+     - 0.02
+     - 9.80
+     - 9.80 (sample 5)
      - <= 20
    * - duty_pct (%)
      - tt_027C_1v80
      - 50.00
-     - 50.02
-     - 0.19
-     - 49.72
-     - 50.38
-     - 50.38 (sample 5)
+     - 0.178
+     - 49.73
+     - 50.37
+     - 50.37 (sample 14)
      - 50 +- 2
    * - duty_pct (%)
      - ss_085C_1v62_rclow
      - 50.00
-     - 49.98
-     - 0.44
-     - 49.25
-     - 50.79
-     - 50.79 (sample 18)
+     - 0.224
+     - 49.69
+     - 50.61
+     - 50.61 (sample 18)
      - 50 +- 2
 
-Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) in both benches and at both corners. Both decks hold one diomix instance and no other random device, and the limiter current of each sample agrees between the chain and lolim runs to within 1.5 uA, while it spreads by 10 to 12 uA across the samples. The chain and the limiter therefore saw the same device draws.
+Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) in both benches and at both corners. Both decks hold one diomix instance and no other random device, so the chain and the limiter see the same device draws (checked on the schematic record, where the limiter current of each sample agreed between the two benches within 1.5 uA against a 10 to 12 uA spread).
 
-One chain run took 22 to 26 s of one thread and one lolim run about 9 s. The whole ``make mismatch`` took 616 to 675 s over two runs, with two samples at a time.
+The gain at ss_085C_1v62_rclow spreads most. Over the samples it falls as the supply power rises, since mismatch in bias moves the core current (the section on the gain at ff_085C_1v62_rclow gives the cause and the choice of CG length), and sample 11 draws 1.8 mW more than the nominal run. The same seeds on the schematic core gave 9.79 dB at worst and a sigma of 0.28 dB, so the extracted core, whose fingers each draw their own mismatch, met a rarer draw in sample 11. No row judges the gain over mismatch, and 8.62 dB meets the 8 dB limit. Narrowing the spread of the core current is work for the bias block.
+
+One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 with the machine otherwise idle, against 22 to 26 s with the schematic core, and one lolim run about 9 s. The whole ``make mismatch`` took 940 s at six samples at a time, while ``make crossings`` ran beside it for its first 9 minutes.

@@ -34,7 +34,7 @@ The figures below are the worst over the six corners of `signoff/diomix.toml` (t
 | core_lo_if_isolation | >= 35 dB | 52.95 dB (worst of 20 samples) | tt_027C_1v80 | coreiso |
 | iip3, nf_dsb, nf_dsb_stretch, model_gain_error | | not built | | model |
 
-The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. Both planted faults are caught: the CMFB polarity swap by conversion_gain_typical and the quad cross-connection slip by LVS. CROSSING_AND_MISMATCH Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
+The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. Both planted faults are caught: the CMFB polarity swap by conversion_gain_typical and the quad cross-connection slip by LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
 `signoff` labels every row of the models configuration "on the schematic", and its values.csv says "schematic" in the netlist column, although the runs simulate Magic's extraction of the core. The run folders show which: `build/signoff/diomix/netlists/core.spice` is the extraction, and the spec notes list rfin, bias, load, cmfb and lolim alone as simulated from their SPICE netlists.
 
@@ -64,7 +64,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make chain CORNER=ss_085C_1v62` runs one bench at one corner, `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 2 minutes), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 11 minutes). `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make chain CORNER=ss_085C_1v62` runs one bench at one corner, `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
