@@ -64,7 +64,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make chain CORNER=ss_085C_1v62` runs one bench at one corner, `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make chain CORNER=ss_085C_1v62` runs one bench at one corner, `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
