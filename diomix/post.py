@@ -56,6 +56,12 @@ COREISO = Bench(
 
 
 # FIGURES
+def common_mode_error_mv(wave, t0, t1):
+    """Mean IF common mode against the vcm pin over the window, as a magnitude in mV."""
+    common_mode = window_mean(wave.time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, t0, t1)
+    return abs(common_mode - window_mean(wave.time, wave["v(vcm)"], t0, t1)) * 1e3
+
+
 def chain_figures(wave, t0, t1, vdd):
     if vdd is None:
         raise ValueError("SIGNOFF_VDD is not set")
@@ -68,7 +74,6 @@ def chain_figures(wave, t0, t1, vdd):
 
     supply = mean(wave["i(vdd)"])
     limiter = mean(wave["i(vddlo)"])
-    common_mode = mean((wave["v(ifp)"] + wave["v(ifn)"]) / 2)
 
     inside = window_mask(wave.time, t0, t1)
     headroom = worst_of({
@@ -84,7 +89,7 @@ def chain_figures(wave, t0, t1, vdd):
         "cg_db": cg_db,
         "power_mw": -(supply + limiter) * vdd * 1e3,
         "limiter_ma": -limiter * 1e3,
-        "vcm_err_mv": abs(common_mode - mean(wave["v(vcm)"])) * 1e3,
+        "vcm_err_mv": common_mode_error_mv(wave, t0, t1),
         "xp_sp_min_v": headroom.value,
         "sp_min_v": source.value,
     }
@@ -103,9 +108,7 @@ def iso_figures(wave, t0, t1, vdd):
 
 def coreiso_figures(wave, t0, t1, vdd):
     iso_db = isolation_db(wave, COREISO.tones["lo"], t0, t1, COREISO.tones.values(), lo_pins=GATE_PINS)
-    common_mode = window_mean(wave.time, (wave["v(ifp)"] + wave["v(ifn)"]) / 2, t0, t1)
-    reference = window_mean(wave.time, wave["v(vcm)"], t0, t1)
-    return {"iso_db": iso_db, "vcm_err_mv": abs(common_mode - reference) * 1e3}
+    return {"iso_db": iso_db, "vcm_err_mv": common_mode_error_mv(wave, t0, t1)}
 
 
 BENCHES = {
