@@ -21,8 +21,8 @@ F_IF = F_RF - F_LO
 V_LO = 0.6                  # peak differential at lop-lon, as in the chain bench
 PHASES = 128
 HARMONICS = (1, 3, 5, 7)
-SWEEP_V = 0.4               # differential EMF, each way
-SWEEP_STEP = 0.005
+SWEEP_V = 0.2               # differential EMF each way, where a 7th-order fit has settled
+SWEEP_STEP = 0.0025
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
