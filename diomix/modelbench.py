@@ -519,20 +519,15 @@ print sink_id sink_gm switch_id switch_gm
 
 
 def dc_sweep(run_dir, header, netlist, half, v_if):
-    """Differential quad current against the differential EMF at sp and sn, 50 ohm a side."""
-    base = SWEEP.format(v_if=v_if, half=half, minus_half=-half)
-    stdout = run_deck(run_dir, "sweep_op", deck(
-        "model: core input at rest",
-        base + "\n.control\nop\nprint v(sp) v(sn)\n.endc\n.end\n", header, netlist))
-    rest = printed(stdout, ["v(sp)", "v(sn)"])
+    """Differential quad current against a floating differential EMF behind 50 ohm a side.
 
-    body = base + f"""
-* DIFFERENTIAL SOURCE, 100 OHM
-vcmp cmp 0 {rest['v(sp)']:.6g}
-vcmn cmn 0 {rest['v(sn)']:.6g}
-vdrive drive 0 0
-esp srcp cmp drive 0 0.5
-esn srcn cmn drive 0 -0.5
+    The source floats because rfin keeps the real one off the inputs' common
+    mode at the tones' difference frequency, where the common mode's second
+    order products would otherwise be held down.
+    """
+    body = SWEEP.format(v_if=v_if, half=half, minus_half=-half) + f"""
+* FLOATING DIFFERENTIAL SOURCE, 100 OHM
+vdrive srcp srcn 0
 rsp srcp sp 50
 rsn srcn sn 50
 
