@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/core.toml
 EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim
 
-.PHONY: all main test pytest layout picture signoff $(BENCHES) coreiso opcheck crossings crossing-runs mismatch clean
+.PHONY: all main test pytest layout picture signoff datasheet $(BENCHES) coreiso opcheck crossings crossing-runs mismatch clean
 
 all: main
 
@@ -35,6 +35,13 @@ signoff: layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
 	done
+
+# DATASHEET TABLE
+DIOMIX_RUN ?= build/signoff/diomix
+CORE_RUN ?= build/signoff/core
+
+datasheet:
+	python3 doc/datasheet_table.py --diomix $(DIOMIX_RUN) --core $(CORE_RUN)
 
 # ONE BENCH AT ONE CORNER
 $(BENCHES):

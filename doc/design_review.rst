@@ -36,7 +36,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - The model's own rows keep 5 to 10 dB of margin, so a slip planted in the model's inputs is never caught by a model row.
      - Blocks the planted-fault check
      - The slip is Rdiff typed at half its value. It moves the model's gain by about -5.6 dB and fails conversion_gain_typical on one chain run at tt.
-     - Not built yet: the fault entry comes with the model, and is listed in signoff/pending.
+     - The fault entry rdiff_half in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml`` (7.75 dB at tt_027C_1v80, extracted core). The model's gain on the patched copy is not recorded yet, because the model is not built.
    * - R6
      - An 8 pF rfin becomes 7.1 pF at cap low, and S11 at 0.8 GHz is -9 dB at ff_n40C_1v98, 1 dB inside the limit.
      - Costs margin (s11, s11_stretch)
@@ -71,7 +71,7 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - Each half of Rdiff keeps about 84 ohm in its heads, so Rdiff typed at half its length gives 7.30 dB at tt, only 0.7 dB under the limit, and a later gain increase lets the slip pass.
      - The model-moving fault can go uncaught
      - The slip is typed as exactly half the value, with w doubled on both halves.
-     - Not built yet: the fault entry comes with the model and stands in ``signoff/pending``. Since Rdiff was raised to 490 ohm a half and the CG lengthened, the slip as planned gives 7.75 dB at tt on the extracted core (one chain run on a patched copy), so it still fails conversion_gain_typical, but by 0.25 dB only.
+     - The fault entry rdiff_half in ``signoff/diomix.toml`` doubles w on both halves. Since Rdiff was raised to 490 ohm a half and the CG lengthened, ``signoff run signoff/diomix.toml`` reads 7.75 dB at tt_027C_1v80 on the extracted core with the slip, so it fails conversion_gain_typical, but by 0.25 dB only. The model bench on the patched copy is not built yet.
    * - R10
      - LO at the IF comes mostly from the sinks' current mismatch, about (4/pi)(I1 - I2)|Z_IF|. With the sinks in bias, a core bench fed by equal bench sinks sees only capacitive asymmetry, and the core's own isolation row could not fail.
      - The locked core row would test nothing

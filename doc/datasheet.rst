@@ -1,0 +1,187 @@
+diomix datasheet
+================
+
+diomix is a double-balanced downconversion mixer for a 2.4 GHz low-IF receiver on SKY130 (sky130A, 1.8 V devices only). It converts a 2.41 GHz RF tone with a 2.4 GHz LO to a 10 MHz IF with at least 8 dB of conversion gain over every corner, from a 1.62 to 1.98 V supply and over -40 to 85 C.
+
+Design
+------
+
+The RF input is a differential common-gate pair with no coil. Each CG device runs at about 1.6 mA at tt, and its 1/(gm + gmb) is the 50 ohm input of its side, so the 100 ohm differential source is matched from 0.8 to 2.5 GHz. A constant-gm bias keeps gm tied to the bias resistor, so the match and the gain, a ratio of two res_high_po values, hold over process and temperature. Current sinks below the CG pair set the DC current, and 12 pF series MIM capacitors couple the pins to the CG sources. The CG drains feed a Gilbert quad, which commutates the RF current at the LO rate. A PMOS active load with a differential res_high_po resistor (Rdiff, 490 ohm a half) turns the commutated current into the IF voltage. Rdiff carries no DC and alone sets the differential gain. A differential-difference amplifier senses the IF common mode without loading the IF pins and drives the PMOS gates to hold it at the ``vcm`` pin.
+
+The LO limiter squares the 2.4 GHz sine in a chain of self-biased inverters with a weak cross-coupled pair between the sides. Its inputs and outputs are AC-coupled. The quad gates swing 0.41 to 0.50 Vpp around ``vblo``. The bias block sets vblo with a replica switch at the crossing current density over a resistor, so that it tracks the threshold and body effect of the quad. The small swing about this level keeps the CG in saturation at the LO crossing, where both switches of a pair carry half the current and their common source falls to its lowest level. The limiter has its own supply pin (``vddlo``) so that its switching current stays off the RF supply.
+
+The transconductor (sinks and CG pair) and the quad form the drawn core. It is laid out in common-centroid form and simulated as Magic's extraction (capacitance only) in every chain, S11 and isolation run. The bias, load, CMFB, limiter and input coupling blocks are transistor schematics with junction areas and estimated wire loads.
+
+.. figure:: core_layout.png
+   :width: 60%
+
+   The drawn core (31.0 by 34.1 um, 1058.3 um2 with its guard ring). Rendered by ``layout/render.py`` from the GDS that ``layout/core.py`` draws.
+
+Pins
+----
+
+The pins are those of the ``diomix`` subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+     - Level
+   * - rfp, rfn
+     - Input
+     - RF input, differential, AC-coupled inside
+     - No DC path. 50 ohm per side, 100 ohm differential.
+   * - lop, lon
+     - Input
+     - LO input, differential, AC-coupled inside
+     - No DC path. 2.4 GHz sine, 0.6 V peak differential.
+   * - ifp, ifn
+     - Output
+     - IF output, differential
+     - Common mode at vcm. Drives 10 kohm and 1 pF per side.
+   * - vcm
+     - Input
+     - IF common-mode reference
+     - 0.9 V. High impedance (DDA gates).
+   * - vdd
+     - Supply
+     - Bias, core, load and CMFB
+     - 1.62 to 1.98 V
+   * - vddlo
+     - Supply
+     - LO limiter
+     - Same level as vdd
+   * - vss
+     - Ground
+     - Ground and substrate
+     - 0 V
+
+Operating conditions
+--------------------
+
+The supply and temperature ranges are tested limits, covered by the corners below. The signal levels, source and load impedances and the vcm level are the conditions of the testbenches, not tested limits. The results table holds for these conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Kind
+   * - Supply, vdd and vddlo
+     - 1.62 to 1.98 V (1.80 V typical)
+     - Tested limit
+   * - Temperature
+     - -40 to 85 C (27 C typical)
+     - Tested limit
+   * - RF source
+     - 100 ohm differential, -30 dBm available, 2.41 GHz (with a second tone at 2.55 GHz for the IF bandwidth)
+     - Testbench condition
+   * - LO source
+     - 2.4 GHz sine, 0.6 V peak differential, 50 ohm per side
+     - Testbench condition
+   * - IF load
+     - 10 kohm in parallel with 1 pF per side, to ground
+     - Testbench condition
+   * - vcm
+     - 0.9 V
+     - Testbench condition
+
+Every row is judged at the corners below, or at tt_027C_1v80 alone where the specification holds it there. ff_085C_1v62_rclow is a crossing of the specification's ranges that the locked corners leave out. It is held as a corner because the gain is lowest there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (C)
+     - Supply (V)
+     - Resistors and capacitors
+   * - tt_027C_1v80
+     - tt
+     - 27
+     - 1.80
+     - typical
+   * - ss_n40C_1v62
+     - ss
+     - -40
+     - 1.62
+     - high
+   * - ss_085C_1v62
+     - ss
+     - 85
+     - 1.62
+     - high
+   * - ss_085C_1v62_rclow
+     - ss
+     - 85
+     - 1.62
+     - low
+   * - ff_n40C_1v98
+     - ff
+     - -40
+     - 1.98
+     - low
+   * - ff_085C_1v62_rclow
+     - ff
+     - 85
+     - 1.62
+     - low
+
+Results
+-------
+
+Every row of the specification is listed below with its worst figure over the corners and its figure at tt_027C_1v80. A stretch row is printed and gates nothing. Figures from the whole circuit are simulated with the core extracted and every other block as a schematic, although signoff labels them "schematic" in its own tables. The isolation rows take the worst of 20 fixed-seed mismatch samples. The model rows (IIP3, noise figure and the model's gain error) come from a model that is not built yet, so they show as not yet run.
+
+.. include:: datasheet_table.rst
+
+Other figures of the same diomix run, chain testbench at tt_027C_1v80: the LO limiter draws 2.36 mA of the 9.86 mW, and the IF common mode sits 1.5 mV from vcm.
+
+Noise figure
+------------
+
+The noise figure rows (nf_dsb, and nf_dsb_stretch as a stretch) will be an estimate. ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the switching mixer cannot be simulated directly. The estimate is built from .noise runs at frozen LO phases, in which the quad is held in one DC state, and it is referred to the source's two sidebands (DSB). Every noise figure given for diomix is such an estimate.
+
+Plots
+-----
+
+.. figure:: plot_gain_if.png
+
+   Conversion gain against the IF frequency. Made by ``doc/plots.py``.
+
+.. figure:: plot_gain_lo.png
+
+   Conversion gain against the LO amplitude. Made by ``doc/plots.py``.
+
+.. figure:: plot_s11.png
+
+   Input S11 against frequency at the corners, quad at a frozen LO phase. Made by ``doc/plots.py``.
+
+.. figure:: plot_noise.png
+
+   Noise contributions from .noise at frozen LO phases. Made by ``doc/plots.py``.
+
+.. figure:: plot_twotone.png
+
+   Two-tone test with its third-order extrapolation. Made by ``doc/plots.py``.
+
+.. figure:: plot_isolation.png
+
+   LO-to-IF isolation of the mismatch samples. Made by ``doc/plots.py``.
+
+Limits and what is not covered
+------------------------------
+
+The mismatch figures below come from the mismatch record and the crossing figures from the crossing runs, both in the design notes. Neither is part of the sign-off run.
+
+- The gain spreads over mismatch most at ss_085C_1v62_rclow. Over 20 fixed-seed samples on the extracted core (``make mismatch``) its standard deviation is 0.45 dB, and the worst sample reads 8.62 dB against the 8 dB limit (0.24 dB and 12.43 dB at tt_027C_1v80). Mismatch in the bias block moves the core current by about 6 % at one sigma, and the higher current takes the CG toward triode at the LO crossing. No row judges gain over mismatch.
+- At the LO crossing at ss_085C_1v62_rclow the CG is 74 mV above Vdsat, short of the 100 mV that the stack budget aims at, because vblo is within 0.12 V of the 1.62 V supply there.
+- The rising LO edge at the quad gates is 87 ps at ss_n40C_1v62, above the 80 ps edge budget, which applies at ss_085C_1v62 only. The chain still converts with 12.75 dB there.
+- The quad gate swing follows the supply through a fixed capacitive divider. It spans 0.409 to 0.504 Vpp over the locked corners and 0.395 to 0.539 Vpp over the crossings, so it leaves the 0.4 to 0.5 Vpp budget at ff with a 1.98 V supply and at ff_085C_1v62_rclow. No row covers it, and the gain is met at each of these corners.
+- After a 100 ns supply ramp at ff_n40C_1v98 with res and cap high, the IF common mode is still 323 mV high 5 us after the ramp and settles within 10 us. No row covers settling time.
+- Input S11 is taken from an .ac run with the quad held at a frozen LO phase (and again at the LO crossing), not with the LO running.
+- IIP3, the noise figure and the model's gain error have no figure yet.
+- Only the core is drawn. The other blocks are schematics with estimated wire loads, and the core's extraction holds capacitance only, with no wire resistance or inductance.
+- The LO-to-IF isolation rows are held at tt_027C_1v80 only, over 20 samples, and the supply power at tt_027C_1v80 only.
+- The IP holds no logic and has no power-down mode or gain step.

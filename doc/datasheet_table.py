@@ -1,0 +1,204 @@
+import argparse
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = "tt_027C_1v80"
+LIMIT_FILES = ["signoff/diomix.limits.toml", "signoff/core.limits.toml"]
+DIGITS = {"deg": 1, "%": 3}
+TOP_CELL = "diomix"  # cells/diomix.spice only joins the blocks, so a deck that includes it names no block by it
+
+
+def git_describe():
+    result = subprocess.run(
+        ["git", "describe", "--always", "--dirty"],
+        cwd=ROOT, capture_output=True, text=True, check=True,
+    )
+    return result.stdout.strip()
+
+
+def number(value, unit):
+    return f"{value:.{DIGITS.get(unit, 2)}f}"
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']} to {spec['max']} {unit}"
+    if "min" in spec:
+        return f">= {spec['min']} {unit}"
+    return f"<= {spec['max']} {unit}"
+
+
+def margin(spec, value):
+    margins = []
+    if "min" in spec:
+        margins.append(value - spec["min"])
+    if "max" in spec:
+        margins.append(spec["max"] - value)
+    return min(margins)
+
+
+# RUN FOLDERS
+
+class Run:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        values = self.folder / "spec" / "values.csv"
+        if not values.is_file():
+            sys.exit(f"error: {values} is missing; run signoff first")
+        self.values = {}
+        with values.open(newline="") as handle:
+            for line in csv.DictReader(handle):
+                self.values.setdefault(line["row"], []).append(line)
+
+        report = self.folder / "report.json"
+        if not report.is_file():
+            sys.exit(f"error: {report} is missing; the table takes whole signoff runs only")
+        self.report = json.loads(report.read_text())
+        self.name = self.report["name"]
+        self.config = tomllib.loads((ROOT / "signoff" / f"{self.name}.toml").read_text())
+
+        self.extracted = []
+        self.schematic = []
+        for netlist in sorted((self.folder / "netlists").glob("*.spice")):
+            first = netlist.read_text().splitlines()[0]
+            if netlist.name.endswith(".schematic.spice"):
+                self.schematic.append(netlist.name.removesuffix(".schematic.spice"))
+            elif "extracted" in first:
+                self.extracted.append(netlist.stem)
+            else:
+                sys.exit(f"error: cannot tell how {netlist} was made")
+
+    def changed_inputs(self):
+        changed = []
+        for path, digest in self.report.get("inputs", {}).items():
+            if path.startswith("build/"):
+                continue
+            source = ROOT / path
+            if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
+                changed.append(path)
+        return changed
+
+    def source(self, bench):
+        # signoff writes "schematic" in values.csv for kind models even where a cell is extracted,
+        # so the source is read from the netlists that the run simulated and from the deck's includes.
+        schematic = set(self.schematic)
+        for entry in self.config.get("bench", []):
+            if entry["name"] == bench and "deck" in entry:
+                deck = (ROOT / entry["deck"]).read_text()
+                for name in re.findall(r"^\.include\s+cells/(\w+)\.spice", deck, re.MULTILINE):
+                    if name != TOP_CELL:
+                        schematic.add(name)
+        schematic -= set(self.extracted)
+        parts = []
+        if self.extracted:
+            parts.append(", ".join(self.extracted) + " extracted (C only)")
+        if schematic:
+            parts.append(", ".join(sorted(schematic)) + " schematic")
+        return "; ".join(parts)
+
+
+# TABLE ROWS
+
+def where_parts(where):
+    corner, _, rest = where.partition(" ")
+    return corner, rest
+
+
+def figures(spec, lines):
+    unit = spec.get("unit", "")
+    values = [(float(line["value"]), line["where"]) for line in lines]
+    worst_value, worst_where = min(values, key=lambda item: margin(spec, item[0]))
+    corner, detail = where_parts(worst_where)
+    samples = spec.get("samples")
+    if samples:
+        detail = f"{detail}, worst of {len(values)}"
+    worst = f"{number(worst_value, unit)} {unit} at {corner}"
+    if detail:
+        worst += f" ({detail})"
+
+    typical = [(value, where) for value, where in values if where_parts(where)[0] == TYPICAL]
+    if not typical:
+        typical_text = "not held at this corner"
+    elif samples:
+        low = min(value for value, _ in typical)
+        high = max(value for value, _ in typical)
+        typical_text = f"{number(low, unit)} to {number(high, unit)} {unit} over {len(typical)} samples"
+    else:
+        typical_text = ", ".join(number(value, unit) for value, _ in typical) + f" {unit}"
+        if len(typical) > 1:
+            typical_text += " (" + ", ".join(where_parts(where)[1] for _, where in typical) + ")"
+    return worst, typical_text
+
+
+def table_rows(runs):
+    rows = []
+    for limits_file, run in zip(LIMIT_FILES, runs):
+        limits = tomllib.loads((ROOT / limits_file).read_text())
+        for spec in limits["spec"]:
+            limit = limit_text(spec) + (", stretch" if spec.get("stretch") else "")
+            bench = spec["figure"].split(".")[0]
+            lines = run.values.get(spec["name"])
+            if bench == "model":
+                source = "model"
+            else:
+                source = run.source(bench)
+            if lines:
+                worst, typical = figures(spec, lines)
+                made_by = run.name
+            else:
+                worst = typical = made_by = "not yet run"
+            rows.append([spec["name"], limit, worst, typical, source, made_by])
+    return rows
+
+
+# OUTPUT
+
+def rst_table(rows):
+    header = ["Row", "Limit", "Worst figure and corner", f"Typical ({TYPICAL})", "Source", "Run"]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        out.append(f"   * - {row[0]}")
+        out.extend(f"     - {cell}" for cell in row[1:])
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--diomix", default="build/signoff/diomix")
+    parser.add_argument("--core", default="build/signoff/core")
+    parser.add_argument("--out", default="doc/datasheet_table.rst")
+    args = parser.parse_args()
+
+    runs = [Run(args.diomix), Run(args.core)]
+    rows = table_rows(runs)
+
+    lines = [
+        f".. Generated by doc/datasheet_table.py (make datasheet) from {args.diomix} and {args.core}",
+        f".. at git commit {git_describe()}. Edit the script or rerun signoff, never this file.",
+        "",
+    ]
+    lines += rst_table(rows)
+    lines.append("")
+    for run, folder in zip(runs, [args.diomix, args.core]):
+        changed = run.changed_inputs()
+        sentence = f"The {run.name} run is ``signoff run signoff/{run.name}.toml``, read from ``{folder}``"
+        if changed:
+            sentence += ". These inputs have changed since it ran: " + ", ".join(changed) + "."
+        else:
+            sentence += ", and its inputs equal the sources at this commit."
+        lines += [sentence, ""]
+
+    Path(args.out).write_text("\n".join(lines))
+    print(f"wrote {args.out}: {len(rows)} rows")
+
+
+if __name__ == "__main__":
+    main()

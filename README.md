@@ -1,6 +1,10 @@
 # diomix
 
-diomix is a double-balanced downconversion mixer IP for a 2.4 GHz low-IF receiver on SKY130 (sky130A, 1.8 V devices). A differential common-gate transconductor presents 50 ohm per side through its own 1/gm, with no coil, and feeds a Gilbert switching quad. A PMOS active load with a differential resistor turns the commutated current into the IF voltage, a differential-difference amplifier holds the IF common mode at the `vcm` pin, and an inverter-chain limiter squares the 600 mV peak differential sine LO. The core (the CG sinks, the CG pair and the quad) is drawn, extracted and simulated in every chain, S11 and isolation run. The other blocks are transistor schematics with junction areas and estimated wire loads. The IP holds no logic, so nothing in it is clocked or stored.
+diomix is a double-balanced downconversion mixer IP for a 2.4 GHz low-IF receiver on SKY130 (sky130A, 1.8 V devices). A differential common-gate transconductor presents 50 ohm per side through its own 1/gm, with no coil, and feeds a Gilbert switching quad. A PMOS active load with a differential resistor turns the commutated current into the IF voltage, a differential-difference amplifier holds the IF common mode at the `vcm` pin, and an inverter-chain limiter squares the 600 mV peak differential sine LO. The core (the CG sinks, the CG pair and the quad) is drawn, extracted and simulated in every chain, S11 and isolation run. The other blocks are transistor schematics with junction areas and estimated wire loads.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, the pins, the operating conditions, every row's figures and the known limits.
+
+The IP holds no logic, so nothing in it is clocked or stored. The sign-off's logic clauses (a reset test in Icarus, the OpenROAD flow and a planted logic fault) therefore have nothing to judge.
 
 ```
             rfin          core (drawn)                          load
@@ -18,23 +22,28 @@ diomix is a double-balanced downconversion mixer IP for a 2.4 GHz low-IF receive
 
 ## Results
 
-The figures below are the worst over the six corners of `signoff/diomix.toml` (the five locked corners and ff_085C_1v62_rclow, a crossing kept as a corner), with the core extracted (capacitance only) and every other block as a schematic. They come from one `signoff run signoff/diomix.toml` and one `signoff run signoff/core.toml` on the committed design.
+The figures below are those of the datasheet table, from one `signoff run signoff/diomix.toml` and one `signoff run signoff/core.toml` on the committed design. The worst figure is taken over the six corners of `signoff/diomix.toml` (the five locked corners and ff_085C_1v62_rclow, a crossing kept as a corner), or over the corners that a row names. The core is extracted (capacitance only) and every other block is a schematic. `make datasheet` rebuilds the table from the two run folders.
 
-| Row | Limit | Worst figure | Corner | Bench |
-|---|---|---|---|---|
-| conversion_gain | >= 8 dB | 9.87 dB | ff_085C_1v62_rclow | chain |
-| conversion_gain_typical | >= 8 dB | 12.96 dB | tt_027C_1v80 | chain |
-| supply_power | <= 24 mW | 9.86 mW | tt_027C_1v80 | chain |
-| if_bandwidth | <= 3 dB | 1.10 dB | ss_n40C_1v62 | ifbw |
-| s11 | <= -8 dB | -10.67 dB | ss_n40C_1v62 | s11 |
-| s11_stretch | <= -10 dB | -10.67 dB | ss_n40C_1v62 | s11 |
-| lo_if_isolation | >= 35 dB | 54.12 dB (worst of 20 samples) | tt_027C_1v80 | iso |
-| cmfb_phase_margin | >= 45 deg | 59.2 deg | ff_n40C_1v98 | cmfb |
-| bias_startup | 95 to 105 % | 99.994 to 100.001 % | all, both ramps | startup |
-| core_lo_if_isolation | >= 35 dB | 52.95 dB (worst of 20 samples) | tt_027C_1v80 | coreiso |
-| iip3, nf_dsb, nf_dsb_stretch, model_gain_error | | not built | | model |
+| Row | Limit | Worst figure | Corner | Typical (tt_027C_1v80) | Bench |
+|---|---|---|---|---|---|
+| conversion_gain | >= 8 dB | 9.87 dB | ff_085C_1v62_rclow | 12.96 dB | chain |
+| conversion_gain_typical | >= 8 dB | 12.96 dB | tt_027C_1v80 | 12.96 dB | chain |
+| if_bandwidth | <= 3 dB | 1.10 dB | ss_n40C_1v62 | 0.82 dB | ifbw |
+| s11 | <= -8 dB | -10.67 dB | ss_n40C_1v62 | -11.74 dB | s11 |
+| lo_if_isolation | >= 35 dB | 54.12 dB (sample 12, worst of 20) | tt_027C_1v80 | 54.12 to 87.45 dB over 20 samples | iso |
+| supply_power | <= 24 mW | 9.86 mW | tt_027C_1v80 | 9.86 mW | chain |
+| cmfb_phase_margin | >= 45 deg | 59.2 deg | ff_n40C_1v98 | 68.8 deg | cmfb |
+| bias_startup | 95 to 105 % | 99.994 % (tramp=1e-07) | tt_027C_1v80 | 99.994, 100.000 % | startup |
+| s11_stretch (stretch) | <= -10 dB | -10.67 dB | ss_n40C_1v62 | -11.74 dB | s11 |
+| core_lo_if_isolation | >= 35 dB | 52.95 dB (sample 6, worst of 20) | tt_027C_1v80 | 52.95 to 81.52 dB over 20 samples | coreiso |
+| iip3 | >= -8 dBm | not yet run | | not yet run | model |
+| nf_dsb | <= 14 dB | not yet run | | not yet run | model |
+| nf_dsb_stretch (stretch) | <= 12 dB | not yet run | | not yet run | model |
+| model_gain_error | <= 1 dB | not yet run | | not yet run | model |
 
-The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. Both planted faults are caught: the CMFB polarity swap by conversion_gain_typical and the quad cross-connection slip by LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
+The noise figure rows will hold an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases.
+
+The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. The three planted faults are caught. The CMFB polarity swap (-26.19 dB) and Rdiff typed at half its value (7.75 dB, only 0.25 dB under the limit) fail conversion_gain_typical at tt_027C_1v80, and the quad cross-connection slip fails LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
 `signoff` labels every row of the models configuration "on the schematic", and its values.csv says "schematic" in the netlist column, although the runs simulate Magic's extraction of the core. The run folders show which: `build/signoff/diomix/netlists/core.spice` is the extraction, and the spec notes list rfin, bias, load, cmfb and lolim alone as simulated from their SPICE netlists.
 
@@ -64,7 +73,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make chain CORNER=ss_085C_1v62` runs one bench at one corner, `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/diomix` and `build/signoff/core` (`DIOMIX_RUN` and `CORE_RUN` name others). `make chain CORNER=ss_085C_1v62` runs one bench at one corner, `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -78,4 +87,4 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `render.py`, which renders its picture |
 | `tests/` | pytest cases on synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `diomix.toml` and `core.toml`, the locked `diomix.limits.toml` and `core.limits.toml`, and `pending` |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet with `datasheet_table.py`, which writes its results table, design review, design notes and the layout picture |
