@@ -1,12 +1,12 @@
 .subckt core sp sn vbs vgcg glp gln ifp ifn vss
 
 * CG SINKS
-* 1.6 mA each; wide for Vdsat under sp - 50 mV at 1.7x current
+* 1.4 mA each at tt; wide for Vdsat under sp - 50 mV at 1.7x current
 xmsp sp vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
 xmsn sn vbs vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
 
 * COMMON-GATE PAIR
-* 1/(gm+gmb) = 50 ohm per side at 1.6 mA, gm/Id about 12
+* 1/(gm+gmb) = 51 ohm per side at 1.4 mA, (gm+gmb)/Id about 14
 * l=0.165, not 0.15: the minimum length doubles gds at ff and 85 C, which cost 1.2 dB at
 * ff_085C_1v62_rclow; 0.18 gives its headroom at the crossing away at ss_085C_1v62_rclow
 xm1 xp vgcg sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.165 nf=16 ad=11.6 as=11.6 pd=169.3 ps=169.3

@@ -6,7 +6,7 @@ diomix is a double-balanced downconversion mixer for a 2.4 GHz low-IF receiver o
 Design
 ------
 
-The RF input is a differential common-gate pair with no coil. Each CG device runs at about 1.6 mA at tt, and its 1/(gm + gmb) is the 50 ohm input of its side, so the 100 ohm differential source is matched from 0.8 to 2.5 GHz. A constant-gm bias keeps gm tied to the bias resistor, so the match and the gain, a ratio of two res_high_po values, hold over process and temperature. Current sinks below the CG pair set the DC current, and 12 pF series MIM capacitors couple the pins to the CG sources. The CG drains feed a Gilbert quad, which commutates the RF current at the LO rate. A PMOS active load with a differential res_high_po resistor (Rdiff, 490 ohm a half) turns the commutated current into the IF voltage. Rdiff carries no DC and alone sets the differential gain. A differential-difference amplifier senses the IF common mode without loading the IF pins and drives the PMOS gates to hold it at the ``vcm`` pin.
+The RF input is a differential common-gate pair with no coil. Each CG device runs at about 1.4 mA at tt, and its 1/(gm + gmb) is the 50 ohm input of its side, so the 100 ohm differential source is matched from 0.8 to 2.5 GHz. A constant-gm bias keeps gm tied to the bias resistor, so the match and the gain, a ratio of two res_high_po values, hold over process and temperature. Current sinks below the CG pair set the DC current, and 12 pF series MIM capacitors couple the pins to the CG sources. The CG drains feed a Gilbert quad, which commutates the RF current at the LO rate. A PMOS active load with a differential res_high_po resistor (Rdiff, 490 ohm a half) turns the commutated current into the IF voltage. Rdiff carries no DC and alone sets the differential gain. A differential-difference amplifier senses the IF common mode without loading the IF pins and drives the PMOS gates to hold it at the ``vcm`` pin.
 
 The LO limiter squares the 2.4 GHz sine in a chain of self-biased inverters with a weak cross-coupled pair between the sides. Its inputs and outputs are AC-coupled. The quad gates swing 0.41 to 0.50 Vpp around ``vblo``. The bias block sets vblo with a replica switch at the crossing current density over a resistor, so that it tracks the threshold and body effect of the quad. The small swing about this level keeps the CG in saturation at the LO crossing, where both switches of a pair carry half the current and their common source falls to its lowest level. The limiter has its own supply pin (``vddlo``) so that its switching current stays off the RF supply.
 

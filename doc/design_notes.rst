@@ -553,3 +553,131 @@ Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) 
 The gain at ss_085C_1v62_rclow spreads most. Over the samples it falls as the supply power rises, since mismatch in bias moves the core current (the section on the gain at ff_085C_1v62_rclow gives the cause and the choice of CG length), and sample 11 draws 1.8 mW more than the nominal run. The same seeds on the schematic core gave 9.79 dB at worst and a sigma of 0.28 dB, so the extracted core, whose fingers each draw their own mismatch, met a rarer draw in sample 11. No row judges the gain over mismatch, and 8.62 dB meets the 8 dB limit. Narrowing the spread of the core current is work for the bias block.
 
 One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 with the machine otherwise idle, against 22 to 26 s with the schematic core, and one lolim run about 9 s. The whole ``make mismatch`` took 940 s at six samples at a time, while ``make crossings`` ran beside it for its first 9 minutes.
+
+The model
+---------
+
+``diomix/model.py`` holds the equations and ``diomix/modelbench.py`` the model bench, the command bench ``model`` of ``signoff/diomix.toml``. At each corner the bench runs its own decks through the header and netlist that signoff hands it, so the core in them is Magic's extraction, and then runs the chain deck at the same corner for the comparison.
+
+- The limiter in place, with the LO running and the RF port terminated (40 ns, the last 20 LO periods), gives the gate offsets from vblo at 128 phases of one LO period. From them come the gate swing, the crossing level, the slope of the differential gate voltage at the crossings and the duty.
+- At each of the 128 phases, diomix_rf is held with its gates at that phase's offsets and run in .ac three times: from the 100 ohm source at 2.41 GHz, and from a differential test current at the IF at 2.41 GHz and at 10 MHz. The first two give each side's Norton current over v(rfp) - v(rfn), the port-referred transconductance g(phase), which carries the rfin divider and the loss at xp. The third gives the IF admittance at each phase.
+- gm is twice g at its largest, the on phase. The switching factor is k_sw = |c_-1|/((2/pi) g_on), with c_-1 the fundamental of g over the period, so a hard-switched quad gives 1 and the crossing, the finite slope and the duty are all inside it. R_L and C_IF come from the IF admittance averaged over the phases, because the IF node holds its voltage over an LO period and sees the mean conductance. The model's gain is CG = (2/pi) gm R_L k_sw over the IF pole at 10 MHz.
+- .noise runs with the quad at the on phase give each device's noise at the sidebands of the first, third, fifth and seventh LO harmonic. Referred to each side's Norton current by the IF impedance at the same frequency, the source, transconductor, switch and bias noise fold to the IF with the squared Fourier coefficients of g/g_on. The load and CMFB noise is taken from the same on phase at 10 MHz. A .noise run with both gates at the crossing level gives the switches' noise there. Its thermal part sets gamma for the switch term of the resistive-load formula, and its 1/f part is weighted by the mean pair transconductance 2I/(pi A), in which A is the sine-equivalent LO amplitude at the gates (the crossing slope over 2 pi f_LO). The bench fails if the load's res_high_po resistors make no noise, and these runs use the sparse solver, not KLU. NF_DSB is the whole output noise over the source's noise in the two sidebands at f_LO - f_IF and f_LO + f_IF.
+- A DC sweep of the core with its bias, the quad on and the IF pins held at their operating point, driven by a floating differential source of 50 ohm a side, gives the quad current against the EMF. A 7th-order fit over +-0.2 V gives a1 and a3, and IIP3 = 10 log(A^2/(8 x 100 ohm)/1 mW) with A^2 = (4/3)|a1/a3|. The intercept is then moved by the ratio of the drive at sp in DC to that at 2.41 GHz.
+- A sink and a switch of the core's sizes, alone at the mixer's operating point and at the crossing, give the tail current, the sinks' gm/Id and the switch's gm at the crossing. The LO feedthrough at one sigma is (4/pi) I sigma(dI/I) |Z_IF(f_LO)| over the 0.6 V peak LO, with sigma(dI/I) from the kit's Vt matching constant of nfet_01v8 (sw_mm_vth0, 3.356 mV um, with the kit's finger-size factors) for the sinks' drawn area. The quad's Vt mismatch acts at f_LO only through a duty error of the gate drive, and that term is included but is at least 50 dB below the sinks' term at every corner (worked out by hand from the bench's duty, slope and tail current). The kit has no mismatch of overlap capacitance, so the capacitive part of the feedthrough is not modelled.
+
+The switch term was derived again, because the reference notes' formula is partly garbled. A pair with transconductances g1 and g2 and a stiff tail gives a differential output current noise of 16kT gamma g1 g2/(g1 + g2), that is 8kT gamma G with G its differential transconductance. Averaged over a period of a sine LO of peak differential amplitude A, G has a mean of 2I/(pi A), with I the pair's tail current. Each pair therefore adds 8kT R_L (2 gamma R_L I/(pi A)) to the differential output, twice the term in "Gilbert-cell double balanced mixer (course notes)", section "Noise in current commutating mixers", where I is not defined. We use the derived form.
+
+The figures below are from ``signoff run signoff/diomix.toml`` on the extracted core. cg_chain is the chain deck's gain in the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cg_model (dB)
+     - cg_chain (dB)
+     - Error (dB)
+     - gm (mS)
+     - R_L (ohm)
+     - IF pole (MHz)
+     - k_sw
+     - NF_DSB (dB)
+     - IIP3 (dBm)
+     - LO feedthrough, one sigma (dB)
+   * - tt_027C_1v80
+     - 13.28
+     - 12.96
+     - 0.32
+     - 17.63
+     - 417
+     - 307
+     - 0.986
+     - 9.80
+     - 1.81
+     - -60.7
+   * - ss_n40C_1v62
+     - 13.00
+     - 12.75
+     - 0.25
+     - 15.10
+     - 475
+     - 274
+     - 0.979
+     - 10.03
+     - -2.13
+     - -61.7
+   * - ss_085C_1v62
+     - 12.66
+     - 12.33
+     - 0.33
+     - 15.00
+     - 467
+     - 272
+     - 0.965
+     - 10.48
+     - 1.28
+     - -62.2
+   * - ss_085C_1v62_rclow
+     - 10.72
+     - 10.32
+     - 0.39
+     - 17.56
+     - 328
+     - 378
+     - 0.937
+     - 11.13
+     - 4.17
+     - -60.4
+   * - ff_n40C_1v98
+     - 13.00
+     - 12.51
+     - 0.49
+     - 19.87
+     - 355
+     - 353
+     - 0.994
+     - 9.59
+     - 1.95
+     - -59.0
+   * - ff_085C_1v62_rclow
+     - 10.32
+     - 9.87
+     - 0.45
+     - 17.82
+     - 303
+     - 407
+     - 0.954
+     - 10.67
+     - 2.99
+     - -60.4
+
+Every row on the model is met at every corner: iip3 >= -8 dBm (worst -2.13 dBm at ss_n40C_1v62), nf_dsb <= 14 dB (worst 11.13 dB at ss_085C_1v62_rclow, which also meets the 12 dB stretch row) and model_gain_error <= 1 dB (worst 0.49 dB at ff_n40C_1v98). The model reads high at every corner, by 0.25 to 0.49 dB. The run took 569 s at -j 5 with another job on three cores, and one model bench takes about 100 s of one thread, 65 s of it the chain deck.
+
+The shares of the output noise at tt_027C_1v80 are 38.6 % transconductor (CG pair and sinks), 34.2 % load (PMOS and Rdiff), 11.2 % source, 7.5 % switch thermal term, 5.6 % switch 1/f, 2.9 % switches at the on phase and under 0.001 % bias and CMFB. At ss_085C_1v62_rclow, the corner of the highest noise figure, the two switch terms grow to 14.3 and 14.8 %, since the tail current is 2.0 mA there while the gate swing is the least (0.40 Vpp).
+
+With the Rdiff fault applied to a copy (``tests/faults/rdiff_half.patch``), one model bench at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB without it, a move of -5.34 dB, and the chain 7.75 dB, so the model follows the slip within 0.18 dB. R_L falls from 417 to 225 ohm. conversion_gain_typical catches the fault at 7.75 dB, 0.25 dB under its limit.
+
+Model gain 0.8 dB above the chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model took R_L from the IF admittance at the on phase alone and read 13.78 dB at tt against 12.96 dB in the chain. Near the crossing both switches of a pair conduct, and the IF impedance falls from 441 to 280 ohm a side for a few picoseconds twice a period. With 32 phases the dip was missed between samples. The fix was 128 phases and R_L from the admittance averaged over them (417 ohm at tt), which gives 13.28 dB.
+
+Switch noise taken as thermal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first noise estimate set gamma from the whole noise of the switches at the crossing at 10 MHz and read gamma = 14.3 and NF_DSB = 11.75 dB at tt. At 10 MHz the switches' noise is mostly 1/f. A slow noise voltage moves the crossings and reaches the output through the mean pair transconductance 2I/(pi A), not through the crossing's g, so weighting it as thermal noise overstated it about tenfold. ngspice gives each device's 1/f part apart, so the 1/f part now has its own term, and the thermal part gives gamma = 1.54 at tt.
+
+IIP3 fit that had not settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 7th-order fit over +-0.4 V read 0.13 dBm at ss_n40C_1v62 where fits over narrower spans and of higher order agree on 0.52 dBm (the source's common mode held in both). The fit now spans +-0.2 V, where orders 7 and 9 agree within 0.01 dB.
+
+Model IIP3 above the two-tone runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DC sweep's source tied to a fixed common mode the model read 3.97 dBm at tt, against -1.18 dBm in the two-tone transistor run (long records). The real source reaches the inputs through rfin only, so the inputs' common mode is free at the tones' difference frequency, where second-order products of the pair land. A floating source lowers the model's intercept by 2.2 dB, to 1.81 dBm at tt and -2.13 dBm at ss_n40C_1v62. The rest of the gap, 3.0 dB at tt and 1.9 dB at ss_n40C_1v62 (-3.98 dBm in the two-tone run), is not in any quasi-static sweep. In development decks at tt, the same DC sweep repeated at 32 frozen phases and weighted by the fundamental of the switching (which takes in the crossing) gave 1.46 dBm, and the IF load swept alone with a DC current had an intercept of about 14 dBm referred to the input. The remaining third-order products therefore come from the dynamics of the switching at RF, which a DC polynomial cannot hold. The model's iip3 is optimistic by 2 to 3 dB and the datasheet says so. Both the model and the transistor runs meet -8 dBm, the transistors with 4.0 dB to spare at the worst model corner.
+
+Model deck rows lost in its log
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice writes its notes (gmin stepping) to standard error and the echoed rows to standard output. Read from one stream, a note split an echoed row in two and that phase went missing. The bench now reads standard output alone and fails if any phase is missing. Its check that the devices' noise adds up to the total also passed on any values at first, because numpy's allclose has an absolute tolerance of 1e-8 by default, far above a noise density in V^2/Hz. The tolerance is now relative only, and a test case holds it.
