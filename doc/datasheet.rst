@@ -132,16 +132,25 @@ Every row is judged at the corners below, or at tt_027C_1v80 alone where the spe
 Results
 -------
 
-Every row of the specification is listed below with its worst figure over the corners and its figure at tt_027C_1v80. A stretch row is printed and gates nothing. Figures from the whole circuit are simulated with the core extracted and every other block as a schematic, although signoff labels them "schematic" in its own tables. The isolation rows take the worst of 20 fixed-seed mismatch samples. The model rows (IIP3, noise figure and the model's gain error) come from a model that is not built yet, so they show as not yet run.
+Every row of the specification is listed below with its worst figure over the corners and its figure at tt_027C_1v80. A stretch row is printed and gates nothing. Figures from the whole circuit are simulated with the core extracted and every other block as a schematic, although signoff labels them "schematic" in its own tables. The isolation rows take the worst of 20 fixed-seed mismatch samples. The model rows (IIP3, noise figure and the model's gain error) come from the Python model, whose parameters are taken from block simulations at the same corner on the extracted core (see Model below).
 
 .. include:: datasheet_table.rst
 
 Other figures of the same diomix run, chain testbench at tt_027C_1v80: the LO limiter draws 2.36 mA of the 9.86 mW, and the IF common mode sits 1.5 mV from vcm.
 
-Noise figure
-------------
+Model
+-----
 
-The noise figure rows (nf_dsb, and nf_dsb_stretch as a stretch) will be an estimate. ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the switching mixer cannot be simulated directly. The estimate is built from .noise runs at frozen LO phases, in which the quad is held in one DC state, and it is referred to the source's two sidebands (DSB). Every noise figure given for diomix is such an estimate.
+The Python model (``diomix/model.py``) turns block simulations at each corner into the datasheet's conversion gain, noise figure, IIP3 and LO feedthrough. Its command bench, ``model`` (``diomix/modelbench.py``), runs the blocks with the extracted core and then the chain at the same corner.
+
+- Conversion gain: CG = (2/pi) gm R_L k_sw over the IF pole. gm is port-referred (each side's current into the quad over v(rfp) - v(rfn) at 2.41 GHz with the quad at its on phase), so the input divider and the loss at the CG drains are inside it. k_sw is the fundamental of the transconductance at 128 frozen phases of the limiter's own gate waveform over that of a hard switch, and R_L and C_IF come from the IF admittance averaged over the same phases. The model reads 0.25 to 0.49 dB above the chain's gain (model_gain_error).
+- Noise: the resistive-load formula. The source, transconductor and bias noise fold from the sidebands of the first four odd LO harmonics, the load and CMFB noise adds at the IF, and the switches add the term 8kT R_L (2 gamma R_L I/(pi A)) a pair, with gamma from a .noise run at the LO crossing, plus their 1/f noise weighted by the mean pair transconductance 2I/(pi A). NF_DSB refers the whole output noise to the source's noise in its two sidebands.
+- IIP3: the cubic of a 7th-order fit to the transconductor's DC sweep (quad current against the EMF of a floating 100 ohm differential source), referred to the source's available power and moved to 2.41 GHz by the input divider.
+- LO feedthrough: the sinks' current mismatch commutated into the IF impedance at f_LO, from the kit's Vt matching constant for the sinks' drawn area, plus the quad's offsets acting through the LO duty error. It is printed at one sigma, -60.7 dB at tt_027C_1v80, and no row judges it.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the switching mixer cannot be simulated directly. The estimate is built from .noise runs at frozen LO phases, in which the quad is held in one DC state, and it is referred to the source's two sidebands (DSB). Every noise figure given for diomix is such an estimate.
+
+The model's IIP3 is 2 to 3 dB optimistic. The two-tone transistor runs of the long records give -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62, the model's worst corner, where the model gives 1.81 and -2.13 dBm. The rest of the third-order products come from the switching at RF, which a DC polynomial cannot hold. Use the two-tone figure for system planning. Both meet the -8 dBm limit.
 
 Plots
 -----
@@ -181,7 +190,7 @@ The mismatch figures below come from the mismatch record and the crossing figure
 - The quad gate swing follows the supply through a fixed capacitive divider. It spans 0.409 to 0.504 Vpp over the locked corners and 0.395 to 0.539 Vpp over the crossings, so it leaves the 0.4 to 0.5 Vpp budget at ff with a 1.98 V supply and at ff_085C_1v62_rclow. No row covers it, and the gain is met at each of these corners.
 - After a 100 ns supply ramp at ff_n40C_1v98 with res and cap high, the IF common mode is still 323 mV high 5 us after the ramp and settles within 10 us. No row covers settling time.
 - Input S11 is taken from an .ac run with the quad held at a frozen LO phase (and again at the LO crossing), not with the LO running.
-- IIP3, the noise figure and the model's gain error have no figure yet.
+- The noise figure is an estimate from .noise at frozen LO phases, and the model's IIP3 reads 2 to 3 dB above the two-tone transistor runs.
 - Only the core is drawn. The other blocks are schematics with estimated wire loads, and the core's extraction holds capacitance only, with no wire resistance or inductance.
 - The LO-to-IF isolation rows are held at tt_027C_1v80 only, over 20 samples, and the supply power at tt_027C_1v80 only.
 - The IP holds no logic and has no power-down mode or gain step.

@@ -26,7 +26,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - The port-to-sp divider and C_xp lose 0.5 to 1.4 dB at 2.41 GHz. A model whose gm comes from a DC sweep at sp reads high by about as much, against a 1 dB limit.
      - Binding row at risk (model_gain_error)
      - The model's transconductance is port-referred, from an .ac of diomix_rf at a frozen phase at 2.41 GHz. The DC sweep serves only the IIP3 polynomial.
-     - Not built yet: the model bench and its pytest case on a synthetic input network belong to the model, which is listed in signoff/pending.
+     - The model bench (``model`` in ``signoff/diomix.toml``) takes gm from the ratio of each side's Norton current to v(rfp) - v(rfn) at 2.41 GHz at 128 frozen phases, and ``tests/test_model.py`` holds the synthetic network (8 pF into 20 mS with 0.6 pF, 0.919 at 2.41 GHz). The bench reads 0.39 to 0.47 dB of divider loss and 0.43 to 0.96 dB at xp over the corners, and model_gain_error is 0.25 to 0.49 dB in ``signoff run signoff/diomix.toml`` (design notes, the model).
    * - R4
      - 40 ps LO edges at ss_085C need 4.9 to 8.6 mA in the limiter and bring the total near 24 mW.
      - Binding row at risk (supply_power)
@@ -36,7 +36,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - The model's own rows keep 5 to 10 dB of margin, so a slip planted in the model's inputs is never caught by a model row.
      - Blocks the planted-fault check
      - The slip is Rdiff typed at half its value. It moves the model's gain by about -5.6 dB and fails conversion_gain_typical on one chain run at tt.
-     - The fault entry rdiff_half in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml`` (7.75 dB at tt_027C_1v80, extracted core). The model's gain on the patched copy is not recorded yet, because the model is not built.
+     - The fault entry rdiff_half in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml`` (7.75 dB at tt_027C_1v80, extracted core). One model bench on the patched copy at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB, a move of -5.34 dB (design notes, the model).
    * - R6
      - An 8 pF rfin becomes 7.1 pF at cap low, and S11 at 0.8 GHz is -9 dB at ff_n40C_1v98, 1 dB inside the limit.
      - Costs margin (s11, s11_stretch)
@@ -61,7 +61,7 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - Plain ngspice without the kit's init (``set ngbehavior=hsa``) bins sky130 MOS by total width. The chain at tt read 10.90 dB that way against 11.30 dB under ``signoff sim``, and a limiter third stage of 6 um in four fingers stopped at ss and 85 C with a negative mobility, which the design notes and a comment gave as the reason for five fingers.
      - Wrong design decisions and notes
      - Development decks run through ``signoff sim``, which writes the kit's init into the run folder. The third stage is back to four fingers, and its note and comment give the true account.
-     - ``signoff sim signoff/diomix.toml lolim`` at the five locked corners with the four-finger stage: 77.5 ps rise, 72.0 ps fall and 49.99 % duty at ss_085C_1v62, and 2.35 mA at tt (design notes, limiter third stage). The model bench, which runs decks of its own, is not built yet.
+     - ``signoff sim signoff/diomix.toml lolim`` at the five locked corners with the four-finger stage: 77.5 ps rise, 72.0 ps fall and 49.99 % duty at ss_085C_1v62, and 2.35 mA at tt (design notes, limiter third stage). The model bench runs decks of its own under the init that signoff points it at, and each of their logs shows the hsa compatibility mode.
    * - R8
      - With the DDA's sense swapped, the operating point latches at four corners and the cmfb bench gives no figure, so cmfb_phase_margin errors instead of failing. At ff_n40C_1v98 the loop settles on its balanced point and the bench read 238.7 deg, which meets 45 deg.
      - Blocks the planted-fault check
@@ -71,9 +71,9 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - Each half of Rdiff keeps about 84 ohm in its heads, so Rdiff typed at half its length gives 7.30 dB at tt, only 0.7 dB under the limit, and a later gain increase lets the slip pass.
      - The model-moving fault can go uncaught
      - The slip is typed as exactly half the value, with w doubled on both halves.
-     - The fault entry rdiff_half in ``signoff/diomix.toml`` doubles w on both halves. Since Rdiff was raised to 490 ohm a half and the CG lengthened, ``signoff run signoff/diomix.toml`` reads 7.75 dB at tt_027C_1v80 on the extracted core with the slip, so it fails conversion_gain_typical, but by 0.25 dB only. The model bench on the patched copy is not built yet.
+     - The fault entry rdiff_half in ``signoff/diomix.toml`` doubles w on both halves. Since Rdiff was raised to 490 ohm a half and the CG lengthened, ``signoff run signoff/diomix.toml`` reads 7.75 dB at tt_027C_1v80 on the extracted core with the slip, so it fails conversion_gain_typical, but by 0.25 dB only. The model bench on the patched copy reads cg_model_db = 7.94 dB, 5.34 dB under the design's.
    * - R10
      - LO at the IF comes mostly from the sinks' current mismatch, about (4/pi)(I1 - I2)|Z_IF|. With the sinks in bias, a core bench fed by equal bench sinks sees only capacitive asymmetry, and the core's own isolation row could not fail.
      - The locked core row would test nothing
      - The sinks are in core. The coreiso bench runs the core with its own sinks, fed from bench replicas at the tt current density, with the product's rfin, load and CMFB cells around it and the LO at the quad gates.
-     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 52.95 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term comes with the model, which is not built yet.
+     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 52.95 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term, (4/pi) I sigma(dI/I) |Z_IF(f_LO)| with the kit's Vt matching constant, gives a feedthrough of -60.7 dB at one sigma at tt on the extracted core (design notes, the model).
