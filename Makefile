@@ -4,8 +4,9 @@ CONFIG := signoff/diomix.toml
 CORE_CONFIG := signoff/core.toml
 EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim
+RECORDS := record-twotone record-gain-if record-gain-lo record-isolation record-s11
 
-.PHONY: all main test pytest layout picture signoff $(BENCHES) coreiso opcheck crossings crossing-runs mismatch clean
+.PHONY: all main test pytest layout picture signoff $(BENCHES) coreiso opcheck crossings crossing-runs mismatch records $(RECORDS) plots clean
 
 all: main
 
@@ -102,6 +103,54 @@ mismatch:
 	  done; \
 	done; \
 	cat $(MISMATCH_OUT)/*/*/spec/table.md; exit $$status
+
+# LONG RECORDS
+# One signoff sim call a record into its own folder, then its CSV in doc/records/ from that folder.
+# The calls run one after the other, longest first, with RECORD_JOBS runs at a time.
+RECORD_CONFIG := benches/records.toml
+RECORD_OUT := build/signoff/records
+RECORD_JOBS ?= 2
+TWOTONE_CORNERS ?= tt_027C_1v80 ss_n40C_1v62
+TWOTONE_LEVELS := -35,-30,-25
+GAIN_IF_HZ := 1e6,2e6,5e6,10e6,20e6,50e6,100e6,150e6,200e6
+GAIN_LO_V := 0.3,0.4,0.5,0.6,0.7,0.8,0.9
+S11_CORNERS := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ss_085C_1v62_rclow,ff_n40C_1v98,ff_085C_1v62_rclow
+empty :=
+comma := ,
+space := $(empty) $(empty)
+
+# signoff sim exits non-zero when a row misses; the CSV is still written, and the make fails after it.
+define record_call
+	@mkdir -p $(RECORD_OUT)
+	@status=0; /usr/bin/time -f "$(1): %e s" -o $(RECORD_OUT)/$(1).time \
+	  signoff sim $(RECORD_CONFIG) $(2) -j $(RECORD_JOBS) --out $(RECORD_OUT)/$(1) \
+	  > $(RECORD_OUT)/$(1).log 2>&1 || status=1; \
+	  cat $(RECORD_OUT)/$(1).log $(RECORD_OUT)/$(1).time; \
+	  python3 -m diomix.records $(1) $(RECORD_OUT)/$(1) doc/records --config $(RECORD_CONFIG) || status=1; \
+	  exit $$status
+endef
+
+record-twotone:
+	$(call record_call,twotone,twotone --corner $(subst $(space),$(comma),$(strip $(TWOTONE_CORNERS))) --at pin_dbm=$(TWOTONE_LEVELS))
+
+record-gain-if:
+	$(call record_call,gain_if,gain_if --corner tt_027C_1v80 --at fif=$(GAIN_IF_HZ))
+
+record-gain-lo:
+	$(call record_call,gain_lo,gain_lo --corner tt_027C_1v80 --at lo_diff=$(GAIN_LO_V))
+
+record-isolation:
+	$(call record_call,isolation,iso --corner tt_027C_1v80 --samples 20)
+
+record-s11:
+	$(call record_call,s11_wide,s11_wide --corner $(S11_CORNERS))
+
+records:
+	@$(MAKE) --no-print-directory -k $(RECORDS)
+
+# DATASHEET PLOTS FROM doc/records/
+plots:
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .mixer import GATE_PINS, conversion_gain_db, isolation_db, worst_of
+from .mixer import GATE_PINS, conversion_gain_db, intercept_dbm, isolation_db, two_tone_levels, worst_of
 from .tones import window_mask, window_mean
 from .wrdata import read_wrdata
 
@@ -21,9 +21,10 @@ SOURCE_N = "v(xdut.xrf.xopen.sn)"
 
 @dataclass(frozen=True)
 class Bench:
-    window: float               # s, the end of the run
+    window: object              # s, the end of the run, or a function of the run parameters
     tones: dict                 # Hz
     columns: tuple
+    parameters: tuple = ()      # run parameters (signoff sim --at) that the figures need
 
 
 # BENCHES
@@ -52,6 +53,30 @@ COREISO = Bench(
     window=20e-9,
     tones={"lo": F_LO},
     columns=("time", "v(glp)", "v(gln)", "v(ifp)", "v(ifn)", "v(vcm)"),
+)
+
+
+# LONG RECORDS
+TWOTONE = Bench(
+    window=500e-9,
+    tones={"rf1": 2.41e9, "rf2": 2.412e9, "lo": F_LO},
+    columns=("time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"),
+    parameters=("pin_dbm",),
+)
+
+# The window holds one IF period at least, and never less than the chain's 100 ns.
+GAIN_IF = Bench(
+    window=lambda parameters: max(100e-9, 1 / parameters["fif"]),
+    tones={"lo": F_LO},
+    columns=("time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"),
+    parameters=("fif",),
+)
+
+GAIN_LO = Bench(
+    window=100e-9,
+    tones={"rf": 2.41e9, "lo": F_LO, "if": 10e6},
+    columns=("time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"),
+    parameters=("lo_diff",),
 )
 
 
@@ -111,11 +136,40 @@ def coreiso_figures(wave, t0, t1, vdd):
     return {"iso_db": iso_db, "vcm_err_mv": common_mode_error_mv(wave, t0, t1)}
 
 
+def twotone_figures(wave, t0, t1, vdd, pin_dbm):
+    tones = TWOTONE.tones
+    levels = two_tone_levels(wave, tones["rf1"], tones["rf2"], tones["lo"], t0, t1)
+    low = intercept_dbm(pin_dbm, levels.fund_low_db, levels.im3_low_db)
+    high = intercept_dbm(pin_dbm, levels.fund_high_db, levels.im3_high_db)
+    return {
+        "fund_low_dbv": levels.fund_low_db,
+        "fund_high_dbv": levels.fund_high_db,
+        "im3_low_dbv": levels.im3_low_db,
+        "im3_high_dbv": levels.im3_high_db,
+        "iip3_low_dbm": low,
+        "iip3_high_dbm": high,
+        "iip3_dbm": worst_of({"low": low, "high": high}, "min").value,
+    }
+
+
+def gain_if_figures(wave, t0, t1, vdd, fif):
+    f_lo = GAIN_IF.tones["lo"]
+    return {"cg_db": conversion_gain_db(wave, f_lo + fif, f_lo, t0, t1)}
+
+
+def gain_lo_figures(wave, t0, t1, vdd, lo_diff):
+    tones = GAIN_LO.tones
+    return {"cg_db": conversion_gain_db(wave, tones["rf"], tones["lo"], t0, t1, tones.values())}
+
+
 BENCHES = {
     "chain": (CHAIN, chain_figures),
     "ifbw": (IFBW, ifbw_figures),
     "iso": (ISO, iso_figures),
     "coreiso": (COREISO, coreiso_figures),
+    "twotone": (TWOTONE, twotone_figures),
+    "gain_if": (GAIN_IF, gain_if_figures),
+    "gain_lo": (GAIN_LO, gain_lo_figures),
 }
 
 
@@ -137,7 +191,24 @@ def startup_figures(log_text):
     return {"iref_pct": ratio}
 
 
-def figures(bench, run_dir, vdd=None):
+def run_parameters(bench, environ):
+    """The run parameters that a bench needs, from SIGNOFF_<NAME> as signoff sim --at sets them."""
+    if bench not in BENCHES:
+        return {}
+    parameters = {}
+    for name in BENCHES[bench][0].parameters:
+        key = f"SIGNOFF_{name.upper()}"
+        text = environ.get(key)
+        if not text:
+            raise ValueError(f"{key} is not set")
+        try:
+            parameters[name] = float(text)
+        except ValueError:
+            raise ValueError(f"{key} {text!r} is not a number") from None
+    return parameters
+
+
+def figures(bench, run_dir, vdd=None, parameters=None):
     """Figures of one bench run, read from RUN_DIR/BENCH.txt and measured over its last window."""
     if bench == "startup":
         log = Path(run_dir) / "run.log"
@@ -145,9 +216,17 @@ def figures(bench, run_dir, vdd=None):
             raise ValueError(f"{log} is missing")
         return startup_figures(log.read_text(errors="replace"))
     setup, measure = BENCHES[bench]
+    parameters = dict(parameters or {})
+    missing = [name for name in setup.parameters if name not in parameters]
+    if missing:
+        raise ValueError(f"run parameter {', '.join(missing)} is not given")
+    if not all(math.isfinite(parameters[name]) for name in setup.parameters):
+        raise ValueError("a run parameter is not finite")
+
     wave = read_wrdata(Path(run_dir) / f"{bench}.txt", columns=setup.columns)
+    window = setup.window(parameters) if callable(setup.window) else setup.window
     t1 = float(wave.time[-1])
-    result = measure(wave, t1 - setup.window, t1, vdd)
+    result = measure(wave, t1 - window, t1, vdd, **{name: parameters[name] for name in setup.parameters})
 
     bad = [name for name, value in result.items() if not math.isfinite(value)]
     if bad:
@@ -172,7 +251,7 @@ def main(argv=None, environ=None):
             vdd = float(vdd_text) if vdd_text else None
         except ValueError:
             raise ValueError(f"SIGNOFF_VDD {vdd_text!r} is not a number") from None
-        result = figures(args.bench, run_dir, vdd)
+        result = figures(args.bench, run_dir, vdd, run_parameters(args.bench, environ))
     except ValueError as error:
         print(f"diomix.post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -36,11 +36,12 @@ class Waveform:
         return self.data[:, 0]
 
 
-def read_wrdata(path, columns=(), min_rows=3):
+def read_wrdata(path, columns=(), min_rows=3, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Every column named in columns must be present. Raises WaveformError for
-    any file that cannot be trusted as a complete run.
+    Every column named in columns must be present, and the first column must
+    be scale ("frequency" for an .ac run). Raises WaveformError for any file
+    that cannot be trusted as a complete run.
     """
     path = Path(path)
     try:
@@ -65,8 +66,8 @@ def read_wrdata(path, columns=(), min_rows=3):
     names = lines[0].split()
     if not names or all(NUMBER.fullmatch(name) for name in names):
         raise WaveformError(f"{path}: no header line")
-    if names[0] != "time":
-        raise WaveformError(f"{path}: header starts with {names[0]!r}, not 'time'")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: header starts with {names[0]!r}, not {scale!r}")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise WaveformError(f"{path}: header repeats {', '.join(repeated)}")
@@ -91,7 +92,7 @@ def read_wrdata(path, columns=(), min_rows=3):
     data = np.array(rows, dtype=float)
     backward = np.flatnonzero(np.diff(data[:, 0]) <= 0)
     if backward.size:
-        raise WaveformError(f"{path}:{backward[0] + 3}: time does not increase")
+        raise WaveformError(f"{path}:{backward[0] + 3}: {scale} does not increase")
 
     missing = [name for name in columns if name not in names]
     if missing:

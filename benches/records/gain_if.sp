@@ -1,0 +1,46 @@
+diomix conversion gain against IF: RF at 2.4 GHz + fif, 2.4 GHz LO
+.include cells/diomix.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddlo vddlo 0 {vdd}
+vcm vcm 0 0.9
+
+* RUN LENGTH
+* 150 ns of settling, then one IF period or 100 ns, whichever is longer
+.param f_if = {fif}
+.param tstop = {150n + max(100n, 1 / f_if)}
+.csparam tstop = {tstop}
+
+* RF SOURCE
+* -30 dBm available from 100 ohm differential, 14 mV peak EMF per side
+vrfp rfsp 0 sin(0 14m {2.4g + f_if})
+vrfn rfsn 0 sin(0 -14m {2.4g + f_if})
+rsp rfsp rfp 50
+rsn rfsn rfn 50
+
+* LO SOURCE
+* 600 mV peak differential, 50 ohm per side
+vlop losp 0 sin(0 0.3 2.4g)
+vlon losn 0 sin(0 -0.3 2.4g)
+rlp losp lop 50
+rln losn lon 50
+
+* IF LOAD
+cip ifp 0 1p
+rip ifp 0 10k
+cin ifn 0 1p
+rin ifn 0 10k
+
+xdut rfp rfn lop lon ifp ifn vcm vdd vddlo 0 diomix
+
+.control
+save v(rfp) v(rfn) v(ifp) v(ifn)
+tran 5p $&tstop 150n
+linearize
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata gain_if.txt v(rfp) v(rfn) v(ifp) v(ifn)
+.endc
+.end
