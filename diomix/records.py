@@ -82,6 +82,11 @@ def core_of(runs):
     return cores.pop()
 
 
+def corner_order(corner):
+    """Typical corner first, then the others by name."""
+    return (not corner.startswith("tt_"), corner)
+
+
 def corners_of(runs):
     return list(dict.fromkeys(run["corner"] for run in runs))
 
@@ -111,7 +116,7 @@ def title(kind, out_dir, config, bench, corners, core):
 # RECORDS
 def twotone_record(out_dir, config):
     runs = bench_runs(out_dir, "twotone", "pin_dbm")
-    runs.sort(key=lambda run: (run["corner"], run["parameters"]["pin_dbm"]))
+    runs.sort(key=lambda run: (corner_order(run["corner"]), run["parameters"]["pin_dbm"]))
     corners = corners_of(runs)
     name = title("twotone", out_dir, config, "twotone", corners, core_of(runs))
     levels = ["fund_low_dbv", "fund_high_dbv", "im3_low_dbv", "im3_high_dbv", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"]
@@ -157,7 +162,7 @@ def twotone_record(out_dir, config):
 
 def gain_record(kind, parameter, column, scale, out_dir, config):
     runs = bench_runs(out_dir, kind, parameter)
-    runs.sort(key=lambda run: (run["corner"], run["parameters"][parameter]))
+    runs.sort(key=lambda run: (corner_order(run["corner"]), run["parameters"][parameter]))
     name = title(kind, out_dir, config, kind, corners_of(runs), core_of(runs))
     rows = [
         [run["corner"], f"{run['parameters'][parameter] * scale:g}", number(run["figures"]["cg_db"], 3)]
@@ -169,7 +174,7 @@ def gain_record(kind, parameter, column, scale, out_dir, config):
 
 def isolation_record(out_dir, config):
     runs = bench_runs(out_dir, "iso", "sample")
-    runs.sort(key=lambda run: (run["corner"], run["seed"] if run["seed"] is not None else -1))
+    runs.sort(key=lambda run: (corner_order(run["corner"]), run["seed"] if run["seed"] is not None else -1))
     if any(run["seed"] is None for run in runs):
         raise RecordError("a mismatch run carries no seed")
     name = title("isolation", out_dir, config, "iso", corners_of(runs), core_of(runs))
@@ -195,7 +200,7 @@ def band_worst(freqs, values):
 
 
 def s11_record(out_dir, config):
-    runs = run_folders(out_dir, "s11_wide")
+    runs = sorted(run_folders(out_dir, "s11_wide"), key=lambda run: corner_order(run.name))
     headers = [run_header(run) for run in runs]
     corners = [run.name for run in runs]
     core = core_of(headers)

@@ -290,7 +290,7 @@ def test_s11_record(tmp_path):
     assert worst["tt_027C_1v80"] == pytest.approx([band, wide, band - 0.5, wide - 0.5], abs=1e-3)
     assert worst["ss_n40C_1v62"][0] == pytest.approx(band + 1.0, abs=1e-3)
     curve = files["s11.csv"].splitlines()
-    assert curve[1] == "freq_ghz,ss_n40C_1v62,tt_027C_1v80"
+    assert curve[1] == "freq_ghz,tt_027C_1v80,ss_n40C_1v62"
     assert len(curve) == 2 + 101
 
 
