@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import io
 import sys
 from pathlib import Path
 
 import matplotlib
+from PIL import Image, PngImagePlugin
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+plt.rcParams.update({"axes.titlesize": 10, "axes.labelsize": 9, "xtick.labelsize": 8, "ytick.labelsize": 8})
 
 DOC = Path(__file__).resolve().parent
 GENERATOR = "doc/plots.py"
@@ -64,8 +68,15 @@ def save(figure, name, sources):
     figure.text(0.01, 0.01, caption, fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     path = Folders.out / name
-    figure.savefig(path, dpi=DPI, metadata={"Software": GENERATOR, "Source": caption})
+
+    # A palette of 128 colours keeps the busiest plot near half its RGBA size.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", GENERATOR)
+    info.add_text("Source", caption)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, pnginfo=info, optimize=True)
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
@@ -78,7 +89,7 @@ def plot_gain_if():
     axes.semilogx(freqs, gain, "o-", color="C0")
     axes.set_xlabel("IF (MHz), LO at 2.4 GHz")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title(f"Conversion gain against IF, {rows[0]['corner']}, -30 dBm, {netlist_words(title)}")
+    axes.set_title(f"Conversion gain against IF, {rows[0]['corner']}, -30 dBm RF, {netlist_words(title)}")
     axes.grid(True, which="both", alpha=0.3)
     save(figure, "plot_gain_if.png", ["gain_if.csv"])
 
@@ -90,6 +101,11 @@ def plot_gain_lo():
     figure, axes = new_figure()
     axes.plot(amplitude, gain, "o-", color="C0")
     axes.axvline(0.6, color="0.5", linestyle=":", label="0.6 V of the chain bench")
+
+    # The limiter makes the gain nearly flat, so the axis spans 2 dB at least.
+    middle = (max(gain) + min(gain)) / 2
+    half = max(1.0, (max(gain) - min(gain)) / 2 + 0.2)
+    axes.set_ylim(middle - half, middle + half)
     axes.set_xlabel("LO amplitude at lop-lon (V peak differential)")
     axes.set_ylabel("Conversion gain (dB)")
     axes.set_title(f"Conversion gain against LO amplitude, {rows[0]['corner']}, {netlist_words(title)}")
@@ -156,12 +172,13 @@ def plot_isolation():
     axes.bar(samples, iso, color="C0", width=0.6)
     axes.axhline(ISOLATION_LIMIT_DB, color="red", linestyle="--", linewidth=1, label="limit 35 dB")
     axes.set_xticks(samples)
+    axes.set_ylim(0, max(100.0, max(iso) + 10))
     axes.tick_params(axis="x", labelsize=7)
     axes.set_xlabel("Mismatch sample")
     axes.set_ylabel("LO-to-IF isolation (dB)")
     axes.set_title(f"LO-to-IF isolation, {rows[0]['corner']}, {len(iso)} samples, {netlist_words(title)}")
     axes.grid(True, axis="y", alpha=0.3)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="upper right", fontsize=8)
     save(figure, "plot_isolation.png", ["isolation.csv"])
 
 
