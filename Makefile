@@ -106,7 +106,7 @@ mismatch:
 
 # LONG RECORDS
 # One signoff sim call a record into its own folder, then its CSV in doc/records/ from that folder.
-# The calls run one after the other, longest first, with RECORD_JOBS runs at a time.
+# The calls run one after the other, the longer ones first, with RECORD_JOBS runs at a time.
 RECORD_CONFIG := benches/records.toml
 RECORD_OUT := build/signoff/records
 RECORD_JOBS ?= 2

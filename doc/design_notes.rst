@@ -553,3 +553,265 @@ Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) 
 The gain at ss_085C_1v62_rclow spreads most. Over the samples it falls as the supply power rises, since mismatch in bias moves the core current (the section on the gain at ff_085C_1v62_rclow gives the cause and the choice of CG length), and sample 11 draws 1.8 mW more than the nominal run. The same seeds on the schematic core gave 9.79 dB at worst and a sigma of 0.28 dB, so the extracted core, whose fingers each draw their own mismatch, met a rarer draw in sample 11. No row judges the gain over mismatch, and 8.62 dB meets the 8 dB limit. Narrowing the spread of the core current is work for the bias block.
 
 One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 with the machine otherwise idle, against 22 to 26 s with the schematic core, and one lolim run about 9 s. The whole ``make mismatch`` took 940 s at six samples at a time, while ``make crossings`` ran beside it for its first 9 minutes.
+
+Long records
+------------
+
+Five records take too long for CI and are made by hand. ``make records`` runs their targets one after the other, the longer ones first. Each target makes one ``signoff sim`` call on ``benches/records.toml`` into its own folder under ``build/signoff/records/``, two runs at a time (``RECORD_JOBS``), and ``python3 -m diomix.records`` then reads the run folders and writes the figures to ``doc/records/``. The first line of each CSV file names that command, the configuration, the bench, the corners and whether the core was extracted, which the collector reads from the run folders. When a call or the collection fails, the target prints what it has and the make fails. ``make plots`` draws the datasheet plots in ``doc/`` from these files with ``doc/plots.py``.
+
+``benches/records.toml`` includes ``signoff/diomix.toml`` and adds four decks in ``benches/records/``. They keep the chain bench's 100 ohm differential RF source, the LO from 50 ohm a side, 10 kohm and 1 pF on each IF pin, the 5 ps step and 150 ns of settling, and each window holds whole periods of every tone. The isolation record runs the iso bench unchanged. Every figure below is from the extracted core (capacitance only) with the CG at 0.165 um and Rdiff at 490 ohm a half, and every other block is a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Bench
+     - Corners
+     - Runs
+     - Time (s)
+   * - ``make record-twotone``
+     - twotone
+     - tt_027C_1v80, ss_n40C_1v62
+     - 6
+     - 565
+   * - ``make record-gain-if``
+     - gain_if
+     - tt_027C_1v80
+     - 9
+     - 583
+   * - ``make record-gain-lo``
+     - gain_lo
+     - tt_027C_1v80
+     - 7
+     - 285
+   * - ``make record-isolation``
+     - iso, 20 mismatch samples
+     - tt_027C_1v80
+     - 20
+     - 206
+   * - ``make record-s11``
+     - s11_wide
+     - the six corners of ``signoff/diomix.toml``
+     - 6
+     - 87
+
+The times are wall-clock at two runs at a time, with other simulations sharing the machine. No run failed and no record misses a limit.
+
+Two-tone test
+~~~~~~~~~~~~~
+
+Two RF tones at 2.410 and 2.412 GHz with equal levels meet the 2.4 GHz LO. The fundamentals land at 10 and 12 MHz and the third-order products at 8 MHz (2 f1 - f2) and 14 MHz (2 f2 - f1). The window is the last 500 ns of a 650 ns run. The input level is the available power of each tone from the 100 ohm source (``pin_dbm``, set with ``--at``), and the output levels are in dB of 1 V peak across ifp and ifn. For each product the intercept is P_in + (P_fund - P_IM3)/2, taken with the fundamental beside it, and the lower of the two is reported. The extrapolated intercept is the crossing of a 1:1 line and a 3:1 line, each fitted to the three levels for its offset only, which equals the mean of the single-level intercepts. The corners come from the make variable ``TWOTONE_CORNERS``. ss_n40C_1v62 stands in for the model's worst iip3 corner until the model names it.
+
+We took -35, -30 and -25 dBm. A schematic run of the same bench at tt_027C_1v80 from -40 to -20 dBm (``--schematic``) gave an IM3 slope of 3.00 between -40 and -35 dBm, and the single-level intercept stayed within 0.1 dB up to -30 dBm but fell by 0.75 dB at -20 dBm, where higher-order terms start to bend the curve. On the extracted core at -35 dBm the products lie at -96.7 dBV (tt) and -90.5 dBV (ss_n40C_1v62), while IF bins that carry no product (4 and 18 MHz) read -139 to -148 dBV, so the products stand about 49 dB clear of the numerical floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P_in (dBm)
+     - Fundamental, 10 / 12 MHz (dBV)
+     - IM3, 8 / 14 MHz (dBV)
+     - IIP3, lower (dBm)
+   * - tt_027C_1v80
+     - -35
+     - -28.80 / -28.81
+     - -96.70 / -96.76
+     - -1.05
+   * - tt_027C_1v80
+     - -30
+     - -23.83 / -23.83
+     - -81.57 / -81.64
+     - -1.13
+   * - tt_027C_1v80
+     - -25
+     - -18.90 / -18.90
+     - -66.15 / -66.24
+     - -1.37
+   * - ss_n40C_1v62
+     - -35
+     - -28.43 / -28.43
+     - -90.53 / -90.51
+     - -3.96
+   * - ss_n40C_1v62
+     - -30
+     - -23.47 / -23.47
+     - -75.53 / -75.51
+     - -3.98
+   * - ss_n40C_1v62
+     - -25
+     - -18.58 / -18.59
+     - -60.62 / -60.60
+     - -4.00
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fundamental slope
+     - IM3 slope, 8 / 14 MHz
+     - Extrapolated IIP3, 8 / 14 MHz (dBm)
+     - OIP3 (dBV)
+   * - tt_027C_1v80
+     - 0.990
+     - 3.055 / 3.052
+     - -1.18 / -1.15
+     - 4.97
+   * - ss_n40C_1v62
+     - 0.985
+     - 2.990 / 2.992
+     - -3.97 / -3.98
+     - 2.52
+
+The lower intercept is -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62. The cold slow corner is the lower one, as the linearity budget of the architecture expects, because the constant-gm bias runs the CG pair at its least current there and nearest weak inversion. The hand estimate in that budget was -3.6 to +7 dBm, and ss_n40C_1v62 falls 0.4 dB below its low end. At tt the single-level intercept drifts down by 0.3 dB from -35 to -25 dBm and the IM3 slope is 3.05, so higher-order terms already add to the products at -25 dBm. These are transistor figures. The specification's iip3 row judges the model's iip3_dbm, and this record is to be compared with that figure once the model is built.
+
+Conversion gain against IF
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RF tone is stepped so that the IF runs from 1 to 200 MHz with the LO fixed at 2.4 GHz, at -30 dBm and tt_027C_1v80. The window is one IF period or 100 ns, whichever is longer, so the 1, 2 and 5 MHz runs last 1150, 650 and 350 ns and the others 250 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IF (MHz)
+     - RF (GHz)
+     - Gain (dB)
+     - Against 10 MHz (dB)
+   * - 1
+     - 2.401
+     - 12.961
+     - +0.004
+   * - 2
+     - 2.402
+     - 12.961
+     - +0.004
+   * - 5
+     - 2.405
+     - 12.960
+     - +0.003
+   * - 10
+     - 2.410
+     - 12.957
+     - 0
+   * - 20
+     - 2.420
+     - 12.945
+     - -0.012
+   * - 50
+     - 2.450
+     - 12.861
+     - -0.096
+   * - 100
+     - 2.500
+     - 12.576
+     - -0.381
+   * - 150
+     - 2.550
+     - 12.139
+     - -0.818
+   * - 200
+     - 2.600
+     - 11.591
+     - -1.366
+
+The 10 MHz figure is the chain bench's 12.96 dB. Below 20 MHz the gain is flat to within 0.02 dB. A single pole at 329 MHz fits both the 150 and the 200 MHz figures, inside the 270 to 400 MHz that the bandwidth budget gives.
+
+Conversion gain against LO amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO source is stepped from 0.3 to 0.9 V peak differential at lop-lon (half of it a side, 50 ohm a side), with the RF at 2.41 GHz and the IF at 10 MHz, at tt_027C_1v80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (V peak differential)
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.6
+     - 0.7
+     - 0.8
+     - 0.9
+   * - Gain (dB)
+     - 12.973
+     - 12.966
+     - 12.960
+     - 12.957
+     - 12.956
+     - 12.956
+     - 12.957
+
+The gain moves by 0.017 dB over the whole range, because the limiter squares the LO and sets the gate swing from its own supply. Nothing below 0.3 V was run, so this record does not show where the limiter stops restoring the swing.
+
+Input S11 from 0.5 to 3 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/records/s11_wide.sp`` is the s11 bench with its two .ac sweeps widened to 0.5 to 3 GHz in 25 MHz steps, which hold every point of the s11 bench's 50 MHz grid. It prints the worst S11 in 0.8 to 2.5 GHz and over the whole sweep, and writes both curves. ``doc/records/s11.csv`` holds the frozen-phase curve of each corner, and ``doc/records/s11_worst.csv`` the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frozen phase, 0.8 to 2.5 GHz (dB)
+     - Frozen phase, 0.5 to 3 GHz (dB)
+     - Crossing, 0.8 to 2.5 GHz (dB)
+     - Crossing, 0.5 to 3 GHz (dB)
+   * - tt_027C_1v80
+     - -11.74
+     - -10.51
+     - -11.70
+     - -10.71
+   * - ss_n40C_1v62
+     - -10.67
+     - -9.72
+     - -10.46
+     - -9.52
+   * - ss_085C_1v62
+     - -10.87
+     - -9.94
+     - -10.76
+     - -9.82
+   * - ss_085C_1v62_rclow
+     - -11.43
+     - -9.46
+     - -11.46
+     - -9.79
+   * - ff_n40C_1v98
+     - -11.64
+     - -9.30
+     - -11.81
+     - -9.49
+   * - ff_085C_1v62_rclow
+     - -11.71
+     - -9.40
+     - -11.90
+     - -9.70
+
+In the band the figures are those of the s11 row (worst -10.67 dB at ss_n40C_1v62). Every corner stays below -8 dB over the whole 0.5 to 3 GHz, and below -10 dB in the band only. Outside the band S11 rises toward both ends. The corners with capacitors low are worst at 0.5 GHz (-9.30 dB at ff_n40C_1v98), where the reactance of the rfin series capacitors grows, and the corners with resistors and capacitors high are worst at 3 GHz (-9.72 dB at ss_n40C_1v62).
+
+Isolation samples
+~~~~~~~~~~~~~~~~~
+
+The iso bench runs 20 fixed-seed mismatch samples at tt_027C_1v80 (sample k with ``.option seed=k``), the lo_if_isolation row's own setting. ``doc/records/isolation.csv`` holds iso_db for each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Least (sample 12)
+     - 54.12 dB
+   * - Median
+     - 65.22 dB
+   * - Greatest (sample 9)
+     - 87.45 dB
+   * - Samples under 60 dB
+     - 6 (1, 5, 8, 10, 12, 14)
+   * - Limit
+     - >= 35 dB
+
+Every sample meets the 35 dB limit by 19 dB or more. The least sample is the one that ``signoff run signoff/diomix.toml`` reports for the row (54.12 dB), as both use the same seeds.
+
+Datasheet plots
+~~~~~~~~~~~~~~~
+
+``make plots`` runs ``doc/plots.py``, which reads ``doc/records/*.csv`` and writes ``doc/plot_gain_if.png``, ``doc/plot_gain_lo.png``, ``doc/plot_s11.png``, ``doc/plot_twotone.png`` and ``doc/plot_isolation.png`` at 640 by 400 pixels, each under 20 kB. Each picture carries a caption line and PNG text fields that name the script and its CSV files. ``doc/plot_noise.png`` is drawn from ``doc/records/noise_contributions.csv`` (columns ``group`` and ``share``), which the model is to write. Until then the default run says that it did not draw it, and ``python3 doc/plots.py noise`` fails.
