@@ -227,6 +227,12 @@ def test_gain_lo(tmp_path):
     assert done.returncode == 0, done.stderr
     assert float(done.stdout.split(" = ")[1]) == pytest.approx(6.0, abs=1e-3)
 
+    text = (tmp_path / "gain_lo.txt").read_text()
+    (tmp_path / "gain_lo.txt").write_text(text[:len(text) // 2])
+    truncated = run_post("gain_lo", tmp_path, lo_diff=0.3)
+    assert truncated.returncode != 0
+    assert truncated.stdout == ""
+
 
 # RUN FOLDERS
 def test_twotone_record(tmp_path):
