@@ -557,7 +557,7 @@ One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 wit
 Long records
 ------------
 
-Five records take too long for CI and are made by hand. ``make records`` runs their targets one after the other, the longer ones first. Each target makes one ``signoff sim`` call on ``benches/records.toml`` into its own folder under ``build/signoff/records/``, two runs at a time (``RECORD_JOBS``), and ``python3 -m diomix.records`` then reads the run folders and writes the figures to ``doc/records/``. The first line of each CSV file names that command, the configuration, the bench, the corners and whether the core was extracted, which the collector reads from the run folders. When a call or the collection fails, the target prints what it has and the make fails. ``make plots`` draws the datasheet plots in ``doc/`` from these files with ``doc/plots.py``.
+Five records take too long for CI and are made by hand. ``make records`` runs their targets one after the other, the longer ones first. Each target makes one ``signoff sim`` call on ``benches/records.toml`` into its own folder under ``build/signoff/records/``, two runs at a time (``RECORD_JOBS``), and ``python3 -m diomix.records`` then reads the run folders and writes the figures to ``doc/records/``. The first line of each CSV file names that command, the configuration, the bench, the corners and whether the core was extracted. The collector reads the core's netlist from the cells file of each run, because ``signoff sim`` labels every row of this configuration "on the schematic" whatever it simulated, and it refuses a record whose runs mix the two. When a call or the collection fails, the target prints what it has and the make fails. ``make plots`` draws the datasheet plots in ``doc/`` from these files with ``doc/plots.py``.
 
 ``benches/records.toml`` includes ``signoff/diomix.toml`` and adds four decks in ``benches/records/``. They keep the chain bench's 100 ohm differential RF source, the LO from 50 ohm a side, 10 kohm and 1 pF on each IF pin, the 5 ps step and 150 ns of settling, and each window holds whole periods of every tone. The isolation record runs the iso bench unchanged. Every figure below is from the extracted core (capacitance only) with the CG at 0.165 um and Rdiff at 490 ohm a half, and every other block is a schematic.
 
@@ -630,7 +630,7 @@ We took -35, -30 and -25 dBm. A schematic run of the same bench at tt_027C_1v80 
    * - ss_n40C_1v62
      - -35
      - -28.43 / -28.43
-     - -90.53 / -90.51
+     - -90.52 / -90.51
      - -3.96
    * - ss_n40C_1v62
      - -30
