@@ -573,29 +573,29 @@ Five records take too long for CI and are made by hand. ``make records`` runs th
      - twotone
      - tt_027C_1v80, ss_n40C_1v62
      - 6
-     - 565
+     - 487
    * - ``make record-gain-if``
      - gain_if
      - tt_027C_1v80
      - 9
-     - 583
+     - 536
    * - ``make record-gain-lo``
      - gain_lo
      - tt_027C_1v80
      - 7
-     - 285
+     - 322
    * - ``make record-isolation``
      - iso, 20 mismatch samples
      - tt_027C_1v80
      - 20
-     - 206
+     - 210
    * - ``make record-s11``
      - s11_wide
      - the six corners of ``signoff/diomix.toml``
      - 6
-     - 87
+     - 95
 
-The times are wall-clock at two runs at a time, with other simulations sharing the machine. No run failed and no record misses a limit.
+The times are wall-clock from one ``make records`` (1662 s in all), two runs at a time, with other simulations sharing the machine. An earlier pass of each target gave the same CSV files to the last digit. No run failed and no record misses a limit.
 
 Two-tone test
 ~~~~~~~~~~~~~
