@@ -662,7 +662,7 @@ We took -35, -30 and -25 dBm. A schematic run of the same bench at tt_027C_1v80 
      - -3.97 / -3.98
      - 2.52
 
-The lower intercept is -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62. The cold slow corner is the lower one, as the linearity budget of the architecture expects, because the constant-gm bias runs the CG pair at its least current there and nearest weak inversion. The hand estimate in that budget was -3.6 to +7 dBm, and ss_n40C_1v62 falls 0.4 dB below its low end. At tt the single-level intercept drifts down by 0.3 dB from -35 to -25 dBm and the IM3 slope is 3.05, so higher-order terms already add to the products at -25 dBm. These are transistor figures. The specification's iip3 row judges the model's iip3_dbm, and this record is to be compared with that figure once the model is built.
+The lower intercept is -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62. The cold slow corner is the lower one, as the linearity budget of the diomix architecture (section Budgets) expects, because the constant-gm bias runs the CG pair at its least current there and nearest weak inversion. The hand estimate in that budget was -3.6 to +7 dBm, and ss_n40C_1v62 falls 0.4 dB below its low end. At tt the single-level intercept drifts down by 0.3 dB from -35 to -25 dBm and the IM3 slope is 3.05, so higher-order terms already add to the products at -25 dBm. These are transistor figures. The specification's iip3 row judges the model's iip3_dbm, and this record is to be compared with that figure once the model is built.
 
 Conversion gain against IF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -713,7 +713,7 @@ The RF tone is stepped so that the IF runs from 1 to 200 MHz with the LO fixed a
      - 11.591
      - -1.366
 
-The 10 MHz figure is the chain bench's 12.96 dB. Below 20 MHz the gain is flat to within 0.02 dB. A single pole at 329 MHz fits both the 150 and the 200 MHz figures, inside the 270 to 400 MHz that the bandwidth budget gives.
+The 10 MHz figure is the chain bench's 12.96 dB. Below 20 MHz the gain is flat to within 0.02 dB. A single pole at 329 MHz fits both the 150 and the 200 MHz figures, inside the 270 to 400 MHz that the IF bandwidth budget of the same section gives.
 
 Conversion gain against LO amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
