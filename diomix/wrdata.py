@@ -39,10 +39,10 @@ class Waveform:
 def read_wrdata(path, columns=(), min_rows=3, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    The first column is the run's scale (time, or the swept source of a DC
-    run), and must increase. Every column named in columns must be present.
-    Raises WaveformError for
-    any file that cannot be trusted as a complete run.
+    Every column named in columns must be present, and the first column must
+    be scale ("frequency" for an .ac run, the swept source for a DC run) and
+    must increase. Raises WaveformError for any file
+    that cannot be trusted as a complete run.
     """
     path = Path(path)
     try:
