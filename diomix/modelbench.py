@@ -603,6 +603,7 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
     output = {
         name: abs(2 * z_side) ** 2 * model.folded_noise(s_current[name], coefficients) for name in rf_side
     }
+    output["switches_on"] = output.pop("switches")
     source_sidebands = abs(2 * z_side) ** 2 * model.folded_noise({1: s_current["source"][1]}, coefficients)
 
     if_on = device_noise(raw["if_on"])
@@ -622,7 +623,7 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
     g_cross = devices["switch_gm"]
     kt = model.BOLTZMANN * model.kelvin(celsius)
     gamma = (cross - cross_flicker) / (16 * kt * g_cross)
-    output["switching"] = model.switch_noise(gamma, abs(z_side), i_tail, a_lo, celsius)
+    output["switch_thermal"] = model.switch_noise(gamma, abs(z_side), i_tail, a_lo, celsius)
     output["switch_flicker"] = model.switch_flicker(cross_flicker, abs(z_side), i_tail, a_lo, g_cross)
     total = sum(output.values())
     nf = model.nf_dsb_db(total, source_sidebands)

@@ -564,7 +564,7 @@ The model
 - gm is twice g at its largest, the on phase. The switching factor is k_sw = |c_-1|/((2/pi) g_on), with c_-1 the fundamental of g over the period, so a hard-switched quad gives 1 and the crossing, the finite slope and the duty are all inside it. R_L and C_IF come from the IF admittance averaged over the phases, because the IF node holds its voltage over an LO period and sees the mean conductance. The model's gain is CG = (2/pi) gm R_L k_sw over the IF pole at 10 MHz.
 - .noise runs with the quad at the on phase give each device's noise at the sidebands of the first, third, fifth and seventh LO harmonic. Referred to each side's Norton current by the IF impedance at the same frequency, the source, transconductor, switch and bias noise fold to the IF with the squared Fourier coefficients of g/g_on. The load and CMFB noise is taken from the same on phase at 10 MHz. A .noise run with both gates at the crossing level gives the switches' noise there. Its thermal part sets gamma for the switch term of the resistive-load formula, and its 1/f part is weighted by the mean pair transconductance 2I/(pi A), in which A is the sine-equivalent LO amplitude at the gates (the crossing slope over 2 pi f_LO). The bench fails if the load's res_high_po resistors make no noise, and these runs use the sparse solver, not KLU. NF_DSB is the whole output noise over the source's noise in the two sidebands at f_LO - f_IF and f_LO + f_IF.
 - A DC sweep of the core with its bias, the quad on and the IF pins held at their operating point, driven by a floating differential source of 50 ohm a side, gives the quad current against the EMF. A 7th-order fit over +-0.2 V gives a1 and a3, and IIP3 = 10 log(A^2/(8 x 100 ohm)/1 mW) with A^2 = (4/3)|a1/a3|. The intercept is then moved by the ratio of the drive at sp in DC to that at 2.41 GHz.
-- A sink and a switch of the core's sizes, alone at the mixer's operating point and at the crossing, give the tail current, the sinks' gm/Id and the switch's gm at the crossing. The LO feedthrough at one sigma is (4/pi) I sigma(dI/I) |Z_IF(f_LO)| over the 0.6 V peak LO, with sigma(dI/I) from the kit's Vt matching constant of nfet_01v8 (sw_mm_vth0, 3.356 mV um, with the kit's finger-size factors) for the sinks' drawn area. The quad's Vt mismatch acts at f_LO only through a duty error of the gate drive, and that term is included but is at least 50 dB below the sinks' term at every corner (worked out by hand from the bench's duty, slope and tail current). The kit has no mismatch of overlap capacitance, so the capacitive part of the feedthrough is not modelled.
+- A sink and a switch of the core's sizes, alone at the mixer's operating point and at the crossing, give the tail current, the sinks' gm/Id and the switch's gm at the crossing. The LO feedthrough at one sigma is (4/pi) I sigma(dI/I) |Z_IF(f_LO)| over the 0.6 V peak LO, with sigma(dI/I) from the kit's Vt matching constant of nfet_01v8 (sw_mm_vth0, 3.356 mV um, with the kit's finger-size factors) for the sinks' drawn area. The quad's Vt mismatch acts at f_LO only through a duty error of the gate drive, and that term is included but is at least 50 dB below the sinks' term at every corner (worked out by hand from the bench's duty, slope and tail current). The kit has no mismatch of overlap capacitance, so the capacitive part of the feedthrough is not modelled. Over the 20 iso samples at tt_027C_1v80 the RMS feedthrough is -60.58 dB, against -60.69 dB from the model (long records, isolation samples).
 
 The switch term was derived again, because the reference notes' formula is partly garbled. A pair with transconductances g1 and g2 and a stiff tail gives a differential output current noise of 16kT gamma g1 g2/(g1 + g2), that is 8kT gamma G with G its differential transconductance. Averaged over a period of a sine LO of peak differential amplitude A, G has a mean of 2I/(pi A), with I the pair's tail current. Each pair therefore adds 8kT R_L (2 gamma R_L I/(pi A)) to the differential output, twice the term in "Gilbert-cell double balanced mixer (course notes)", section "Noise in current commutating mixers", where I is not defined. We use the derived form.
 
@@ -657,6 +657,11 @@ The shares of the output noise at tt_027C_1v80 are 38.6 % transconductor (CG pai
 
 With the Rdiff fault applied to a copy (``tests/faults/rdiff_half.patch``), one model bench at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB without it, a move of -5.34 dB, and the chain 7.75 dB, so the model follows the slip within 0.18 dB. R_L falls from 417 to 225 ohm. conversion_gain_typical catches the fault at 7.75 dB, 0.25 dB under its limit.
 
+Rdiff at half its value, planted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted slip (``tests/faults/rdiff_half.patch``) types both halves of Rdiff at twice their width (w = 11.46 instead of 5.73 um, l = 7.35 um kept), so Rdiff is half its value. ``signoff run signoff/diomix.toml`` applies it to a copy and reruns conversion_gain_typical, which reads 7.75 dB at tt_027C_1v80 against the 8 dB limit, so the fault is caught by 0.25 dB only. The margin is small because Rdiff was raised to 490 ohm a half and the CG lengthened to 0.165 um after the slip was planned, when it gave about 6.0 dB. A later gain increase of about 0.25 dB at tt would let the slip pass, and the fault check would then fail the sign-off rather than pass it silently.
+
 Model gain 0.8 dB above the chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -728,7 +733,7 @@ The times are wall-clock from one ``make records`` (1662 s in all), two runs at 
 Two-tone test
 ~~~~~~~~~~~~~
 
-Two RF tones at 2.410 and 2.412 GHz with equal levels meet the 2.4 GHz LO. The fundamentals land at 10 and 12 MHz and the third-order products at 8 MHz (2 f1 - f2) and 14 MHz (2 f2 - f1). The window is the last 500 ns of a 650 ns run. The input level is the available power of each tone from the 100 ohm source (``pin_dbm``, set with ``--at``), and the output levels are in dB of 1 V peak across ifp and ifn. For each product the intercept is P_in + (P_fund - P_IM3)/2, taken with the fundamental beside it, and the lower of the two is reported. The extrapolated intercept is the crossing of a 1:1 line and a 3:1 line, each fitted to the three levels for its offset only, which equals the mean of the single-level intercepts. The corners come from the make variable ``TWOTONE_CORNERS``. ss_n40C_1v62 stands in for the model's worst iip3 corner until the model names it.
+Two RF tones at 2.410 and 2.412 GHz with equal levels meet the 2.4 GHz LO. The fundamentals land at 10 and 12 MHz and the third-order products at 8 MHz (2 f1 - f2) and 14 MHz (2 f2 - f1). The window is the last 500 ns of a 650 ns run. The input level is the available power of each tone from the 100 ohm source (``pin_dbm``, set with ``--at``), and the output levels are in dB of 1 V peak across ifp and ifn. For each product the intercept is P_in + (P_fund - P_IM3)/2, taken with the fundamental beside it, and the lower of the two is reported. The extrapolated intercept is the crossing of a 1:1 line and a 3:1 line, each fitted to the three levels for its offset only, which equals the mean of the single-level intercepts. The corners come from the make variable ``TWOTONE_CORNERS``. ss_n40C_1v62 is the model's worst iip3 corner (-2.13 dBm in ``signoff run signoff/diomix.toml``).
 
 We took -35, -30 and -25 dBm. A schematic run of the same bench at tt_027C_1v80 from -40 to -20 dBm (``--schematic``) gave an IM3 slope of 3.00 between -40 and -35 dBm, and the single-level intercept stayed within 0.1 dB up to -30 dBm but fell by 0.75 dB at -20 dBm, where higher-order terms start to bend the curve. On the extracted core at -35 dBm the products lie at -96.7 dBV (tt) and -90.5 dBV (ss_n40C_1v62), while IF bins that carry no product (4 and 18 MHz) read -139 to -148 dBV, so the products stand about 49 dB clear of the numerical floor.
 
@@ -790,7 +795,7 @@ We took -35, -30 and -25 dBm. A schematic run of the same bench at tt_027C_1v80 
      - -3.97 / -3.98
      - 2.52
 
-The lower intercept is -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62. The cold slow corner is the lower one, as the linearity budget of the diomix architecture (section Budgets) expects, because the constant-gm bias runs the CG pair at its least current there and nearest weak inversion. The hand estimate in that budget was -3.6 to +7 dBm, and ss_n40C_1v62 falls 0.4 dB below its low end. At tt the single-level intercept drifts down by 0.3 dB from -35 to -25 dBm and the IM3 slope is 3.05, so higher-order terms already add to the products at -25 dBm. These are transistor figures. The specification's iip3 row judges the model's iip3_dbm, and this record is to be compared with that figure once the model is built.
+The lower intercept is -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62. The cold slow corner is the lower one, as the linearity budget of the diomix architecture (section Budgets) expects, because the constant-gm bias runs the CG pair at its least current there and nearest weak inversion. The hand estimate in that budget was -3.6 to +7 dBm, and ss_n40C_1v62 falls 0.4 dB below its low end. At tt the single-level intercept drifts down by 0.3 dB from -35 to -25 dBm and the IM3 slope is 3.05, so higher-order terms already add to the products at -25 dBm. These are transistor figures. The specification's iip3 row judges the model's iip3_dbm, which reads 1.81 dBm at tt_027C_1v80 and -2.13 dBm at ss_n40C_1v62 in ``signoff run signoff/diomix.toml``, 3.0 and 1.9 dB above this record. The section on the model gives the cause. Both meet the -8 dBm limit.
 
 Conversion gain against IF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -937,9 +942,9 @@ The iso bench runs 20 fixed-seed mismatch samples at tt_027C_1v80 (sample k with
    * - Limit
      - >= 35 dB
 
-Every sample meets the 35 dB limit by 19 dB or more. The least sample is the one that ``signoff run signoff/diomix.toml`` reports for the row (54.12 dB), as both use the same seeds.
+Every sample meets the 35 dB limit by 19 dB or more. The least sample is the one that ``signoff run signoff/diomix.toml`` reports for the row (54.12 dB), as both use the same seeds. The RMS of the 20 samples' feedthrough (the LO across the IF over the LO at lop-lon) is -60.58 dB, against the model's -60.69 dB at one sigma at the same corner from the sinks' mismatch alone, and the least sample lies 2.1 sigma out.
 
 Datasheet plots
 ~~~~~~~~~~~~~~~
 
-``make plots`` runs ``doc/plots.py``, which reads ``doc/records/*.csv`` and writes ``doc/plot_gain_if.png``, ``doc/plot_gain_lo.png``, ``doc/plot_s11.png``, ``doc/plot_twotone.png`` and ``doc/plot_isolation.png`` at 640 by 400 pixels, each under 20 kB. Each picture carries a caption line and PNG text fields that name the script and its CSV files. ``doc/plot_noise.png`` is drawn from ``doc/records/noise_contributions.csv`` (columns ``group`` and ``share``), which the model is to write. Until then the default run says that it did not draw it, and ``python3 doc/plots.py noise`` fails.
+``make plots`` runs ``doc/plots.py``, which reads ``doc/records/*.csv`` and writes ``doc/plot_gain_if.png``, ``doc/plot_gain_lo.png``, ``doc/plot_s11.png``, ``doc/plot_twotone.png`` and ``doc/plot_isolation.png`` at 640 by 400 pixels, each under 20 kB. Each picture carries a caption line and PNG text fields that name the script and its CSV files. ``doc/plot_noise.png`` is drawn from ``doc/records/noise_contributions.csv`` (columns ``group`` and ``share``), which ``make noise-record`` writes from one model bench at tt_027C_1v80. When that file is missing, the default run says that it did not draw the plot, and ``python3 doc/plots.py noise`` fails.

@@ -191,8 +191,8 @@ def plot_noise():
     figure, axes = new_figure()
     axes.barh(groups, share, color="C0")
     axes.invert_yaxis()
-    axes.set_xlabel("Share of the added output noise")
-    axes.set_title("Noise contributions, model estimate from .noise at frozen LO phases")
+    axes.set_xlabel("Share of the output noise at 10 MHz, source included")
+    axes.set_title("Noise at tt_027C_1v80, model estimate (frozen LO phases)")
     axes.grid(True, axis="x", alpha=0.3)
     save(figure, "plot_noise.png", ["noise_contributions.csv"])
 

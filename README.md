@@ -43,7 +43,7 @@ The figures below are those of the datasheet table, from one `signoff run signof
 
 The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the extracted core, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 comes from a DC polynomial of the transconductor and reads 2 to 3 dB above the two-tone transistor runs of the long records (design notes, the model).
 
-The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. The three planted faults are caught. The CMFB polarity swap (-26.19 dB) and Rdiff typed at half its value (7.75 dB, only 0.25 dB under the limit) fail conversion_gain_typical at tt_027C_1v80, and the quad cross-connection slip fails LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. Items that are not met or not built stand in `signoff/pending`. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing and mismatch records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
+The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. The three planted faults are caught. The CMFB polarity swap (-26.19 dB) and Rdiff typed at half its value (7.75 dB, only 0.25 dB under the limit) fail conversion_gain_typical at tt_027C_1v80, and the quad cross-connection slip fails LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. `signoff/pending` is empty, because every row is met and every part is built. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing, mismatch, model and long records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
 `signoff` labels every row of the models configuration "on the schematic", and its values.csv says "schematic" in the netlist column, although the runs simulate Magic's extraction of the core. The run folders show which: `build/signoff/diomix/netlists/core.spice` is the extraction, and the spec notes list rfin, bias, load, cmfb and lolim alone as simulated from their SPICE netlists.
 
@@ -73,7 +73,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/diomix` and `build/signoff/core` (`DIOMIX_RUN` and `CORE_RUN` name others). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/diomix` and `build/signoff/core` (`DIOMIX_RUN` and `CORE_RUN` name others). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -82,9 +82,9 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block (rfin, core, bias, load, cmfb, lolim) and `diomix.spice` with `diomix_rf` and `diomix` |
-| `benches/` | ngspice decks, one a row, the block decks for the limiter and the operating point, and the hand-run configurations `extra.toml`, `crossings.toml` and `mismatch.toml` |
+| `benches/` | ngspice decks, one a row, the block decks for the limiter and the operating point, the long-record decks in `records/`, and the hand-run configurations `extra.toml`, `crossings.toml`, `mismatch.toml` and `records.toml` |
 | `diomix/` | measurement package that the benches' post scripts call, the model (`model.py`) and its command bench (`modelbench.py`) |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `render.py`, which renders its picture |
 | `tests/` | pytest cases on synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `diomix.toml` and `core.toml`, the locked `diomix.limits.toml` and `core.limits.toml`, and `pending` |
-| `doc/` | datasheet with `datasheet_table.py`, which writes its results table, design review, design notes and the layout picture |
+| `doc/` | datasheet with `datasheet_table.py`, which writes its results table, `plots.py` with the plots it draws from `records/`, design review, design notes and the layout picture |
