@@ -147,7 +147,7 @@ def table_rows(runs):
             bench = spec["figure"].split(".")[0]
             lines = run.values.get(spec["name"])
             if bench == "model":
-                source = "model"
+                source = "model, from block runs with " + (", ".join(run.extracted) or "no block") + " extracted"
             else:
                 source = run.source(bench)
             if lines:

@@ -653,7 +653,7 @@ The figures below are from ``signoff run signoff/diomix.toml`` on the extracted 
 
 Every row on the model is met at every corner: iip3 >= -8 dBm (worst -2.13 dBm at ss_n40C_1v62), nf_dsb <= 14 dB (worst 11.13 dB at ss_085C_1v62_rclow, which also meets the 12 dB stretch row) and model_gain_error <= 1 dB (worst 0.49 dB at ff_n40C_1v98). The model reads high at every corner, by 0.25 to 0.49 dB. The run took 569 s at -j 5 with another job on three cores, and one model bench takes about 100 s of one thread, 65 s of it the chain deck.
 
-The shares of the output noise at tt_027C_1v80 are 38.6 % transconductor (CG pair and sinks), 34.2 % load (PMOS and Rdiff), 11.2 % source, 7.5 % switch thermal term, 5.6 % switch 1/f, 2.9 % switches at the on phase and under 0.001 % bias and CMFB. At ss_085C_1v62_rclow, the corner of the highest noise figure, the two switch terms grow to 14.3 and 14.8 %, since the tail current is 2.0 mA there while the gate swing is the least (0.40 Vpp).
+The shares of the output noise at tt_027C_1v80 are 38.6 % transconductor (CG pair and sinks), 34.2 % load (PMOS and Rdiff), 11.2 % source, 7.5 % switch thermal term, 5.6 % switch 1/f, 2.9 % switches at the on phase and under 0.001 % bias and CMFB. At ss_085C_1v62_rclow, the corner of the highest noise figure, the two switch terms grow to 14.3 and 14.8 %, since the tail current is 2.0 mA there and the gate swing 0.40 Vpp, against 1.37 mA and 0.47 Vpp at tt.
 
 With the Rdiff fault applied to a copy (``tests/faults/rdiff_half.patch``), one model bench at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB without it, a move of -5.34 dB, and the chain 7.75 dB, so the model follows the slip within 0.18 dB. R_L falls from 417 to 225 ohm. conversion_gain_typical catches the fault at 7.75 dB, 0.25 dB under its limit.
 
