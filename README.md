@@ -22,7 +22,7 @@ The IP holds no logic, so nothing in it is clocked or stored. The sign-off's log
 
 ## Results
 
-The figures below are those of the datasheet table, from one `signoff run signoff/diomix.toml` and one `signoff run signoff/core.toml` on the committed design. The worst figure is taken over the six corners of `signoff/diomix.toml` (the five locked corners and ff_085C_1v62_rclow, a crossing kept as a corner), or over the corners that a row names. The core is extracted (capacitance only) and every other block is a schematic. `make datasheet` rebuilds the table from the two run folders.
+The figures below are those of the datasheet table, from one `signoff run signoff/diomix.toml` and one `signoff run signoff/core.toml` on the committed design. The worst figure is taken over the six corners of `signoff/diomix.toml` (the five locked corners and ff_085C_1v62_rclow, a crossing kept as a corner), or over the corners that a row names. The core is extracted (capacitance only) and every other block is a schematic, in the transistor benches and in the model's block runs alike. `make datasheet` rebuilds the table from the two run folders.
 
 | Row | Limit | Worst figure | Corner | Typical (tt_027C_1v80) | Bench |
 |---|---|---|---|---|---|
@@ -36,10 +36,10 @@ The figures below are those of the datasheet table, from one `signoff run signof
 | bias_startup | 95 to 105 % | 99.994 % (tramp=1e-07) | tt_027C_1v80 | 99.994, 100.000 % | startup |
 | s11_stretch (stretch) | <= -10 dB | -10.67 dB | ss_n40C_1v62 | -11.74 dB | s11 |
 | core_lo_if_isolation | >= 35 dB | 52.95 dB (sample 6, worst of 20) | tt_027C_1v80 | 52.95 to 81.52 dB over 20 samples | coreiso |
-| iip3 | >= -8 dBm | not yet run | | not yet run | model |
-| nf_dsb | <= 14 dB | not yet run | | not yet run | model |
-| nf_dsb_stretch (stretch) | <= 12 dB | not yet run | | not yet run | model |
-| model_gain_error | <= 1 dB | not yet run | | not yet run | model |
+| iip3 | >= -8 dBm | -2.13 dBm | ss_n40C_1v62 | 1.81 dBm | model |
+| nf_dsb (estimate) | <= 14 dB | 11.13 dB | ss_085C_1v62_rclow | 9.80 dB | model |
+| nf_dsb_stretch (stretch, estimate) | <= 12 dB | 11.13 dB | ss_085C_1v62_rclow | 9.80 dB | model |
+| model_gain_error | <= 1 dB | 0.49 dB | ff_n40C_1v98 | 0.32 dB | model |
 
 The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the extracted core, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 comes from a DC polynomial of the transconductor and reads 2 to 3 dB above the two-tone transistor runs of the long records (design notes, the model).
 
