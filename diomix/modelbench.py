@@ -414,7 +414,7 @@ def phase_sweep(run_dir, header, netlist, high, low):
 def noise_runs(run_dir, header, netlist, half, cross_offset):
     """.noise at the on phase (RF sidebands and the IF) and at the crossing (the IF)."""
     lines = [".options sparse", ".control", "set filetype=ascii", "op",
-             "print v(xdut.xopen.sp) v(xdut.xopen.sn) v(xdut.xopen.vbs) v(xdut.xopen.xcore.xp) v(ifp) v(ifn)"]
+             "print v(xdut.xopen.sp) v(xdut.xopen.vbs) v(ifp)"]
     for n in HARMONICS:
         f_low, f_high = n * F_LO - F_IF, n * F_LO + F_IF
         lines += [
@@ -442,12 +442,17 @@ def noise_runs(run_dir, header, netlist, half, cross_offset):
         lines += [
             f"alter vhigh dc = {high:.6g}",
             f"alter vlow dc = {low:.6g}",
-            "op",
-            "let xp = v(xdut.xopen.xcore.xp)",
-            "let gate = v(glp)",
-            "let drain = v(ifp)",
-            f'echo "op_{tag} 0 $&xp $&gate $&drain"',
-            "destroy all",
+        ]
+        if tag == "cross":
+            lines += [
+                "op",
+                "let xp = v(xdut.xopen.xcore.xp)",
+                "let gate = v(glp)",
+                "let drain = v(ifp)",
+                'echo "crossing 0 $&xp $&gate $&drain"',
+                "destroy all",
+            ]
+        lines += [
             f"noise v(ifp,ifn) vrfp lin 1 {F_IF:g} {F_IF:g} 1",
             "setplot noise1",
             f"write noise_if_{tag}.raw",
@@ -466,10 +471,8 @@ def noise_runs(run_dir, header, netlist, half, cross_offset):
     body = FROZEN.format(high=half, low=-half) + "\n" + "\n".join(lines)
     stdout = run_deck(run_dir, "noise", deck("model: noise at frozen LO phases", body, header, netlist))
 
-    op = printed(stdout, ["v(xdut.xopen.sp)", "v(xdut.xopen.sn)", "v(xdut.xopen.vbs)",
-                          "v(xdut.xopen.xcore.xp)", "v(ifp)", "v(ifn)"])
-    for tag in ("on", "cross"):
-        op[f"xp_{tag}"], op[f"gate_{tag}"], op[f"drain_{tag}"] = echoed(stdout, f"op_{tag}", 3)[0]
+    op = printed(stdout, ["v(xdut.xopen.sp)", "v(xdut.xopen.vbs)", "v(ifp)"])
+    op["xp_cross"], op["gate_cross"], op["drain_cross"] = echoed(stdout, "crossing", 3)[0]
     low, high = echoed(stdout, "zdm_low", 2), echoed(stdout, "zdm_high", 2)
     if sorted(low) != list(HARMONICS) or sorted(high) != list(HARMONICS):
         raise SimulationError("the IF impedance is missing at some sidebands")
