@@ -143,14 +143,14 @@ Model
 
 The Python model (``diomix/model.py``) turns block simulations at each corner into the datasheet's conversion gain, noise figure, IIP3 and LO feedthrough. Its command bench, ``model`` (``diomix/modelbench.py``), runs the blocks with the extracted core and then the chain at the same corner.
 
-- Conversion gain: CG = (2/pi) gm R_L k_sw over the IF pole. gm is port-referred (each side's current into the quad over v(rfp) - v(rfn) at 2.41 GHz with the quad at its on phase), so the input divider and the loss at the CG drains are inside it. k_sw is the fundamental of the transconductance at 128 frozen phases of the limiter's own gate waveform over that of a hard switch, and R_L and C_IF come from the IF admittance averaged over the same phases. The model reads 0.25 to 0.49 dB above the chain's gain (model_gain_error).
+- Conversion gain: CG = (2/pi) gm R_L k_sw over the IF pole. gm is port-referred (each side's current into the quad over v(rfp) - v(rfn) at 2.41 GHz with the quad at its on phase), so the input divider and the loss at the CG drains are inside it. k_sw is the fundamental of the transconductance at 128 frozen phases of the limiter's own gate waveform over that of a hard switch, and R_L and C_IF come from the IF admittance averaged over the same phases. The model reads 0.25 to 0.49 dB above the chain's gain on the extracted core (model_gain_error, ``signoff run signoff/diomix.toml``).
 - Noise: the resistive-load formula. The source, transconductor and bias noise fold from the sidebands of the first four odd LO harmonics, the load and CMFB noise adds at the IF, and the switches add the term 8kT R_L (2 gamma R_L I/(pi A)) a pair, with gamma from a .noise run at the LO crossing, plus their 1/f noise weighted by the mean pair transconductance 2I/(pi A). NF_DSB refers the whole output noise to the source's noise in its two sidebands.
 - IIP3: the cubic of a 7th-order fit to the transconductor's DC sweep (quad current against the EMF of a floating 100 ohm differential source), referred to the source's available power and moved to 2.41 GHz by the input divider.
-- LO feedthrough: the sinks' current mismatch commutated into the IF impedance at f_LO, from the kit's Vt matching constant for the sinks' drawn area, plus the quad's offsets acting through the LO duty error. It is printed at one sigma, -60.7 dB at tt_027C_1v80, and no row judges it.
+- LO feedthrough: the sinks' current mismatch commutated into the IF impedance at f_LO, from the kit's Vt matching constant for the sinks' drawn area, plus the quad's offsets acting through the LO duty error. It is printed at one sigma, -60.7 dB at tt_027C_1v80 (model, ``signoff run signoff/diomix.toml``), and no row judges it. The 20 iso samples of the long records (``make record-isolation``, extracted core) have an RMS feedthrough of -60.58 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the switching mixer cannot be simulated directly. The estimate is built from .noise runs at frozen LO phases, in which the quad is held in one DC state, and it is referred to the source's two sidebands (DSB). Every noise figure given for diomix is such an estimate.
 
-The model's IIP3 is 2 to 3 dB optimistic. The two-tone transistor runs of the long records give -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62, the model's worst corner, where the model gives 1.81 and -2.13 dBm. The rest of the third-order products come from the switching at RF, which a DC polynomial cannot hold. Use the two-tone figure for system planning. Both meet the -8 dBm limit.
+The model's IIP3 is 2 to 3 dB optimistic. The two-tone transistor runs of the long records (``make record-twotone``, extracted core) give -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62, the model's worst corner, where the model gives 1.81 and -2.13 dBm (``signoff run signoff/diomix.toml``). The rest of the third-order products come from the switching at RF, which a DC polynomial cannot hold. Use the two-tone figure for system planning. Both meet the -8 dBm limit.
 
 Plots
 -----

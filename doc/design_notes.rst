@@ -665,7 +665,7 @@ The planted slip (``tests/faults/rdiff_half.patch``) types both halves of Rdiff 
 Model gain 0.8 dB above the chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first model took R_L from the IF admittance at the on phase alone and read 13.78 dB at tt against 12.96 dB in the chain. Near the crossing both switches of a pair conduct, and the IF impedance falls from 441 to 280 ohm a side for a few picoseconds twice a period. With 32 phases the dip was missed between samples. The fix was 128 phases and R_L from the admittance averaged over them (417 ohm at tt), which gives 13.28 dB.
+The first model took R_L from the IF admittance at the on phase alone and read 13.78 dB at tt against 12.96 dB in the chain. Near the crossing both switches of a pair conduct, and the IF impedance falls from 441 to 280 ohm a side for a few picoseconds twice a period. The fix takes R_L from the admittance averaged over the phases (417 ohm at tt), which gives 13.28 dB. The phases went from 32 to 128 at the same time, because 32 put only two samples in each dip.
 
 Switch noise taken as thermal
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

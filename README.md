@@ -41,7 +41,7 @@ The figures below are those of the datasheet table, from one `signoff run signof
 | nf_dsb_stretch (stretch, estimate) | <= 12 dB | 11.13 dB | ss_085C_1v62_rclow | 9.80 dB | model |
 | model_gain_error | <= 1 dB | 0.49 dB | ff_n40C_1v98 | 0.32 dB | model |
 
-The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the extracted core, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 comes from a DC polynomial of the transconductor and reads 2 to 3 dB above the two-tone transistor runs of the long records (design notes, the model).
+The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the extracted core, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 comes from a DC polynomial of the transconductor and reads 2 to 3 dB above the two-tone transistor runs of the long records (`make record-twotone`, extracted core), as the design notes' section on the model records.
 
 The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. The three planted faults are caught. The CMFB polarity swap (-26.19 dB) and Rdiff typed at half its value (7.75 dB, only 0.25 dB under the limit) fail conversion_gain_typical at tt_027C_1v80, and the quad cross-connection slip fails LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. `signoff/pending` is empty, because every row is met and every part is built. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing, mismatch, model and long records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
