@@ -5,7 +5,7 @@ cmfb loop stability
 vsupply vdd 0 {vdd}
 vref vcm 0 0.9
 
-xdut rfp rfn glp gln ifp ifn vcm vblo vdd 0 vctl vctl_load diomix_rf_open
+xdut rfp rfn glp gln ifp ifn vcm vblo 0 pdb vdd 0 vctl vctl_load diomix_rf_open
 
 * FROZEN LO PHASE
 elo lo 0 vblo 0 1

@@ -45,7 +45,7 @@ rln lon gln 50
 * the IF impedance at 2.4 GHz, and the loop holds the IF common mode at every corner
 * and sample, which a fixed vctl cannot.
 xload vdd ifp ifn vctl load
-xcm vdd 0 ifp ifn vcm vctl vbn cmfb
+xcm vdd 0 0 vdd ifp ifn vcm vctl vbn cmfb
 cip ifp 0 1p
 rip ifp 0 10k
 cin ifn 0 1p

@@ -16,7 +16,7 @@ cip ifp 0 1p
 rip ifp 0 10k
 cin ifn 0 1p
 rin ifn 0 10k
-xdut rfp rfn glp gln ifp ifn vcm vblo vdd 0 diomix_rf
+xdut rfp rfn glp gln ifp ifn vcm vblo 0 pdb vdd 0 diomix_rf
 
 .control
 op

@@ -17,7 +17,7 @@ rip ifp 0 10k
 cin ifn 0 1p
 rin ifn 0 10k
 
-xdut rfp rfn lop lon ifp ifn vcm vdd vddlo 0 diomix
+xdut rfp rfn lop lon ifp ifn vcm 0 vdd vddlo 0 diomix
 
 * REFERENCE GUESS
 * Helps the operating point find the running state; without it the op can land in the zero-current state.

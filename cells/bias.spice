@@ -1,4 +1,8 @@
-.subckt bias vdd vss vbs vgcg vblo vbn
+.subckt bias vdd vss pd pdb vbs vgcg vblo vbn
+
+* POWER-DOWN INVERTER
+xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONSTANT-GM REFERENCE
 * K = 4 beta multiplier, 20 uA at tt; gm of the unit device follows 1/rs

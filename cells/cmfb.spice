@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss ifp ifn vcm vctl vbn
+.subckt cmfb vdd vss pd pdb ifp ifn vcm vctl vbn
 
 * TAILS
 xta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA copy of vbn

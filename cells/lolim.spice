@@ -1,4 +1,4 @@
-.subckt lolim vdd vss lop lon vblo glp gln
+.subckt lolim vdd vss pd pdb lop lon vblo glp gln
 
 * INPUT COUPLING
 * bottom plate on the pin, where the 50 ohm source drives it

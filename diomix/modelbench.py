@@ -59,7 +59,7 @@ rin ifn 0 10k noisy=0
 iinp 0 ifp dc 0 ac 0
 iinn 0 ifn dc 0 ac 0
 
-xdut rfp rfn glp gln ifp ifn vcm vblo vdd 0 diomix_rf
+xdut rfp rfn glp gln ifp ifn vcm vblo 0 pdb vdd 0 diomix_rf
 """
 
 GATE = """\
@@ -76,7 +76,7 @@ cip ifp 0 1p
 rip ifp 0 10k
 cin ifn 0 1p
 rin ifn 0 10k
-xdut rfp rfn lop lon ifp ifn vcm vdd vddlo 0 diomix
+xdut rfp rfn lop lon ifp ifn vcm 0 vdd vddlo 0 diomix
 
 .control
 save v(xdut.glp) v(xdut.gln) v(xdut.vblo)
@@ -103,7 +103,7 @@ vhigh glp gmid {half:.6g}
 vlow gln gmid {minus_half:.6g}
 
 xcore sp sn vbs vgcg glp gln ifp ifn 0 core
-xbias vdd 0 vbs vgcg vblo vbn bias
+xbias vdd 0 0 pdb vbs vgcg vblo vbn bias
 """
 
 

@@ -19,7 +19,7 @@ cip ifp 0 1p
 rip ifp 0 10k
 cin ifn 0 1p
 rin ifn 0 10k
-xdut rfp rfn glp gln ifp ifn vcm vblo vdd 0 diomix_rf
+xdut rfp rfn glp gln ifp ifn vcm vblo 0 pdb vdd 0 diomix_rf
 
 * LIMITER REFERENCE
 * A whole mixer with the LO running, for the gate swing only.
@@ -33,7 +33,7 @@ cirp rifp 0 1p
 rirp rifp 0 10k
 cirn rifn 0 1p
 rirn rifn 0 10k
-xref rfrp rfrn lop lon rifp rifn vcm vdd vddlo 0 diomix
+xref rfrp rfrn lop lon rifp rifn vcm 0 vdd vddlo 0 diomix
 
 .control
 save v(xref.glp) v(rfp) v(rfn)

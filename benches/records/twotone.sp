@@ -30,7 +30,7 @@ rip ifp 0 10k
 cin ifn 0 1p
 rin ifn 0 10k
 
-xdut rfp rfn lop lon ifp ifn vcm vdd vddlo 0 diomix
+xdut rfp rfn lop lon ifp ifn vcm 0 vdd vddlo 0 diomix
 
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn)
