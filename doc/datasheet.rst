@@ -45,6 +45,10 @@ The pins are those of the ``diomix`` subcircuit.
      - Input
      - IF common-mode reference
      - 0.9 V. High impedance (DDA gates).
+   * - pd
+     - Input
+     - Power-down, high active
+     - CMOS level, 0 or vdd. Static input with no pull device, so it must be driven.
    * - vdd
      - Supply
      - Bias, core, load and CMFB

@@ -16,6 +16,7 @@ The IP holds no logic, so nothing in it is clocked or stored. The sign-off's log
                                    |  |
  lop, lon --[lolim: AC in, self-biased inverters, cross-coupled, AC out, bias at vblo]  (vddlo)
  bias: constant-gm reference (res_high_po) with start-up -> vbs (core sinks), vgcg, vblo, vbn
+ pd --[bias: inverter -> pdb]--> bias, cmfb and lolim off while pd is high
 ```
 
 ![Drawn core](doc/core_layout.png)
@@ -55,6 +56,7 @@ The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80,
 | lop, lon | in | AC-coupled inside, 600 mV peak differential sine at 2.4 GHz |
 | ifp, ifn | out | common mode at vcm, loaded with 1 pF and 10 kohm each in the benches |
 | vcm | in | 0.9 V |
+| pd | in | power-down, CMOS level: high turns every block off, low runs the mixer |
 | vdd | supply | 1.62 to 1.98 V |
 | vddlo | supply | limiter supply, same level as vdd |
 | vss | ground | 0 V |
