@@ -1,8 +1,9 @@
 .subckt bias vdd vss pd pdb vbs vgcg vblo vbn
 
 * POWER-DOWN INVERTER
-xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the switch gates on pdb in every block within a few ns
+xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * CONSTANT-GM REFERENCE
 * K = 4 beta multiplier, 20 uA at tt; gm of the unit device follows 1/rs
@@ -17,7 +18,8 @@ xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3
 
 * START-UP
 * weak pull-up lifts su while vn is low, so xmsu3 pulls vp down; the running reference turns it off again
-xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its gate is on pd, so that it draws nothing into su while power-down holds su low.
+xmsu1 su pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsu2 su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsu3 vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -46,6 +48,16 @@ xcl vblo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * DDA TAIL BIAS
 xmpn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* POWER-DOWN PULLS
+* With vp at vdd every PMOS mirror is off, so the pulls to vss fight nothing.
+xpdvp vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvn vn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdsu su pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up held off
+xpdbs vbs pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdcg vgcg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges xcg
+xpdlo vblo pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges xcl
+xpdbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE ESTIMATES
 cw_vbs vbs vss 30f
