@@ -31,7 +31,7 @@ xdut rfp rfn lop lon ifp ifn vcm pd vdd vddlo 0 diomix
 .nodeset v(xdut.xrf.xopen.xbias.vn)=0.8 v(xdut.xrf.xopen.xbias.vp)=0.7
 
 .control
-save v(xdut.xrf.xopen.xbias.ns) v(ifp) v(ifn) v(tfall) v(trun)
+save v(xdut.xrf.xopen.xbias.ns) v(ifp) v(ifn) v(vcm) v(tfall) v(trun)
 
 * running reference level, a check on the settled state
 op
@@ -68,18 +68,23 @@ if cm_wake > ns_wake
   let wake = cm_wake
 end
 
-* A wake-up in the second half of the run may not have settled, and a reference far from its
-* operating point never woke: neither gives a figure.
+* A wake-up in the second half of the run may not have settled, and a reference or common
+* mode that ends far from its operating point never woke: none of them gives a figure.
 let half = 0.5e6 * $run_value
+let cm_miss = abs(cm_end - v(vcm)[last])
 if abs(ns_end / $ns_op_value - 1) > 0.05
   echo "ERROR: the reference ended at $&ns_end V against $ns_op_value V in the operating point"
 else
-  if wake > half
-    echo "ERROR: the run is too short to show settling"
+  if cm_miss > 0.02
+    echo "ERROR: the IF common mode ended $&cm_miss V away from vcm"
   else
-    echo "wake_ref_us = $&ns_wake"
-    echo "wake_cm_us = $&cm_wake"
-    echo "wake_us = $&wake"
+    if wake > half
+      echo "ERROR: the run is too short to show settling"
+    else
+      echo "wake_ref_us = $&ns_wake"
+      echo "wake_cm_us = $&cm_wake"
+      echo "wake_us = $&wake"
+    end
   end
 end
 .endc
