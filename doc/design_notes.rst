@@ -948,3 +948,222 @@ Datasheet plots
 ~~~~~~~~~~~~~~~
 
 ``make plots`` runs ``doc/plots.py``, which reads ``doc/records/*.csv`` and writes ``doc/plot_gain_if.png``, ``doc/plot_gain_lo.png``, ``doc/plot_s11.png``, ``doc/plot_twotone.png`` and ``doc/plot_isolation.png`` at 640 by 400 pixels, each under 20 kB. Each picture carries a caption line and PNG text fields that name the script and its CSV files. ``doc/plot_noise.png`` is drawn from ``doc/records/noise_contributions.csv`` (columns ``group`` and ``share``), which ``make noise-record`` writes from one model bench at tt_027C_1v80. When that file is missing, the default run says that it did not draw the plot, and ``python3 doc/plots.py noise`` fails.
+
+Power-down and wake-up
+----------------------
+
+A high level on ``pd`` turns every block off. The inverter at the top of bias makes ``pdb``, and each block takes ``pd`` and ``pdb`` from the ports it already had, so no port list changed. In power-down the state is as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - State with pd high
+     - Devices
+   * - bias
+     - vp pulled to vdd and vn to vss, so every PMOS mirror is off. The start-up node su is held low and the start-up pull-up xmsu1 is off. vbs, vgcg, vblo and vbn are pulled to vss, which discharges xcg and xcl.
+     - xpdvp, xpdvn, xpdsu, xpdbs, xpdcg, xpdlo, xpdbn; the gate of xmsu1 moved from vss to pd
+   * - cmfb
+     - tails off through vbn, vctl pulled to vdd, so the load PMOS are off. The precharge timer is reset.
+     - xpdct, xtmn, xtmp
+   * - core, load
+     - off through vbs, vgcg, vblo and vctl
+     - none
+   * - lolim
+     - not yet switched, so the self-biased inverters draw their crowbar current from vddlo
+     - none in this release
+
+The IF pins are not held. With the benches' 10 kohm loads they fall to vss.
+
+We moved the gate of xmsu1 because su is held low in power-down. With the gate left at vss, the pull-up feeds its current straight into the pull-down, and the vdd current in power-down rises from 1.05 nA to 1.11 uA at tt_027C_1v80 (``signoff sim signoff/diomix.toml pdcur --corner tt_027C_1v80`` on a development copy, extracted core), above the 1 uA budget on its own. With the gate on pd the pull-up is off in power-down and on again as soon as pd falls, so the start-up is re-armed by every wake-up.
+
+Wake-up
+~~~~~~~
+
+When pd falls, the reference starts in 22 to 36 ns. The IF common mode is slower, because vctl must come down from vdd to its operating level (0.23 to 0.57 V over the corners) through the 12.8 pF of xcc, and the DDA's output unit carries 1/16 of its pairs' current, about 2.5 uA at most when they are fully unbalanced. We precharge vctl instead. For a fixed time after pd falls, the NMOS switch xprc joins vctl to vpre, the gate and drain of xpru, which is one finger of the load PMOS (w = 15 um, l = 0.5 um) connected as a diode. xpru carries the current of xprs, eight units of the DDA tail device on vbn (about 160 uA at tt), which sets vpre close to the level at which a load side carries the core current and the 90 uA of its 10 kohm load. The DDA then settles the remaining few millivolts in its linear range or at its own slew rate.
+
+- The timer is a 400 kohm res_high_po (xrt) into a 2 pF MIM (xct). xtmp disconnects the resistor in power-down, where xtmn holds tm at vss, so the timer draws no current there. pre is nor(tmd, pd), and tmd is tm after two inverters, the first of them at l = 1 um because tm crosses its trip point slowly. pre stays high for 0.35 to 0.64 us after pd falls, and vctl reaches vpre within 5 mV after 0.15 to 0.33 us.
+- The gate of xprs, not its drain, is switched (xpgon, xpgof), so that no switch drop moves vpre. Outside the precharge its gate is at vss and the replica draws nothing.
+- The timer also runs after a supply ramp, because tm starts at vss. After the 100 ns ramp of the start-up bench the IF common mode is therefore settled too.
+- We made the level in cmfb from vbn rather than in bias from vbs. This keeps the port lists of bias and cmfb, which the core isolation bench and the model's block decks instantiate directly. vbn and vbs both come from the reference, so vpre still tracks the core current. The eight units of xprs are copies of xmnn (w = 4 um, l = 1 um), as are the tails, and they must follow it if xmnn is resized.
+- A class-AB output stage in the DDA was the other way to avoid the slew. We chose the precharge because it leaves the DDA and its loop exactly as they were. The phase margin is unchanged to within 0.01 deg at every corner.
+
+vpre at the end of the precharge against the settled vctl (development deck on the wake bench that also writes vctl, vpre and pre, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vpre (V)
+     - Settled vctl (V)
+     - pre high (us)
+   * - tt_027C_1v80
+     - 0.458
+     - 0.449
+     - 0.48
+   * - ss_n40C_1v62
+     - 0.257
+     - 0.242
+     - 0.58
+   * - ss_085C_1v62
+     - 0.344
+     - 0.332
+     - 0.64
+   * - ss_085C_1v62_rclow
+     - 0.254
+     - 0.228
+     - 0.38
+   * - ff_n40C_1v98
+     - 0.569
+     - 0.567
+     - 0.35
+   * - ff_085C_1v62_rclow
+     - 0.307
+     - 0.292
+     - 0.39
+
+vpre is above the settled level at every corner, by 2 to 26 mV, so the DDA finishes by pulling vctl down.
+
+Benches and rows
+~~~~~~~~~~~~~~~~
+
+``benches/pdcur.sp`` holds pd at vdd with the LO (600 mV peak differential, 50 ohm a side) and the RF running and the IF pins loaded as in the chain bench. It averages the currents of vdd and vddlo over the last 10 ns (24 LO periods) of a 30 ns transient and prints them apart (pd_vdd_ua, pd_vddlo_ua) and together (pd_ua). The bench lists its figures in ``as_printed``, because a leakage in uA stands more than a thousand times under the 1 uA bar.
+
+``benches/wake.sp`` holds vdd steady with the LO and RF ports terminated in 50 ohm and lowers pd in 2 ns at 1 us. It runs 40 us more and takes the settled values at the end. It prints the time from pd falling until the reference (v(ns) in bias) stays within 2 % of its settled value (wake_ref_us) and until the IF common mode stays within 20 mV of its settled value (wake_cm_us), the later of the two as wake_us, and both settled values. It prints an error line instead of the times in three cases: the last excursion lies in the second half of the run, the settled reference is more than 5 % from its level in the operating point with pd low, or the settled common mode is more than 20 mV from vcm. The transient uses Gear integration (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - pd_current_typical
+     - pdcur.pd_ua
+     - <= 1 uA
+     - tt_027C_1v80
+   * - pd_current
+     - pdcur.pd_ua
+     - <= 20 uA
+     - every corner
+   * - wake_time
+     - wake.wake_us
+     - <= 10 us
+     - every corner
+   * - wake_time_aim (stretch)
+     - wake.wake_us
+     - <= 2 us
+     - every corner
+
+Figures
+~~~~~~~
+
+Each bench below was run at the six corners of ``signoff/diomix.toml`` with ``signoff sim signoff/diomix.toml BENCH --corner ALL -j 2`` (ALL the six names), the start-up bench once with ``--at tramp=1e-7`` and once with ``--at tramp=1e-4``. The core is extracted and every other block is a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ss_085C_1v62
+     - ss_085C_1v62_rclow
+     - ff_n40C_1v98
+     - ff_085C_1v62_rclow
+   * - pd_vdd_ua (uA)
+     - 0.00105
+     - -0.00048
+     - 0.00317
+     - 0.00390
+     - 0.00077
+     - 0.154
+   * - pd_vddlo_ua (uA)
+     - 2350.6
+     - 1821.0
+     - 2144.8
+     - 1988.9
+     - 2557.7
+     - 2109.8
+   * - wake_ref_us (us)
+     - 0.026
+     - 0.036
+     - 0.032
+     - 0.026
+     - 0.022
+     - 0.025
+   * - wake_cm_us (us)
+     - 0.520
+     - 0.766
+     - 0.737
+     - 0.501
+     - 0.365
+     - 0.462
+   * - Settled v(ns) (V)
+     - 0.0899
+     - 0.0636
+     - 0.0971
+     - 0.1152
+     - 0.0783
+     - 0.1093
+   * - Settled IF common mode (V)
+     - 0.8987
+     - 0.8960
+     - 0.8976
+     - 0.8959
+     - 0.8995
+     - 0.8965
+   * - cmfb pm_deg (deg)
+     - 68.83
+     - 72.86
+     - 76.60
+     - 75.85
+     - 59.24
+     - 74.68
+   * - startup iref_pct, 100 ns and 100 us (%)
+     - 99.997, 100.000
+     - 99.998, 100.000
+     - 100.000, 100.000
+     - 100.000, 100.000
+     - 100.000, 100.000
+     - 100.001, 100.000
+   * - startup cm_err_mv, both ramps (mV)
+     - 1.29
+     - 3.99
+     - 2.41
+     - 4.10
+     - 0.49
+     - 3.51
+   * - chain cg_db (dB)
+     - 12.96
+     - 12.75
+     - 12.33
+     - 10.32
+     - 12.51
+     - 9.87
+   * - chain power_mw (mW)
+     - 9.86
+     - 6.20
+     - 8.16
+     - 10.39
+     - 11.48
+     - 10.11
+
+The phase margins before the power-down work, from the same bench on a copy of that design, were 68.83, 72.85, 76.60, 75.84, 59.24 and 74.69 deg in the same order. The chain gains equal those of the datasheet table to 0.01 dB. At the crossings of ``benches/crossings.toml`` the wake bench gives 0.517 us at ss_n40C_1v62_rclow, 0.621 us at ff_n40C_1v98_rchigh and 0.535 us at ff_085C_1v98 (``signoff sim benches/crossings.toml wake --corner NAME``). At ff_n40C_1v98_rchigh the start-up bench now leaves the IF common mode 0.23 mV from vcm after the 100 ns ramp, where it was 323 mV before.
+
+The vdd part of the power-down current is 0.15 uA at most (ff_085C_1v62_rclow). pd_ua, and with it both power-down rows, fails at every corner until the limiter's supply is switched, because the limiter draws 1.8 to 2.6 mA from vddlo with pd high. The wake-up rows are met at every corner, under the 2 us aim as well.
+
+Failures met
+~~~~~~~~~~~~
+
+**Wake-up without the precharge.** With the power-down pulls alone, vctl comes down from vdd at the DDA's slew rate, and the wake bench reads 8.41, 15.83, 9.97, 6.13, 7.25 and 5.66 us at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (``signoff sim signoff/diomix.toml wake`` on a copy with the precharge disabled by the planted slip below, extracted core). ss_n40C_1v62 misses the 10 us limit and every corner misses the 2 us aim. The fix is the precharge described above.
+
+**Precharge level 31 mV high.** The first replica had seven tail units (140 uA at tt) and left vpre at 0.480 V against a settled vctl of 0.449 V at tt_027C_1v80 (development wake deck, extracted core). The IF common mode then stood at 0.25 V when the precharge ended, and the DDA took another 0.2 us to slew the rest. Eight units bring vpre to 0.458 V. One unit moves vpre by about 22 mV at tt, so by that estimate a ninth would leave it about 13 mV under the settled level there, and we kept eight.
+
+**Trapezoidal ringing read as settling time.** With a 10 ns step the trapezoidal rule made v(ns) alternate between 0.0767 and 0.0797 V from one step to the next at ff_n40C_1v98, and the bench read 0.27 us for the reference instead of 0.022 us. The reference is steady at 0.0783 V in a run with Gear integration, so the wake bench now uses ``option method=gear``.
+
+**Negative vdd current at ss_n40C_1v62.** pd_vdd_ua reads -0.48 nA at ss_n40C_1v62, a current flowing back into the supply. The vdd current carries about 3.9 uA peak at 2.4 GHz, and its mean over a 10 ns window moved between -3.3 and +1.4 nA along a 100 ns run, so the figure is accurate to a few nanoamperes only. Most of the ripple comes with the running limiter. With vddlo held at 0 V, which stands for a switched-off limiter, it falls to 0.05 uA peak and the vdd current reads 0.08 nA at ss_n40C_1v62 and 1.8 nA at tt_027C_1v80 (development copy of the pdcur bench, 100 ns run, last 10 ns). A sum that stays negative would fail a lone maximum, so pd_ua must be read again once the limiter is switched.
+
+Planted slip
+~~~~~~~~~~~~
+
+``tests/faults/precharge_pdb.patch`` feeds pdb instead of pd to the nor gate that makes pre. pre is then high only in power-down, where xprs has no current, and never after pd falls. On a patched copy the wake bench reads 8.41 us at tt_027C_1v80 and 15.83 us at ss_n40C_1v62 (``signoff sim signoff/diomix.toml wake --corner ss_n40C_1v62,tt_027C_1v80``, extracted core), so wake_time fails at ss_n40C_1v62 with a figure. Its [[fault]] entry names wake_time. The slip does not move the power-down current.
