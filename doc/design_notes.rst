@@ -1148,7 +1148,7 @@ Each bench below was run at the six corners of ``signoff/diomix.toml`` with ``si
      - 11.48
      - 10.11
 
-The phase margins before the power-down work, from the same bench on a copy of that design, were 68.83, 72.85, 76.60, 75.84, 59.24 and 74.69 deg in the same order. The chain gains equal those of the datasheet table to 0.01 dB. At the crossings of ``benches/crossings.toml`` the wake bench gives 0.517 us at ss_n40C_1v62_rclow, 0.621 us at ff_n40C_1v98_rchigh and 0.535 us at ff_085C_1v98 (``signoff sim benches/crossings.toml wake --corner NAME``). At ff_n40C_1v98_rchigh the start-up bench now leaves the IF common mode 0.23 mV from vcm after the 100 ns ramp, where it was 323 mV before. The model bench at tt_027C_1v80 still gives 12.96 dB against the chain, a 0.32 dB error, 9.80 dB of noise figure and 1.81 dBm of IIP3, and the core isolation bench without mismatch (``signoff sim signoff/core.toml coreiso --corner tt_027C_1v80 --samples 0``) gives 93.74 dB before and after.
+The phase margins before the power-down work, from the same bench on a copy of that design, were 68.83, 72.85, 76.60, 75.84, 59.24 and 74.69 deg in the same order. The chain gains equal those of the datasheet table to 0.01 dB. At the crossings of ``benches/crossings.toml`` the wake bench gives 0.517 us at ss_n40C_1v62_rclow, 0.621 us at ff_n40C_1v98_rchigh and 0.535 us at ff_085C_1v98 (``signoff sim benches/crossings.toml wake --corner NAME``). At ff_n40C_1v98_rchigh the start-up bench now leaves the IF common mode 0.23 mV from vcm after the 100 ns ramp, where it was 323 mV before. The model bench at tt_027C_1v80 still gives a model gain of 13.28 dB against 12.96 dB from the chain (0.32 dB error), 9.80 dB of noise figure and 1.81 dBm of IIP3, and the core isolation bench without mismatch (``signoff sim signoff/core.toml coreiso --corner tt_027C_1v80 --samples 0``) gives 93.74 dB before and after.
 
 The vdd part of the power-down current is 0.15 uA at most (ff_085C_1v62_rclow). pd_ua, and with it both power-down rows, fails at every corner until the limiter's supply is switched, because the limiter draws 1.8 to 2.6 mA from vddlo with pd high. The wake-up rows are met at every corner, under the 2 us aim as well.
 
