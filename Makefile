@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/diomix.toml
 CORE_CONFIG := signoff/core.toml
 EXTRA := benches/extra.toml
-BENCHES := chain ifbw s11 iso cmfb startup lolim model
+BENCHES := chain ifbw s11 iso cmfb startup lolim pdcur wake model
 RECORDS := record-twotone record-gain-if record-gain-lo record-isolation record-s11
 
 .PHONY: all main test pytest layout picture signoff datasheet $(BENCHES) coreiso opcheck crossings crossing-runs mismatch noise-record records $(RECORDS) plots clean
@@ -63,7 +63,7 @@ opcheck:
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ff_085C_1v62_rclow ss_n40C_1v62_rclow ff_n40C_1v98_rchigh ff_085C_1v98
 CROSSING_OUT := build/signoff/crossings
-CROSSING_RUNS := chain ifbw s11 cmfb startup_fast startup_slow lolim opcheck
+CROSSING_RUNS := chain ifbw s11 cmfb startup_fast startup_slow lolim pdcur wake opcheck
 
 RUN_chain := chain
 RUN_ifbw := ifbw
@@ -72,6 +72,8 @@ RUN_cmfb := cmfb
 RUN_startup_fast := startup --at tramp=1e-7
 RUN_startup_slow := startup --at tramp=1e-4
 RUN_lolim := lolim
+RUN_pdcur := pdcur
+RUN_wake := wake
 RUN_opcheck := opcheck --schematic
 
 define crossing_rule
