@@ -82,16 +82,59 @@ def gm_polynomial(v, i, degree=7):
     return fit.convert().coef
 
 
-def iip3_dbm(a1, a3, r_source=SOURCE_OHMS):
-    """Input IP3 of i = a1 v + a3 v^3, v the source EMF, in dBm of available power.
+def sweep_cubic(x, y, degree=7):
+    """a1 and a3 of a DC sweep y(x) about x = 0, from a least-squares fit of the given degree.
 
-    Two equal tones of EMF amplitude A give IM3 equal to the fundamental at
-    A^2 = (4/3)|a1/a3|, and a source of resistance R makes A^2/(8R) available.
+    The sweep must be finite, rise step by step and straddle zero, with at
+    least twice as many points as coefficients.
     """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError("the sweep and its response differ in shape")
+    if len(x) < 2 * (degree + 1):
+        raise ValueError(f"{len(x)} points are too few for a fit of degree {degree}")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise ValueError("the sweep holds a value that is not finite")
+    if (np.diff(x) <= 0).any():
+        raise ValueError("the sweep does not rise step by step")
+    if not x[0] < 0 < x[-1]:
+        raise ValueError("the sweep does not straddle zero")
+    coefficients = gm_polynomial(x, y, degree)
+    return coefficients[1], coefficients[3]
+
+
+def intercept_amplitude(a1, a3):
+    """Peak amplitude of each of two equal tones at which IM3 of y = a1 x + a3 x^3 meets the fundamental.
+
+    The fundamental is a1 A and IM3 is (3/4) a3 A^3, so A^2 = (4/3)|a1/a3|.
+    """
+    if a1 == 0:
+        raise ValueError("no linear term")
     if a3 == 0:
         raise ValueError("no cubic term, the intercept is at infinity")
-    amplitude_sq = 4 / 3 * abs(a1 / a3)
-    return db10(amplitude_sq / (8 * r_source) / 1e-3)
+    return math.sqrt(4 / 3 * abs(a1 / a3))
+
+
+def available_dbm(amplitude, r_source=SOURCE_OHMS):
+    """Available power of a source of peak EMF amplitude behind r_source, in dBm."""
+    return db10(amplitude ** 2 / (8 * r_source) / 1e-3)
+
+
+def iip3_dbm(a1, a3, r_source=SOURCE_OHMS):
+    """Input IP3 of i = a1 v + a3 v^3, v the source EMF, in dBm of available power."""
+    return available_dbm(intercept_amplitude(a1, a3), r_source)
+
+
+def cascade_intercept(first, gain, second):
+    """Intercept amplitude at the first stage's input of two stages whose IM3 products add in phase.
+
+    first and second are each stage's intercept amplitude at its own input,
+    and gain is the first stage's linear gain: 1/A^2 = 1/A_1^2 + a_1^2/A_2^2.
+    """
+    if first <= 0 or second <= 0:
+        raise ValueError("an intercept amplitude must be positive")
+    return 1 / math.sqrt(1 / first ** 2 + gain ** 2 / second ** 2)
 
 
 def refer_iip3(iip3_dc_dbm, h_dc, h_rf):

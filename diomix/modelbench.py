@@ -23,6 +23,7 @@ PHASES = 128
 HARMONICS = (1, 3, 5, 7)
 SWEEP_V = 0.2               # differential EMF each way, where a 7th-order fit has settled
 SWEEP_STEP = 0.0025
+IF_SWEEP_A = 0.3e-3         # differential current each way; the quad and load stay linear to about 0.6 mA
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -105,6 +106,30 @@ vlow gln gmid {minus_half:.6g}
 xcore sp sn vbs vgcg glp gln ifp ifn 0 core
 xbias vdd 0 0 pdb vbs vgcg vblo vbn bias
 """
+
+IF_SWEEP = """\
+vdd vdd 0 {{vdd}}
+vcm vcm 0 0.9
+
+* QUAD ON
+egate gmid 0 vblo 0 1
+vhigh glp gmid {half:.6g}
+vlow gln gmid {minus_half:.6g}
+{quad}
+
+* TAIL CURRENT AT THE QUAD SOURCES
+itailp xp 0 dc {i_tail:.6g}
+itailn xn 0 dc {i_tail:.6g}
+
+* IF LOAD
+rip ifp 0 10k
+rin ifn 0 10k
+
+xbias vdd 0 0 pdb vbs vgcg vblo vbn bias
+xload vdd ifp ifn vctl load
+xcm vdd 0 0 pdb ifp ifn vcm vctl vbn cmfb
+"""
+IF_POINTS = 200
 
 
 def deck(title, body, header, netlist):
@@ -553,6 +578,44 @@ wrdata sweep.txt iout vin
     return wave["v-sweep"], wave["iout"], wave["vin"]
 
 
+def if_sweep(run_dir, header, netlist, half, i_tail, span):
+    """Differential IF voltage against a differential current drawn at the quad's sources.
+
+    The quad, at the on phase, is built from the core's schematic lines, which
+    at DC stand for the drawn devices. Each source carries i_tail, and a
+    floating source between them moves the difference over +-span.
+    """
+    quad = []
+    for name in ("xm3", "xm4", "xm5", "xm6"):
+        fields = core_device(name)
+        quad.append(" ".join(fields[:4] + ["0"] + fields[5:]))
+    body = IF_SWEEP.format(half=half, minus_half=-half, quad="\n".join(quad), i_tail=i_tail) + f"""
+* DIFFERENTIAL CURRENT, xp LESS xn
+idrive xp xn 0
+
+.control
+dc idrive {-span / 2:.6g} {span / 2:.6g} {span / IF_POINTS:.6g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let vout = v(ifp) - v(ifn)
+wrdata ifsweep.txt vout
+.endc
+.end
+"""
+    run_deck(run_dir, "ifsweep", deck("model: quad and load DC sweep", body, header, netlist))
+    return read_if_sweep(run_dir)
+
+
+def read_if_sweep(run_dir):
+    """The differential current (twice the floating source's) and the IF voltage of ifsweep.txt."""
+    try:
+        wave = read_wrdata(Path(run_dir) / "ifsweep.txt", columns=("vout",), min_rows=50, scale="i-sweep")
+    except WaveformError as error:
+        raise SimulationError(str(error)) from None
+    return 2 * wave["i-sweep"], wave["vout"]
+
+
 def chain_run(run_dir, header, netlist, vdd):
     """The chain deck at the same corner, for the transistors' conversion gain."""
     chain_dir = Path(run_dir) / "chain"
@@ -632,11 +695,21 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
     nf = model.nf_dsb_db(total, source_sidebands)
 
     # LINEARITY
+    # The IF side acts on the downconverted current, (2/pi) k_sw of the CG's output.
+    # Each intercept is an EMF amplitude at DC, moved to the RF by the input network.
     v_drive, i_out, v_in = dc_sweep(run_dir, header, netlist, half, op["v(ifp)"])
-    a = model.gm_polynomial(v_drive, i_out)
+    a1, a3 = model.sweep_cubic(v_drive, i_out)
     h_dc = model.gm_polynomial(v_drive, v_in)[1]
-    iip3_dc = model.iip3_dbm(a[1], a[3])
-    iip3 = model.refer_iip3(iip3_dc, h_dc, sweep["h_rf"])
+    i_drive, v_out = if_sweep(run_dir, header, netlist, half, i_tail, IF_SWEEP_A)
+    b1, b3 = model.sweep_cubic(i_drive, v_out)
+    to_if = 2 / np.pi * k_switch * abs(a1)
+
+    def at_rf(amplitude):
+        return model.refer_iip3(model.available_dbm(amplitude), h_dc, sweep["h_rf"])
+
+    cg_intercept = model.intercept_amplitude(a1, a3)
+    if_intercept = model.intercept_amplitude(b1, b3)
+    iip3 = at_rf(model.cascade_intercept(cg_intercept, to_if, if_intercept))
 
     # LO FEEDTHROUGH
     sink_sigma = model.current_mismatch(devices["sink_vt_sigma"], devices["sink_gm"] / i_tail)
@@ -675,7 +748,11 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
         "tail_ma": i_tail * 1e3,
         "gamma_switch": gamma,
         "switch_id_ratio": devices["switch_id"] / (i_tail / 2),
-        "iip3_dc_dbm": iip3_dc,
+        "iip3_cg_dbm": at_rf(cg_intercept),
+        "iip3_if_dbm": at_rf(if_intercept / to_if),
+        "if_transresistance_ohm": abs(b1),
+        "cg_cubic_sign": math.copysign(1, a3 / a1),
+        "if_cubic_sign": math.copysign(1, b3 / b1),
         "sink_mismatch_pct": 100 * sink_sigma,
         "noise_out_nv": math.sqrt(total) * 1e9,
         **{f"share_{name}_pct": 100 * share for name, share in shares.items()},

@@ -9,7 +9,7 @@ import pytest
 
 from diomix import model
 from diomix.modelbench import (
-    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, read_ascii_raw,
+    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, read_ascii_raw, read_if_sweep,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,6 +92,101 @@ def test_iip3_rises_when_the_input_network_attenuates():
 def test_iip3_of_a_linear_stage_fails():
     with pytest.raises(ValueError):
         model.iip3_dbm(10e-3, 0.0)
+
+
+# CASCADE
+# CG: i = 10m v - 2m v^3, A_1^2 = 6.667 V^2. IF side: v = 400 i - 4e5 i^3, A_2^2 = 1.333e-3 A^2.
+# 1/A^2 = 0.15 + 1e-4/1.333e-3 = 0.225 V^-2, A^2 = 4.444 V^2, 7.45 dBm from 100 ohm.
+CG_STAGE = (10e-3, -2e-3)
+IF_STAGE = (400.0, -4e5)
+
+
+def cascade_dbm(cg=CG_STAGE, if_side=IF_STAGE):
+    first = model.intercept_amplitude(*cg)
+    second = model.intercept_amplitude(*if_side)
+    return model.available_dbm(model.cascade_intercept(first, cg[0], second))
+
+
+def test_known_cascade():
+    assert cascade_dbm() == pytest.approx(7.45, abs=0.01)
+    assert model.iip3_dbm(*CG_STAGE) == pytest.approx(9.21, abs=0.01)
+
+
+def test_cascade_matches_the_composed_polynomial():
+    (a1, a3), (b1, b3) = CG_STAGE, IF_STAGE
+    v = np.linspace(-0.2, 0.2, 201)
+    i = a1 * v + a3 * v ** 3
+    out = b1 * i + b3 * i ** 3
+    c1, c3 = model.sweep_cubic(v, out, degree=9)
+    assert model.iip3_dbm(c1, c3) == pytest.approx(cascade_dbm(), abs=0.1)
+
+
+@pytest.mark.parametrize("cg_sign, if_sign", [(1, -1), (-1, 1), (-1, -1)])
+def test_cascade_is_blind_to_the_sign_of_each_stage(cg_sign, if_sign):
+    cg = (cg_sign * CG_STAGE[0], cg_sign * CG_STAGE[1])
+    if_side = (if_sign * IF_STAGE[0], if_sign * IF_STAGE[1])
+    assert cascade_dbm(cg, if_side) == pytest.approx(cascade_dbm(), abs=1e-9)
+
+
+def test_opposite_cubic_signs_still_add_in_phase():
+    expansive = (IF_STAGE[0], -IF_STAGE[1])
+    assert cascade_dbm(if_side=expansive) == pytest.approx(cascade_dbm(), abs=1e-9)
+
+
+def test_first_gain_enters_squared():
+    # With a nearly linear CG the cascade is the IF side's intercept over a1,
+    # so doubling a1 lowers it by 6.02 dB, not 3.01 dB.
+    single = cascade_dbm(cg=(10e-3, -1e-12))
+    double = cascade_dbm(cg=(20e-3, -1e-12))
+    assert single - double == pytest.approx(6.02, abs=0.01)
+    assert single == pytest.approx(model.available_dbm(model.intercept_amplitude(*IF_STAGE) / 10e-3), abs=0.01)
+
+
+def test_twice_the_cubic_costs_3_db():
+    assert model.iip3_dbm(10e-3, -4e-3) - model.iip3_dbm(*CG_STAGE) == pytest.approx(-3.01, abs=0.01)
+
+
+def test_cascade_refuses_a_zero_intercept():
+    with pytest.raises(ValueError):
+        model.cascade_intercept(0.0, 10e-3, 0.1)
+
+
+def garbled_sweeps():
+    x = np.linspace(-1.0, 1.0, 41)
+    y = 3 * x - x ** 3
+    with_nan = y.copy()
+    with_nan[7] = np.nan
+    yield "nan", x, with_nan
+    yield "falls", x[::-1], y
+    yield "repeats", np.concatenate([x[:20], x[19:]]), np.concatenate([y[:20], y[19:]])
+    yield "one side", x + 2, y
+    yield "short", x[:10], y[:10]
+    yield "ragged", x, y[:-1]
+
+
+@pytest.mark.parametrize("name, x, y", list(garbled_sweeps()), ids=lambda value: value if isinstance(value, str) else "")
+def test_garbled_sweep_fails(name, x, y):
+    with pytest.raises(ValueError):
+        model.sweep_cubic(x, y)
+
+
+def test_if_sweep_file(tmp_path):
+    drive = np.linspace(-1e-3, 1e-3, 81)
+    rows = "".join(f" {i:.6e} {400 * 2 * i:.6e}\n" for i in drive)
+    (tmp_path / "ifsweep.txt").write_text(" i-sweep vout\n" + rows)
+    current, voltage = read_if_sweep(tmp_path)
+    b1, b3 = model.sweep_cubic(current, voltage)
+    assert b1 == pytest.approx(400.0, rel=1e-6)
+    assert current[-1] == pytest.approx(2e-3)
+
+
+def test_garbled_if_sweep_file_fails(tmp_path):
+    drive = np.linspace(-1e-3, 1e-3, 81)
+    rows = [f" {i:.6e} {800 * i:.6e}\n" for i in drive]
+    rows[40] = " 0.000000e+00 -1.2x4e-01\n"
+    (tmp_path / "ifsweep.txt").write_text(" i-sweep vout\n" + "".join(rows))
+    with pytest.raises(SimulationError):
+        read_if_sweep(tmp_path)
 
 
 # NOISE
