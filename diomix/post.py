@@ -113,6 +113,7 @@ def chain_figures(wave, t0, t1, vdd):
     return {
         "cg_db": cg_db,
         "power_mw": -(supply + limiter) * vdd * 1e3,
+        "supply_ma": -supply * 1e3,
         "limiter_ma": -limiter * 1e3,
         "vcm_err_mv": common_mode_error_mv(wave, t0, t1),
         "xp_sp_min_v": headroom.value,

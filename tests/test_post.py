@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 CHAIN = {
     "cg_db": 11.3,
     "power_mw": 21.24,
+    "supply_ma": 9.5,
     "limiter_ma": 2.3,
     "vcm_err_mv": 4.2,
     "xp_sp_min_v": 0.15,
@@ -50,6 +51,13 @@ def test_chain_figures():
 
 def test_chain_power_scales_with_vdd():
     assert figures("chain", CASES, vdd=1.62)["power_mw"] == pytest.approx(11.8e-3 * 1.62e3, rel=1e-6)
+
+
+def test_chain_supply_current_leaves_out_the_limiter():
+    # 11.8 mA in all, 2.3 mA of it on vddlo
+    result = figures("chain", CASES, vdd=1.62)
+    assert result["supply_ma"] == pytest.approx(9.5, abs=1e-6)
+    assert result["supply_ma"] + result["limiter_ma"] == pytest.approx(result["power_mw"] / 1.62, rel=1e-6)
 
 
 def test_ifbw_figures():
