@@ -28,14 +28,18 @@ save v(xdut.glp) v(xdut.gln) i(vddlo)
 tran 2p 40n 30n
 
 * WINDOW
-* the last ten LO periods
+* the last ten LO periods, with one more ahead so that every chained edge search has room
+let period = 1/2.4e9
 let t1 = 40e-9
-let t0 = t1 - 10/2.4e9
+let t0 = t1 - 11 * period
+let tw = t1 - 10 * period
 
-meas tran glp_hi max v(xdut.glp) from=$&t0 to=$&t1
-meas tran glp_lo min v(xdut.glp) from=$&t0 to=$&t1
-meas tran gln_hi max v(xdut.gln) from=$&t0 to=$&t1
-meas tran idd_avg avg i(vddlo) from=$&t0 to=$&t1
+* LEVELS
+meas tran glp_hi max v(xdut.glp) from=$&tw to=$&t1
+meas tran glp_lo min v(xdut.glp) from=$&tw to=$&t1
+meas tran gln_hi max v(xdut.gln) from=$&tw to=$&t1
+meas tran gln_lo min v(xdut.gln) from=$&tw to=$&t1
+meas tran idd_avg avg i(vddlo) from=$&tw to=$&t1
 let swing = glp_hi - glp_lo
 let gate_max = glp_hi
 if gln_hi > glp_hi
@@ -47,30 +51,102 @@ echo "gate_max_v = $&gate_max"
 echo "limiter_ma = $&limiter"
 
 * EDGES
-* 10-90 % of the glp swing, one rising and one falling edge
-let v10 = glp_lo + 0.1 * swing
-let v90 = glp_lo + 0.9 * swing
-meas tran t_r10 when v(xdut.glp)=$&v10 rise=1 td=$&t0
-meas tran t_r90 when v(xdut.glp)=$&v90 rise=1 td=$&t_r10
-meas tran t_f90 when v(xdut.glp)=$&v90 fall=1 td=$&t_r90
-meas tran t_f10 when v(xdut.glp)=$&v10 fall=1 td=$&t_f90
-let rise = 1e12 * (t_r90 - t_r10)
-let fall = 1e12 * (t_f10 - t_f90)
-let edge = rise
-if fall > rise
-  let edge = fall
+* 10-90 % of each gate's own swing, every edge of ten periods, each search starting where
+* the last edge ended; a rise more than 1.5 periods after the last one means a skipped period,
+* and it sets the edge to 1 s so that no edge row can pass
+let p10 = glp_lo + 0.1 * (glp_hi - glp_lo)
+let p90 = glp_lo + 0.9 * (glp_hi - glp_lo)
+let n10 = gln_lo + 0.1 * (gln_hi - gln_lo)
+let n90 = gln_lo + 0.9 * (gln_hi - gln_lo)
+let glp_rise = 0
+let glp_fall = 0
+let gln_rise = 0
+let gln_fall = 0
+
+let tk = t0
+let last = 0
+repeat 10
+  meas tran a10 when v(xdut.glp)=$&p10 rise=1 td=$&tk
+  meas tran a90 when v(xdut.glp)=$&p90 rise=1 td=$&a10
+  meas tran b90 when v(xdut.glp)=$&p90 fall=1 td=$&a90
+  meas tran b10 when v(xdut.glp)=$&p10 fall=1 td=$&b90
+  if a90 - a10 > glp_rise
+    let glp_rise = a90 - a10
+  end
+  if last > 0
+    if a10 - last > 1.5 * period
+      let glp_rise = 1
+    end
+  end
+  let last = a10
+  if b10 - b90 > glp_fall
+    let glp_fall = b10 - b90
+  end
+  let tk = b10
 end
-echo "rise_ps = $&rise"
-echo "fall_ps = $&fall"
+
+let tk = t0
+let last = 0
+repeat 10
+  meas tran c10 when v(xdut.gln)=$&n10 rise=1 td=$&tk
+  meas tran c90 when v(xdut.gln)=$&n90 rise=1 td=$&c10
+  meas tran d90 when v(xdut.gln)=$&n90 fall=1 td=$&c90
+  meas tran d10 when v(xdut.gln)=$&n10 fall=1 td=$&d90
+  if c90 - c10 > gln_rise
+    let gln_rise = c90 - c10
+  end
+  if last > 0
+    if c10 - last > 1.5 * period
+      let gln_rise = 1
+    end
+  end
+  let last = c10
+  if d10 - d90 > gln_fall
+    let gln_fall = d10 - d90
+  end
+  let tk = d10
+end
+
+let glp_rise = 1e12 * glp_rise
+let glp_fall = 1e12 * glp_fall
+let gln_rise = 1e12 * gln_rise
+let gln_fall = 1e12 * gln_fall
+let edge = glp_rise
+if glp_fall > edge
+  let edge = glp_fall
+end
+if gln_rise > edge
+  let edge = gln_rise
+end
+if gln_fall > edge
+  let edge = gln_fall
+end
+echo "glp_rise_ps = $&glp_rise"
+echo "glp_fall_ps = $&glp_fall"
+echo "gln_rise_ps = $&gln_rise"
+echo "gln_fall_ps = $&gln_fall"
 echo "edge_ps = $&edge"
 
 * DUTY
-* share of the period with glp above gln
+* share of ten whole periods with glp above gln; a skipped period reads 0 %
 let gdiff = v(xdut.glp) - v(xdut.gln)
-meas tran t_up when gdiff=0 rise=1 td=$&t0
-meas tran t_down when gdiff=0 fall=1 td=$&t_up
-meas tran t_next when gdiff=0 rise=1 td=$&t_down
-let duty = 100 * (t_down - t_up) / (t_next - t_up)
+meas tran t_first when gdiff=0 rise=1 td=$&t0
+let t_up = t_first
+let high = 0
+let skipped = 0
+repeat 10
+  meas tran t_down when gdiff=0 fall=1 td=$&t_up
+  meas tran t_next when gdiff=0 rise=1 td=$&t_down
+  if t_next - t_up > 1.5 * period
+    let skipped = 1
+  end
+  let high = high + t_down - t_up
+  let t_up = t_next
+end
+let duty = 100 * high / (t_up - t_first)
+if skipped > 0
+  let duty = 0
+end
 echo "duty_pct = $&duty"
 .endc
 .end

@@ -1,65 +1,87 @@
 .subckt lolim vdd vss pd pdb lop lon vblo glp gln
 
+* POWER-DOWN HEADER
+* one device for both sides, so its drop cannot skew one side against the other; 1000 um keeps
+* the drop near 9 mV at ss_085C, where each 1 % of drop slows the edges by 4 to 6 %
+* the two MIMs hold the rail through the edge current pulses
+xhd vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=250 ad=290 as=290 pd=2145 ps=2145
+xdc1 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xdc2 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * INPUT COUPLING
-* bottom plate on the pin, where the 50 ohm source drives it
-xcip ap lop sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcin an lon sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bottom plate on the pin, where the 50 ohm source drives it; 14 by 14 um, so that more of the
+* LO reaches the first gate at ss_n40C
+xcip ap lop sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin an lon sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * FIRST STAGE
-* self-biased at its own trip point by xrf; as wide as the second stage, because at ss_n40C
-* its gain at 2.4 GHz falls below one into a larger load
-* every inverter is built of 1.5 um n and 4 um p fingers, so the trip points track
-xn1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xp1p bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xn1n bn an vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xp1n bn an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* self-biased at its own trip point by xrf; at ss_n40C that point is in weak inversion
+* (a few uA a finger), so the first three stages use 4 um n and 5.6 um p fingers, which give
+* more gm for their capacitance there than 1.5 and 4 um fingers
+* the n wells sit on vdd, so the header drop adds only a few mV of body bias
+xn1p bp ap vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp1p bp ap vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
+xn1n bn an vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp1n bn an vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 xrfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * SECOND STAGE
-* fanout one, still small-signal at the slow corners
-xn2p cp bp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xp2p cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xp2n cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* equal to the first; still small-signal at ss_n40C
+xn2p cp bp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp2p cp bp vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
+xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp2n cn bn vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 
 * THIRD STAGE
-* fanout 2; its output is the first to swing rail to rail
-xn3p dp cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
-xp3p dp cp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xn3n dn cn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
-xp3n dn cn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* same fingers as the first two, so its trip point tracks theirs; first full-swing output
+xn3p dp cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp3p dp cp vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
+xn3n dn cn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xp3n dn cn vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 
 * CROSS-COUPLED PAIR
-* a quarter of the third stage, on its full-swing outputs; on the small-signal second stage
-* a latch of this size held its state at ss_n40C
+* weak against the third stage, on its full-swing outputs; a longer channel draws more
+* crowbar current without freeing the edges
 xnxp dn dp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpxp dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpxp dn dp vsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnxn dp dn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpxn dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpxn dp dn vsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
-* fanout about 2; drives the coupling capacitor in series with the gate node, about 0.1 pF
-* p over n is 3.4 here, not 2.7, to even the rise against the fall at ss_085C
-xn4p ep dp vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=7 ad=3.045 as=3.045 pd=25.06 ps=25.06
-xp4p ep dp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
-xn4n en dn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=7 ad=3.045 as=3.045 pd=25.06 ps=25.06
-xp4n en dn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
+* sized for the 80 ps edges at ss_085C against the smaller output divider below
+xn4p ep dp vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48
+xp4p ep dp vsw vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xn4n en dn vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48
+xp4n en dn vsw vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * OUTPUT COUPLING
 * xco over xsh and the switch gates sets the gate swing to about a quarter of the supply;
 * the MIM shunt keeps the ratio from following the switch gate capacitance
-xcop glp ep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcon gln en sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xshp glp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the shunt is 7 by 7 um rather than 10 by 10 um, which takes about 0.2 mA off the output
+* stage at tt, at the cost of a swing that moves more with the MIM corner (0.40 Vpp at cap low)
+xcop glp ep sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
+xcon gln en sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
+xshp glp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * GATE BIAS
-* 20 kohm against about 0.4 pF: an 8 ns time constant, far longer than the LO period
+* 20 kohm against about 0.3 pF: a 6 ns time constant, far longer than the LO period
 xrbp glp vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbn gln vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * WIRE ESTIMATES
+cw_vsw vsw vss 5f
+cw_ap ap vss 5f
+cw_an an vss 5f
+cw_bp bp vss 5f
+cw_bn bn vss 5f
+cw_cp cp vss 5f
+cw_cn cn vss 5f
+cw_dp dp vss 5f
+cw_dn dn vss 5f
 cw_ep ep vss 5f
 cw_en en vss 5f
+cw_glp glp vss 5f
+cw_gln gln vss 5f
 .ends lolim

@@ -82,6 +82,200 @@ The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 (limit
 
 The 80 ps edge applies at ss_085C_1v62 and the 2.5 mA at tt. The limiter has 6 % of current margin at tt. The rising edge is 87 ps at ss_n40C_1v62, which no limit covers, and the chain still converts there (11.0 dB with the earlier five-finger stage). The gate swing follows the supply through the fixed capacitive divider, so it spans 0.41 to 0.51 Vpp over the corners.
 
+Limiter with wire estimates and a power-down header
+---------------------------------------------------
+
+The limiter schematic now carries 5 fF to vss on every node (ap, an, bp, bn, cp, cn, dp, dn, ep, en, glp, gln and the switched rail vsw) as an estimate of its wiring until it is drawn, and it is switched off by pd. One PMOS header (xhd, 1000 um in 250 fingers, gate on pd) feeds vsw from vddlo for both sides, so the two sides share its drop and cannot be skewed by it. Two 32 by 32 um MIMs hold vsw through the edge currents. The n wells of the inverters stay on vddlo. With pd high the header is off, so no stage can draw crowbar current, and nothing is forced against the res_high_po feedback. pdb is not used in the limiter.
+
+The resize against the old limiter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - Now
+     - Reason
+   * - xcip, xcin
+     - 10 by 10 um
+     - 14 by 14 um
+     - more of the LO reaches the first gate, which ss_n40C_1v62 needs
+   * - First, second and third stages
+     - 3/8, 3/8 and 6/16 um in 1.5 and 4 um fingers
+     - 8/11.2 um each, in 4 and 5.6 um fingers
+     - gain at ss_n40C_1v62 with the wire estimates (see below)
+   * - Cross-coupled pair
+     - 1.5/4 um
+     - unchanged
+     - a longer channel (0.3 um) drew 23 uA more at tt and slowed the fall at ss_085C_1v62
+   * - Output stage
+     - 10.5/36 um
+     - 9/32 um
+     - the smaller divider load below
+   * - xco, xsh
+     - 7 by 7 um, 10 by 10 um
+     - 5.9 by 5.9 um, 7 by 7 um
+     - 0.2 mA less at tt (2.58 mA with the old MIMs, lolim bench at tt), with 0.486 instead of 0.463 Vpp of swing there
+
+The smaller shunt lets the gate swing move more with the MIM corner, as the table below shows at the two low-capacitance corners.
+
+Results of ``signoff sim signoff/diomix.toml lolim --corner NAME`` at each corner (limiter schematic, extracted core). The edge is the slowest of the rising and falling 10-90 % edges of glp and gln over ten LO periods, and the duty cycle is taken over the same ten periods. The old figures are from the lolim deck as it was (one edge of glp, one period) on the old limiter, from the earlier section on the slow edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise / fall glp (ps)
+     - Rise / fall gln (ps)
+     - Edge now, old (ps)
+     - Duty (%)
+     - Swing (Vpp)
+     - Gate max (V)
+     - Limiter now, old (mA)
+   * - tt_027C_1v80
+     - 48.2 / 45.5
+     - 48.2 / 45.5
+     - 48.2, 54.6
+     - 50.01
+     - 0.486
+     - 1.62
+     - 2.38, 2.35
+   * - ss_n40C_1v62
+     - 78.6 / 59.0
+     - 78.7 / 59.0
+     - 78.7, 86.9
+     - 50.01
+     - 0.478
+     - 1.51
+     - 1.77, 1.83
+   * - ss_085C_1v62
+     - 68.6 / 69.3
+     - 68.7 / 69.3
+     - 69.3, 77.5
+     - 50.01
+     - 0.465
+     - 1.64
+     - 2.12, 2.15
+   * - ss_085C_1v62_rclow
+     - 55.8 / 60.2
+     - 55.8 / 60.3
+     - 60.3, 68.7
+     - 50.01
+     - 0.406
+     - 1.68
+     - 2.01, 2.00
+   * - ff_n40C_1v98
+     - 33.4 / 30.7
+     - 33.4 / 30.7
+     - 33.4, 38.8
+     - 50.01
+     - 0.502
+     - 1.54
+     - 2.72, 2.56
+   * - ff_085C_1v62_rclow
+     - 44.3 / 45.6
+     - 44.2 / 45.6
+     - 45.6, not run
+     - 50.01
+     - 0.398
+     - 1.62
+     - 2.19, not run
+
+Every lolim row of ``signoff/diomix.toml`` is met: 69.3 ps at ss_085C_1v62 against 80 ps, 78.7 ps at worst (ss_n40C_1v62) against 100 ps, 50.01 % against 48 to 52 %, 2.38 mA at tt against 2.5 mA, and 1.68 V against 1.98 V. The gate swing is 0.398 Vpp at ff_085C_1v62_rclow, just under the 0.4 Vpp of the block budget, which no row holds.
+
+The chain with the new limiter, ``signoff sim signoff/diomix.toml chain --corner NAME`` at each corner (extracted core), against the figures before the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain before (dB)
+     - Gain now (dB)
+     - Limiter in the chain (mA)
+     - Power (mW)
+   * - tt_027C_1v80
+     - 12.96
+     - 12.77
+     - 2.38
+     - 9.89
+   * - ss_n40C_1v62
+     - 12.75
+     - 12.84
+     - 1.77
+     - 6.11
+   * - ss_085C_1v62
+     - 12.33
+     - 12.11
+     - 2.12
+     - 8.10
+   * - ss_085C_1v62_rclow
+     - 10.32
+     - 9.82
+     - 2.01
+     - 10.40
+   * - ff_n40C_1v98
+     - 12.51
+     - 12.28
+     - 2.72
+     - 11.79
+   * - ff_085C_1v62_rclow
+     - 9.87
+     - 9.50
+     - 2.19
+     - 10.23
+
+Power-down
+~~~~~~~~~~
+
+A development deck drives pd high with the LO running and is otherwise the lolim bench. At tt_027C_1v80 the limiter draws 0.037 uA from vddlo, averaged over the last ten LO periods of a 40 ns transient, and vsw floats at 0.69 V or less. The log has no transient fallback of the operating point. The bias block still holds vblo at 1.40 V in this run, because its own power-down is not in yet, so glp and gln sit at vblo rather than at vss. The rest of the circuit draws 3.1 mA from vdd in the same run.
+
+At ff_085C_1v62_rclow the same deck gives 4.8 uA from vddlo, almost all of it the leakage of the 1000 um header, which is a quarter of the 20 uA that the power-down budget allows the whole circuit at every corner. Only these two corners were run.
+
+Mismatch
+~~~~~~~~
+
+``signoff sim benches/mismatch.toml lolim --corner tt_027C_1v80 --samples 20 -j 2`` (limiter schematic, extracted core) gives a duty cycle of 49.88 to 50.21 % over the 20 samples, with a standard deviation of 0.087 %. The mismatch record below gives 49.73 to 50.37 % and 0.178 % for the old limiter, which the deck then measured over one period instead of ten. The mismatch record at ss_085C_1v62_rclow was not rerun.
+
+Limiter stopped at ss_n40C_1v62 with the wire estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 5 fF on every node and the old sizes, the limiter stopped switching at ss_n40C_1v62 (a development deck of the lolim bench with each stage on its own supply, no header). The edge measure found no second edge, and the gate swing was a few tens of mV. The same deck with 0.1 fF in place of each 5 fF switched normally (87.8 and 63.6 ps).
+
+The cause is the first stages' bias. A lone 3/8 um inverter self-biased at its trip point carries 3.6 uA at ss_n40C_1v62, against 91 uA at tt, because the thresholds there (0.82 V n, 0.91 V p) add up to more than the 1.62 V supply. Both devices sit in weak inversion, and the first two stages amplify the 2.4 GHz LO by about 1.0 to 1.1 each once 5 fF is added to their output nodes (bp swung 0.59 Vpp for 0.57 Vpp at ap behind the 1000 um header). Doubling the first two stages in the old fingers was not enough on its own (below).
+
+The operating point of the same inverter in other finger widths (a development deck run with ``--schematic`` at ss_n40C_1v62 and tt_027C_1v80) showed that wider fingers do better in weak inversion. Two 4/5.6 um fingers have a lower n threshold (0.79 V), 20 % more gm for their capacitance at ss_n40C_1v62, and 1.71 mS of gm there for each mA drawn at tt, against 1.63 mS for two 1.5/4 um fingers. The first three stages now use two 4/5.6 um fingers each, the input MIMs are larger, and the limiter switches in every period at ss_n40C_1v62.
+
+Skipped periods that the lolim deck did not see
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lolim deck measured one rising and one falling edge of glp and one period of the duty cycle. During the resize, a limiter with four 1.5/4 um fingers in each of the first two stages, behind the 1000 um header, printed 82.7 and 92.1 ps edges at ss_n40C_1v62, while the gate swing in some of the last twenty periods was 42 mV (development deck, waveforms written out and read per period). In the waveforms of such runs the two sides took turns at switching, with a period of about 4 ns, near the time constant of the input bias network.
+
+The deck now follows every edge of both gates through ten periods, each search starting where the previous edge ended, and sums the duty cycle over the same ten periods. A rise that comes more than 1.5 periods after the previous one sets the edge to 1 s and the duty cycle to 0 %, so the edge and duty rows fail, and a search that runs out of the window voids the run. The present limiter with the old first two stages (3/8 um in 1.5/4 um fingers) gives no figure at ss_n40C_1v62 in the new deck for that reason.
+
+Header drop at ss_n40C_1v62
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same four-finger limiter switched in every period with a near-ideal header (8000 um, 1.1 mV drop) and skipped periods with the 1000 um header (6.8 mV drop) at ss_n40C_1v62 (development deck). In weak inversion the trip current follows the supply exponentially, so a few mV of drop took the last of the gain margin. The wider fingers above fix this as well. A near variant of the present limiter (output stage 7.5/28 um, xco 5.8 by 5.8 um) still switched in every period there with a header of 480 um.
+
+Edges slowed by the header drop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the old sizes and the wire estimates, the rising edge at ss_085C_1v62 was 77.9 ps on an ideal supply and 86.1, 82.1 and 79.5 ps behind headers of 200, 600 and 1600 um (45, 15 and 6 mV of drop, development deck). About six times the decoupling at 600 um (two 50 by 50 um MIMs instead of two 20 by 20 um) gained 1.3 ps only, so the DC drop sets the loss, at 4 to 6 % of edge time for each 1 % of average drop. The header is 1000 um (about 9 mV at ss_085C_1v62 in the development decks), and the output stage and divider are sized to leave 10.7 ps of the 80 ps there.
+
+Limiter current over budget with the wire estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wire estimates alone raised the old limiter from 2.36 to 2.47 mA at tt (development deck, no header), and the wider first stages needed for ss_n40C_1v62 would have taken it to about 2.9 mA. Of that, 1.8 mA was the third and output stages, which charge the output stage gates and the divider. The divider now has a smaller shunt and coupling capacitor, and the output stage is smaller, which leaves 2.38 mA.
+
+Chain gain lower at the low-capacitance corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain gain fell by 0.50 dB at ss_085C_1v62_rclow and 0.37 dB at ff_085C_1v62_rclow with the new limiter, and by 0.19 to 0.23 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. It rose by 0.09 dB at ss_n40C_1v62. The old limiter gives 10.32 dB at ss_085C_1v62_rclow in the same chain deck today (rerun on the previous commit), so the drop comes from the limiter. The smaller divider is not the cause. The new limiter with the old 7 by 7 um and 10 by 10 um MIMs reads 9.53 dB there.
+
+The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new limiter each gate rises earlier against the other gate's fall, so glp and gln cross near 1.55 to 1.60 V, above the 1.50 V of vblo, where the old ones crossed near vblo. The plateaus sit about 20 mV lower for nearly the same mean (waveforms of the lolim deck written out for both limiters). We have not yet tied the gain loss to either, and the gain at ff_085C_1v62_rclow keeps 1.50 dB of margin against 8 dB.
+
+What was not run with the new limiter: the crossings (``make crossings``), the mismatch record at ss_085C_1v62_rclow, and the s11, iso, ifbw, startup, cmfb and model benches. The s11 bench and the model take the gate swing from the limiter, so their figures will move.
+
 Conversion gain 4.8 dB at ss_085C_1v62_rclow
 --------------------------------------------
 
