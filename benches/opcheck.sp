@@ -30,6 +30,10 @@ let load_p = abs(@m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m
 let i_cg = 1e3 * abs(@m.xdut.xopen.xcore.xm1.msky130_fd_pr__nfet_01v8[id])
 let v_sp = v(xdut.xopen.sp)
 let v_blo = v(vblo)
+let v_gcg = v(xdut.xopen.vgcg)
+let i_bias = 1e6 * (abs(@m.xdut.xopen.xbias.xmpa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmps1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmps2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmpg1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmpg2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmpl1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmpl2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmpn.msky130_fd_pr__pfet_01v8[id]))
+let mirror_blo = abs(@m.xdut.xopen.xbias.xmpl1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xbias.xmpl1.msky130_fd_pr__pfet_01v8[vdsat])
+let mirror_gcg = abs(@m.xdut.xopen.xbias.xmpg1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xopen.xbias.xmpg1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "frozen_sink_margin_v = $&sink_p"
 echo "frozen_cg_margin_v = $&cg_p"
 echo "frozen_switch_on_margin_v = $&sw_on"
@@ -37,6 +41,10 @@ echo "frozen_load_margin_v = $&load_p"
 echo "frozen_cg_ma = $&i_cg"
 echo "frozen_sp_v = $&v_sp"
 echo "vblo_v = $&v_blo"
+echo "vgcg_v = $&v_gcg"
+echo "bias_mirror_ua = $&i_bias"
+echo "vblo_mirror_margin_v = $&mirror_blo"
+echo "vgcg_mirror_margin_v = $&mirror_gcg"
 
 alter vhigh dc = 0
 alter vlow dc = 0

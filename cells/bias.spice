@@ -5,15 +5,17 @@ xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONSTANT-GM REFERENCE
-* K = 4 beta multiplier, 20 uA at tt; gm of the unit device follows 1/rs
-xmna vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb1 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb3 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb4 vp vn ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=20
-xmpa vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+* K = 4 beta multiplier, 19 uA a branch at tt; gm of the unit device follows 1/rs.
+* The loop turns a threshold offset in either pair into a current error of 1.7 to 3.7 %/mV,
+* so both pairs are drawn large (16 and 160 um2); rs is wide to quiet its head mismatch.
+xmna vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb1 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb3 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb4 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrs ns vss vss sky130_fd_pr__res_high_po w=2.82 l=37.1
+xmpa vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
 * START-UP
 * weak pull-up lifts su while vn is low, so xmsu3 pulls vp down; the running reference turns it off again
@@ -22,29 +24,31 @@ xmsu2 su vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 xmsu3 vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SINK MIRROR
-* 40 uA into a 1/40 replica of each core sink
-xmps1 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmps2 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmsd vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 100 uA into a 1/16 replica of each core sink, in the sinks' own 5/0.5 um fingers
+xmps1 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+xmps2 vbs vp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+xmsd vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * CG GATE
-* CG replica at its own current density over rsp; sp sits at I * rsp
-xmpg1 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmpg2 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmcgr vgcg vgcg spr vss sky130_fd_pr__nfet_01v8 w=2 l=0.165 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsp spr vss vss sky130_fd_pr__res_high_po w=1.41 l=30
+* CG replica at the CG's current density (80 uA in 4 um) over rsp; sp sits at I * rsp
+xmpg1 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
+xmpg2 vgcg vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
+xmcgr vgcg vgcg spr vss sky130_fd_pr__nfet_01v8 w=4 l=0.165 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsp spr vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 xcg vgcg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * QUAD GATE BIAS
-* switch replica at the crossing density; rx lifts its source to sp + Vdsat + 0.1 V
-xmpl1 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmpl2 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmswr vblo vblo xr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrx xr vss vss sky130_fd_pr__res_high_po w=1.41 l=55
+* switch replica at the crossing density (80 uA in 4 um); rx lifts its source to sp + Vdsat + 0.1 V.
+* At ss_085C_1v62_rclow xmpl sits in triode and vblo stops about 0.1 V under the supply.
+xmpl1 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
+xmpl2 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
+xmswr vblo vblo xr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrx xr vss vss sky130_fd_pr__res_high_po w=1.41 l=31.2
 xcl vblo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * DDA TAIL BIAS
-xmpn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+* every PMOS mirror is 5/2 um fingers, so the ratios hold over the supply
+xmpn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 xmnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE ESTIMATES
