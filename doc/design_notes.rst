@@ -554,6 +554,394 @@ The gain at ss_085C_1v62_rclow spreads most. Over the samples it falls as the su
 
 One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 with the machine otherwise idle, against 22 to 26 s with the schematic core, and one lolim run about 9 s. The whole ``make mismatch`` took 940 s at six samples at a time, while ``make crossings`` ran beside it for its first 9 minutes.
 
+Bias mirror matching
+--------------------
+
+Over the mismatch record above, the core current moved by about 6 % (one sigma) and the worst sample at ss_085C_1v62_rclow read 8.62 dB. We ran every bias device that sets the core current, vbs, vgcg or vblo apart, found the largest terms and enlarged them. The run-apart table, the new sizes and the checks follow. Every figure in this section is from the design with the new sizes unless it is marked as before.
+
+How the devices were run apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The models that signoff includes (sky130A, continuous models) give each MOS instance one random threshold shift and nothing else. For nfet_01v8 it is delvto with a sigma of 3.356 mV um / sqrt(W L), times the kit's finger-size factors, and for pfet_01v8 5.856 mV um / sqrt(W L), with W the whole width of the instance. Each res_high_po draws its body sheet resistance (2.06 % / sqrt(W L)) and its head (6.3 % / sqrt(W)). Moving one instance's delvto by its own sigma with ``alter @m...[delvto]``, or one resistor's body or head by its sigma with ``alter @r...[resistance]``, is therefore exactly that device's one-sigma draw. A development deck (``build/dev``, schematic, through ``signoff sim --schematic``) held the quad gates both at vblo, as at the LO crossing, and ran an operating point with each device at +1 and -1 sigma in turn. Half the difference is the device's share of the core sink current and of the CG's Vds - Vdsat at the crossing, which is the crossing margin of the operating-point record (74 mV at ss_085C_1v62_rclow before).
+
+The shares add in quadrature to 12 to 16 % more than the current spread of 40 sampled operating points of the same deck (``--samples 40``, seeds 1 to 40), and to within 15 % of the margin spread. A sigma from 40 samples is uncertain by about 11 %, so the run-apart stands for the kit's draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core current, root sum of shares (%)
+     - Core current, 40 samples (%)
+     - Crossing margin, root sum of shares (mV)
+     - Crossing margin, 40 samples (mV)
+   * - tt_027C_1v80, before
+     - 10.75
+     - 9.59
+     - 21.6
+     - 22.6
+   * - tt_027C_1v80, after
+     - 3.04
+     - 2.63
+     - 9.1
+     - 9.3
+   * - ss_085C_1v62_rclow, before
+     - 9.13
+     - 8.06
+     - 27.1
+     - 23.0
+   * - ss_085C_1v62_rclow, after
+     - 2.48
+     - 2.14
+     - 9.1
+     - 8.3
+
+The design review's threshold sigmas for the two replicas (R16, 8.7 and 5.8 mV) leave out the kit's finger-size factors of nfet_01v8, which are large at short and narrow devices. With them the kit gives 20.4 mV for xmswr (1/0.15 um) and 10.2 mV for xmcgr (2/0.165 um). At ss_085C_1v62_rclow, xmswr still moved the margin by 4.4 mV only, because the vblo mirror (xmpl) sits in triode there and vblo is held about 0.1 V under the supply. Most of the margin's spread came through the core current instead. A higher current lifts sp and lowers xp at the crossing, and the reference pair and xmpa and xmpb moved the margin by 10 to 15 mV each.
+
+Run-apart table at ss_085C_1v62_rclow (the magnitude of each share, one sigma of one device):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sigma before
+     - Current before (%)
+     - Margin before (mV)
+     - Sigma after
+     - Current after (%)
+     - Margin after (mV)
+   * - xmna
+     - 4.31 mV
+     - 5.33
+     - 14.9
+     - 0.86 mV
+     - 1.20
+     - 3.8
+   * - xmnb1 to xmnb4, each
+     - 4.31 mV
+     - 1.36
+     - 3.8
+     - 0.86 mV
+     - 0.30
+     - 1.0
+   * - xrs.body
+     - 0.39 %
+     - 0.66
+     - 1.9
+     - 0.20 %
+     - 0.37
+     - 1.2
+   * - xrs.head
+     - 5.31 %
+     - 0.42
+     - 1.2
+     - 3.75 %
+     - 0.19
+     - 0.6
+   * - xmpa
+     - 1.85 mV
+     - 3.47
+     - 9.8
+     - 0.46 mV
+     - 0.93
+     - 3.0
+   * - xmpb
+     - 1.85 mV
+     - 5.49
+     - 15.4
+     - 0.46 mV
+     - 1.46
+     - 4.6
+   * - xmps1, xmps2, each
+     - 1.85 mV
+     - 0.87
+     - 0.4
+     - 0.29 mV
+     - 0.14
+     - 0.1
+   * - xmsd
+     - 2.80 mV
+     - 1.77
+     - 0.9
+     - 1.68 mV
+     - 1.05
+     - 0.5
+   * - xmpg1, xmpg2, each
+     - 1.85 mV
+     - 0.17
+     - 3.7
+     - 0.33 mV
+     - 0.03
+     - 0.7
+   * - xmcgr
+     - 10.25 mV
+     - 0.35
+     - 8.0
+     - 6.34 mV
+     - 0.22
+     - 5.2
+   * - xrsp.body
+     - 0.32 %
+     - 0.04
+     - 0.9
+     - 0.48 %
+     - 0.06
+     - 1.4
+   * - xrsp.head
+     - 5.31 %
+     - 0.02
+     - 0.5
+     - 5.31 %
+     - 0.05
+     - 1.1
+   * - xmpl1, xmpl2, each
+     - 1.85 mV
+     - 0.01
+     - 1.2
+     - 0.33 mV
+     - 0.00
+     - 0.2
+   * - xmswr
+     - 20.41 mV
+     - 0.02
+     - 4.4
+     - 6.89 mV
+     - 0.01
+     - 1.1
+   * - xrx.body
+     - 0.23 %
+     - 0.00
+     - 0.3
+     - 0.31 %
+     - 0.00
+     - 0.3
+   * - xrx.head
+     - 5.31 %
+     - 0.00
+     - 0.1
+     - 5.31 %
+     - 0.00
+     - 0.2
+   * - Root sum of squares
+     -
+     - 9.13
+     - 27.1
+     -
+     - 2.48
+     - 9.1
+
+At tt_027C_1v80 the root sums fell from 10.75 % to 3.04 % of current and from 21.6 to 9.1 mV of margin. The largest terms left at tt are xmpb (1.73 %), xmsd (1.50 %), xmna (1.46 %) and xmpa (1.04 %).
+
+New sizes
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - After
+     - Reason
+   * - xmna, xmnb1 to xmnb4
+     - 2/0.5 um
+     - 8/2 um
+     - largest current terms; W/L kept, so K and the constant-gm law stay
+   * - xrs
+     - w = 1.41, l = 20 um
+     - w = 2.82, l = 37.1 um
+     - quieter head; retuned for the tt current
+   * - xmpa, xmpb, xmpn
+     - 20/0.5 um, nf = 4
+     - 80/2 um, nf = 16
+     - second largest terms; every PMOS mirror keeps one finger size, so the ratios hold
+   * - xmps1, xmps2
+     - 20/0.5 um, nf = 4
+     - 200/2 um, nf = 40
+     - 100 uA for the larger sink replica
+   * - xmsd
+     - 4/0.5 um, 40 uA, 1/40 of a sink
+     - 10/0.5 um in two fingers, 100 uA, 1/16 of a sink
+     - the sinks' own finger and L, 2.5 times the area at the same density
+   * - xmpg1, xmpg2, xmpl1, xmpl2
+     - 20/0.5 um, nf = 4
+     - 160/2 um, nf = 32
+     - 80 uA for each replica
+   * - xmcgr, xrsp
+     - 2/0.165 um at 40 uA, l = 30 um
+     - 4/0.165 um at 80 uA, l = 13.1 um
+     - the CG's density; sp held
+   * - xmswr, xrx
+     - 1/0.15 um at 40 uA, l = 55 um
+     - 4/0.15 um at 80 uA, l = 31.2 um
+     - 0.6 um2 instead of 0.15; vblo 13 to 45 mV higher
+
+The mirror outputs and the reference draw 301 uA at tt_027C_1v80 (before 161 uA), inside the 0.3 mA of the bias budget, and 429 uA at ss_085C_1v62_rclow. The PMOS gates on vp now add up to about 2400 um2, some 20 pF, which is a dominant pole of the reference and slows nothing that a bench sees. The start-up bench meets its row at every corner with both ramps (iref_pct 99.996 to 100.000 %, ``signoff sim signoff/diomix.toml startup`` at the six corners).
+
+Levels at the six corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` of ``benches/opcheck.sp`` at each corner of ``signoff/diomix.toml`` (schematic), before and after. The margins are Vds - Vdsat at the LO crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CG current (mA)
+     - vblo (V)
+     - vgcg (V)
+     - CG margin (mV)
+     - Sink margin (mV)
+   * - tt_027C_1v80
+     - 1.370 / 1.363
+     - 1.404 / 1.432
+     - 1.122 / 1.114
+     - 146 / 175
+     - 75 / 71
+   * - ss_n40C_1v62
+     - 0.861 / 0.872
+     - 1.278 / 1.297
+     - 1.064 / 1.060
+     - 118 / 136
+     - 64 / 60
+   * - ss_085C_1v62
+     - 1.276 / 1.295
+     - 1.446 / 1.476
+     - 1.147 / 1.149
+     - 131 / 153
+     - 65 / 66
+   * - ss_085C_1v62_rclow
+     - 2.000 / 2.088
+     - 1.505 / 1.518
+     - 1.246 / 1.259
+     - 74 / 71
+     - 68 / 70
+   * - ff_n40C_1v98
+     - 1.404 / 1.383
+     - 1.316 / 1.323
+     - 1.080 / 1.070
+     - 160 / 174
+     - 76 / 70
+   * - ff_085C_1v62_rclow
+     - 1.825 / 2.004
+     - 1.445 / 1.490
+     - 1.148 / 1.175
+     - 125 / 131
+     - 64 / 72
+
+The current at tt_027C_1v80 is within 0.5 % of its old level. The CG margins are where they were or higher, except at ss_085C_1v62_rclow, 2.4 mV lower. The sink margin gives up to 6 mV and stays 60 mV or more above Vdsat. The current at the two corners with low resistors at 1.62 V rose relative to tt, by 4 % at ss_085C_1v62_rclow and 10 % at ff_085C_1v62_rclow. The next section gives the cause and its cost. ``make opcheck`` prints the same figures at ss_n40C_1v62 and ss_085C_1v62_rclow, and now also vgcg, the bias current and the Vds - Vdsat of the vgcg and vblo mirrors.
+
+Long mirrors move the current at 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizing, tuned at tt_027C_1v80 alone, left the CG 59 mV above Vdsat at the crossing at ss_085C_1v62_rclow, 15 mV less than before (``opcheck``, schematic). The current there had risen by 3.5 % against tt. The short reference and mirror devices had held it down at 1.62 V, through velocity saturation in the NMOS pair and the channel-length modulation of the PMOS mirrors, and the long devices no longer do. We lowered rsp, which holds sp within 7 mV of its old level at five corners (16 mV higher at ff_085C_1v62_rclow, where the current rose most), and lengthened rx, which lifts vblo by 13 to 45 mV. That brought the margin back to 71 mV and left the sink margin 60 mV or more above Vdsat.
+
+The cost lies at ff_085C_1v62_rclow, where the current is now 10 % above its old level. The chain there reads 9.35 dB against 9.87 dB before (extracted core), because the CG's output conductance rises with the current at that corner, as the section on the gain at ff_085C_1v62_rclow describes. conversion_gain keeps 1.35 dB of margin there. A first attempt with the reference pair at 6/1.5 um and the sink replica at 8/0.5 um (80 uA) kept the corner currents closer, within 3 % and 7 %, but its mismatch record missed the current aim at ss_085C_1v62_rclow (below).
+
+Mismatch record with the new mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/mismatch.toml chain --corner NAME --samples 20 -j 2`` (extracted core, seeds 1 to 20). ``benches/mismatch.toml`` now also prints the spread of the vdd pin current relative to its mean (``chain.supply_ma``, a new figure of the chain bench, every block but the limiter), the least xp - sp in the chain window over the samples, and the worst gain against the 9 dB aim at ss_085C_1v62_rclow. These rows are stretch rows. The core current has no probe on the extracted core, whose fingers are renumbered. The vdd pin current follows it: over the 40 sampled operating points its correlation with the sink current is 0.994 at tt_027C_1v80 and 0.996 at ss_085C_1v62_rclow, and its relative spread is 0.94 and 0.95 of the sink current's, because the IF loads' 0.18 mA does not move with mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Aim
+     - tt_027C_1v80
+     - ss_085C_1v62_rclow
+     - ss_085C_1v62_rclow, first attempt
+     - Before
+   * - vdd pin current, sigma over mean (%)
+     - 
+     - 3.22
+     - 2.72
+     - 3.21
+     - 
+   * - Core current, sigma over mean (%), from the vdd pin
+     - <= 3
+     - 3.4
+     - 2.9
+     - 3.4
+     - about 6 (schematic operating points)
+   * - Least xp - sp (V)
+     - >= 0.05
+     - 0.323
+     - 0.253
+     - 0.253
+     - 
+   * - Worst gain (dB)
+     - >= 9 at ss_085C_1v62_rclow
+     - 12.77
+     - 9.77
+     - 9.84
+     - 12.43 / 8.62
+   * - Gain sigma (dB)
+     - 
+     - 0.088
+     - 0.152
+     - 0.161
+     - 0.242 / 0.453
+   * - Gain without mismatch (dB)
+     - 
+     - 12.92
+     - 10.13
+     - 10.17
+     - 12.96 / 10.32
+   * - Worst IF common-mode error (mV)
+     - <= 20 (row)
+     - 11.92
+     - 14.84
+     - 14.69
+     - 9.00 / 9.80
+
+The worst-gain and xp - sp aims are met at both corners. The current aim is met at ss_085C_1v62_rclow and missed at tt_027C_1v80, where the record reads 3.22 % on the vdd pin, about 3.4 % of the core current. Two attempts were recorded, the first at ss_085C_1v62_rclow only, and the third was not made. The Before column gives tt_027C_1v80 / ss_085C_1v62_rclow from the mismatch record above. The worst IF common-mode error rose from 9.8 to 14.8 mV and still meets its 20 mV row.
+
+The extracted chain reads a wider spread than the schematic operating points on the same seeds. 100 sampled operating points at ss_085C_1v62_rclow (development deck, seeds 1 to 100) spread the vdd pin current by 2.55 % with the extracted core and by 2.15 % with the schematic core, and vgcg, which no core device sets, by 12.6 against 10.6 mV. So the difference lies in the bias devices' draws and not in the core, and we have not found its cause. The run-apart sums and the schematic samples put the tt spread at 3.0 and 2.6 %, under the aim, while the extracted record does not. The next terms to enlarge at tt are xmpb (1.73 %), xmsd (1.50 %) and xmna (1.46 %), and each costs either PMOS gate area on vp or bias current.
+
+chain.xp_sp_min_v is xp - sp, not the CG's Vds - Vdsat. Its nominal value at ss_085C_1v62_rclow is 0.27 V, so the 50 mV aim on it holds by a wide margin and says little. The figure that can reach zero is the CG's Vds - Vdsat at the crossing. Over the 40 sampled operating points at ss_085C_1v62_rclow its least value was -9.7 mV before (one sample with the CG in triode at the crossing) and 47 mV after, with a sigma of 8.3 mV against 23.0 mV.
+
+The nominal chain at the six corners (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain before (dB)
+     - Gain after (dB)
+     - Supply power after (mW)
+     - Least xp - sp after (V)
+   * - tt_027C_1v80
+     - 12.96
+     - 12.92
+     - 10.09
+     - 0.340
+   * - ss_n40C_1v62
+     - 12.75
+     - 12.84
+     - 6.39
+     - 0.203
+   * - ss_085C_1v62
+     - 12.33
+     - 12.28
+     - 8.44
+     - 0.328
+   * - ss_085C_1v62_rclow
+     - 10.32
+     - 10.13
+     - 11.01
+     - 0.273
+   * - ff_n40C_1v98
+     - 12.51
+     - 12.46
+     - 11.69
+     - 0.331
+   * - ff_085C_1v62_rclow
+     - 9.87
+     - 9.35
+     - 11.05
+     - 0.313
+
+Every locked row that the chain judges is met at every corner. The gain moves by 0.19 dB or less except at ff_085C_1v62_rclow (above), and the supply power at tt_027C_1v80 stays far inside 24 mW. The limiter (``lolim``), CMFB (``cmfb``, least margin 59.2 deg at ff_n40C_1v98) and start-up benches were run at the six corners and meet their rows. The power-down devices were not part of this work, and the wake-up of vp with its larger gate load was not checked here.
+
 The model
 ---------
 
@@ -564,6 +952,7 @@ The model
 - gm is twice g at its largest, the on phase. The switching factor is k_sw = |c_-1|/((2/pi) g_on), with c_-1 the fundamental of g over the period, so a hard-switched quad gives 1 and the crossing, the finite slope and the duty are all inside it. R_L and C_IF come from the IF admittance averaged over the phases, because the IF node holds its voltage over an LO period and sees the mean conductance. The model's gain is CG = (2/pi) gm R_L k_sw over the IF pole at 10 MHz.
 - .noise runs with the quad at the on phase give each device's noise at the sidebands of the first, third, fifth and seventh LO harmonic. Referred to each side's Norton current by the IF impedance at the same frequency, the source, transconductor, switch and bias noise fold to the IF with the squared Fourier coefficients of g/g_on. The load and CMFB noise is taken from the same on phase at 10 MHz. A .noise run with both gates at the crossing level gives the switches' noise there. Its thermal part sets gamma for the switch term of the resistive-load formula, and its 1/f part is weighted by the mean pair transconductance 2I/(pi A), in which A is the sine-equivalent LO amplitude at the gates (the crossing slope over 2 pi f_LO). The bench fails if the load's res_high_po resistors make no noise, and these runs use the sparse solver, not KLU. NF_DSB is the whole output noise over the source's noise in the two sidebands at f_LO - f_IF and f_LO + f_IF.
 - A DC sweep of the core with its bias, the quad on and the IF pins held at their operating point, driven by a floating differential source of 50 ohm a side, gives the quad current against the EMF. A 7th-order fit over +-0.2 V gives a1 and a3, and IIP3 = 10 log(A^2/(8 x 100 ohm)/1 mW) with A^2 = (4/3)|a1/a3|. The intercept is then moved by the ratio of the drive at sp in DC to that at 2.41 GHz.
+- A second DC sweep holds the quad at the on phase with the load, the CMFB and the 10 kohm IF loads, and draws a differential current at xp and xn about the tail current. A 7th-order fit over +-0.3 mA gives the IF side's b1 and b3 (V/A and V/A^3). The two stages are cascaded as in-phase IM3 terms, 1/A^2 = 1/A_1^2 + a_1^2/A_2^2, with A_1^2 = (4/3)|a1/a3| in EMF, A_2^2 = (4/3)|b1/b3| in differential current and a_1 = (2/pi) k_sw |a1|, the current at the IF per volt of EMF. The cascade is moved to 2.41 GHz by the same input-network ratio. The section on the IF side below gives the reasons for the span and for the (2/pi) k_sw.
 - A sink and a switch of the core's sizes, alone at the mixer's operating point and at the crossing, give the tail current, the sinks' gm/Id and the switch's gm at the crossing. The LO feedthrough at one sigma is (4/pi) I sigma(dI/I) |Z_IF(f_LO)| over the 0.6 V peak LO, with sigma(dI/I) from the kit's Vt matching constant of nfet_01v8 (sw_mm_vth0, 3.356 mV um, with the kit's finger-size factors) for the sinks' drawn area. The quad's Vt mismatch acts at f_LO only through a duty error of the gate drive, and that term is included but is at least 50 dB below the sinks' term at every corner (worked out by hand from the bench's duty, slope and tail current). The kit has no mismatch of overlap capacitance, so the capacitive part of the feedthrough is not modelled. Over the 20 iso samples at tt_027C_1v80 the RMS feedthrough is -60.58 dB, against -60.69 dB from the model (long records, isolation samples).
 
 The switch term was derived again, because the reference notes' formula is partly garbled. A pair with transconductances g1 and g2 and a stiff tail gives a differential output current noise of 16kT gamma g1 g2/(g1 + g2), that is 8kT gamma G with G its differential transconductance. Averaged over a period of a sine LO of peak differential amplitude A, G has a mean of 2I/(pi A), with I the pair's tail current. Each pair therefore adds 8kT R_L (2 gamma R_L I/(pi A)) to the differential output, twice the term in "Gilbert-cell double balanced mixer (course notes)", section "Noise in current commutating mixers", where I is not defined. We use the derived form.
@@ -686,6 +1075,96 @@ Model deck rows lost in its log
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice writes its notes (gmin stepping) to standard error and the echoed rows to standard output. Read from one stream, a note split an echoed row in two and that phase went missing. The bench now reads standard output alone and fails if any phase is missing. Its check that the devices' noise adds up to the total also passed on any values at first, because numpy's allclose has an absolute tolerance of 1e-8 by default, far above a noise density in V^2/Hz. The tolerance is now relative only, and a test case holds it.
+
+IIP3 with the IF side
+~~~~~~~~~~~~~~~~~~~~~
+
+The model's intercept now cascades the CG's DC polynomial with one of the quad and the load. The IF-side deck builds the quad from the core's schematic lines, which at DC stand for the drawn devices, holds its gates at vblo +- half the gate swing from the limiter run, and draws the tail current from xp and from xn through two current sources. A floating current source between xp and xn sweeps the difference, and the deck writes v(ifp) - v(ifn) against it. The bias, load and CMFB cells and the 10 kohm IF loads are those of the product and the benches.
+
+Two choices set the figure:
+
+- The span. Our first deck swept the difference over the current that the CG delivers over its own +-0.2 V sweep, +-1.9 mA at tt_027C_1v80. The IF voltage then runs to +-0.6 V, where the loads and the on switches leave saturation, and the fitted cubic changed sign between fits of order 5, 7 and 9 (development deck in ``build/dev``, tt_027C_1v80 and ss_n40C_1v62, extracted core). The transfer is straight to about +-0.6 mA. Over +-0.2 to +-0.4 mA the fits of order 7, 9 and 11 agree within 0.05 dB at tt_027C_1v80 and within 0.3 dB at ss_n40C_1v62, so the bench sweeps +-0.3 mA. Two -25 dBm tones, the top of the two-tone record, put about 0.5 mA of differential current at the IF.
+- The gain a_1. The quad commutates the CG's current, so the IF side sees the downconverted current, (2/pi) k_sw of the current at xp, and not the RF current itself, which the IF capacitance shunts. a_1 is therefore (2/pi) k_sw |a1|. With |a1| alone the IF side's intercept would read about 4 dB lower.
+
+The bench prints the CG's intercept (iip3_cg_dbm), the IF side's referred to the RF port (iip3_if_dbm), the cascade (iip3_dbm, judged by the iip3 row) and the sign of each cubic term against its linear term (cg_cubic_sign, if_cubic_sign, -1 for a compressive stage). The in-phase sum is exact where both terms compress. At ss_n40C_1v62 the IF side expands while the CG compresses, so there the in-phase sum errs low, which is the safe side.
+
+At tt_027C_1v80 and ss_n40C_1v62 (``signoff sim signoff/diomix.toml model --corner NAME``, extracted core, with the bias mirror of the section on bias mirror matching), against the two-tone records of the long records:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CG alone (dBm)
+     - IF side, at the RF port (dBm)
+     - Cascade, iip3_dbm (dBm)
+     - Two-tone record (dBm)
+     - Model above the record (dB)
+   * - tt_027C_1v80
+     - 1.72
+     - 11.92
+     - 1.33
+     - -1.18
+     - 2.51
+   * - ss_n40C_1v62
+     - -2.06
+     - 19.88
+     - -2.09
+     - -3.98
+     - 1.89
+
+The IF side lowers the model by 0.39 dB at tt_027C_1v80 and by 0.03 dB at ss_n40C_1v62, where its intercept is 22 dB above the CG's. The aim of 1 dB from the records is not met at these two corners. The quad and the load, taken quasi-statically, are too linear there to hold the missing products, which agrees with the earlier finding that they come from the switching at RF (section on the model IIP3 above the two-tone runs). The two-tone records were made with the previous bias mirror, which moves the nominal core current by about 1 % at these two corners (operating-point table in the section on bias mirror matching). At these two corners the model still reads 1.9 to 2.5 dB above the transistors.
+
+At the six corners (same command, two corners at a time, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CG alone (dBm)
+     - IF side, at the RF port (dBm)
+     - Cascade, iip3_dbm (dBm)
+     - IF transresistance (ohm)
+     - Cubic signs, CG / IF side
+   * - tt_027C_1v80
+     - 1.72
+     - 11.92
+     - 1.33
+     - 442
+     - -1 / -1
+   * - ss_n40C_1v62
+     - -2.06
+     - 19.88
+     - -2.09
+     - 491
+     - -1 / +1
+   * - ss_085C_1v62
+     - 1.37
+     - 3.09
+     - -0.87
+     - 497
+     - -1 / -1
+   * - ss_085C_1v62_rclow
+     - 4.32
+     - -1.90
+     - -2.83
+     - 343
+     - -1 / -1
+   * - ff_n40C_1v98
+     - 1.80
+     - 24.79
+     - 1.78
+     - 377
+     - -1 / -1
+   * - ff_085C_1v62_rclow
+     - 3.37
+     - -4.36
+     - -5.03
+     - 313
+     - -1 / -1
+
+At the three corners at 85 C and 1.62 V the IF side sets the intercept, and the worst model corner moves from ss_n40C_1v62 to ff_085C_1v62_rclow, -5.03 dBm against the -8 dBm limit. There the IF fit has settled as well (orders 5 to 11 and spans of +-0.2 to +-0.4 mA within 0.03 dB, development deck). At these corners the load PMOS sit 0.27 to 0.36 V above Vdsat, against 0.56 V at tt_027C_1v80, and the on switch is within 33 mV of triode or in it at the frozen phase (``opcheck``, schematic), so the IF voltage modulates both. The other model rows are met at the six corners, nf_dsb at worst 11.25 dB at ss_085C_1v62_rclow and model_gain_error at worst 0.50 dB at ff_085C_1v62_rclow.
+
+To see whether the IF side's term is real, we ran the two-tone bench of the long records at ff_085C_1v62_rclow with this design (``signoff sim benches/records.toml twotone --corner ff_085C_1v62_rclow --at pin_dbm=-35,-30 -j 2``, extracted core, outside ``make records``, so ``doc/records`` is unchanged). The lower intercept reads -4.41 dBm at -35 dBm and -4.39 dBm at -30 dBm. The model's -5.03 dBm lies 0.63 dB under it, within the 1 dB aim, where the CG alone (+3.37 dBm) would read 7.8 dB high. This is also the lowest transistor intercept recorded so far, 0.4 dB under ss_n40C_1v62. The aim of 1 dB is therefore met at ff_085C_1v62_rclow and missed at tt_027C_1v80 and ss_n40C_1v62, where the CG sets the model's figure.
 
 Long records
 ------------
