@@ -62,6 +62,31 @@ The pins are those of the ``diomix`` subcircuit.
      - Ground and substrate
      - 0 V
 
+Power-down
+----------
+
+A high level on ``pd`` turns every block off, so that a duty-cycled receiver can idle the mixer between packets. pd is a static CMOS input with no pull device of its own. An inverter in the bias block makes its complement, and each block takes what it needs of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - State with pd high
+   * - bias
+     - Reference off (vp at vdd, vn at vss), start-up held off and re-armed when pd falls, vbs, vgcg, vblo and vbn at vss with their decoupling discharged
+   * - core, load
+     - Off through their gate levels, with no device of their own added
+   * - cmfb
+     - Tails off through vbn, vctl pulled to vdd so that the load PMOS are off, precharge timer reset
+   * - lolim
+     - POWERDOWN_LOLIM
+
+The LO and RF may keep running in power-down. The IF pins are not held, and with a resistive load to ground they fall to vss. pd must be low whenever the mixer is in use, and every testbench of the results table drives it low.
+
+When pd falls the reference starts within tens of nanoseconds. The IF common mode then needs vctl to come down from vdd to its operating level. A timer in the CMFB block joins vctl to a replica level for 0.35 to 0.64 us after pd falls, so that the DDA only has to correct a few millivolts, and the same timer runs after a supply ramp. The replica is one diode-connected finger of the load PMOS carrying a copy of the bias current.
+
+POWERDOWN_TABLE
+
 Operating conditions
 --------------------
 

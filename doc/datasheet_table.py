@@ -142,8 +142,11 @@ def table_rows(runs):
     rows = []
     for limits_file, run in zip(LIMIT_FILES, runs):
         limits = tomllib.loads((ROOT / limits_file).read_text())
-        for spec in limits["spec"]:
-            limit = limit_text(spec) + (", stretch" if spec.get("stretch") else "")
+        # the specification's rows first, then the project's own rows of the same configuration
+        specs = [(spec, "") for spec in limits["spec"]]
+        specs += [(spec, ", project row") for spec in run.config.get("spec", [])]
+        for spec, kind in specs:
+            limit = limit_text(spec) + (", stretch" if spec.get("stretch") else "") + kind
             bench = spec["figure"].split(".")[0]
             lines = run.values.get(spec["name"])
             if bench == "model":

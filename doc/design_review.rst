@@ -77,3 +77,48 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - The locked core row would test nothing
      - The sinks are in core. The coreiso bench runs the core with its own sinks, fed from bench replicas at the tt current density, with the product's rfin, load and CMFB cells around it and the LO at the quad gates.
      - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 52.95 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term, (4/pi) I sigma(dI/I) |Z_IF(f_LO)| with the kit's Vt matching constant, gives a feedthrough of -60.7 dB at one sigma at tt on the extracted core (design notes, the model).
+
+Review of the signed-off release
+--------------------------------
+
+The signed-off release was read as netlists, layout and waveforms and rerun (R11, R12), and the plan for power-down, the bias mirror and the periphery was reviewed for faults between the specification, the architecture and the circuits as built (R13 to R16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Rdiff typed at half its value gave 7.75 dB at tt_027C_1v80, 0.25 dB under conversion_gain_typical, the only row that its fault entry named. A gain increase of that size at tt would let the slip pass.
+     - The model-moving fault can go uncaught
+     - The entry is judged on conversion_gain, which a fault reruns at every corner.
+     - The fault entry rdiff_half in ``signoff/diomix.toml`` with fails = "spec:conversion_gain". @@R11@@
+   * - R12
+     - The model took its cubic from the CG's DC sweep alone and read 3.0 dB (tt_027C_1v80) and 1.9 dB (ss_n40C_1v62) above the two-tone transistor runs, so the iip3 row could pass where the transistors fail.
+     - The iip3 row judged too leniently
+     - The model cascades an IF-side polynomial, from a DC sweep of the quad and load at the on phase driven in differential current (+-0.3 mA), with the CG's, as in-phase IM3 terms.
+     - The model bench prints iip3_cg_dbm, iip3_if_dbm and the cascade iip3_dbm, and ``tests/test_model.py`` holds known cascades. @@R12@@
+   * - R13
+     - In power-down vctl sits at vdd, and when pd falls the DDA's 1.3 uA output slews the 12.8 pF compensation at about 0.1 V/us, so the wake-up takes 6 us at tt and 11 to 14 us at the cold corners.
+     - The wake-up budget fails at the cold corners
+     - A timer in cmfb joins vctl to a replica level (one diode-connected finger of the load PMOS on a copy of the bias current) for 0.35 to 0.64 us after pd falls. The DDA and its loop are unchanged.
+     - wake_time and wake_time_aim in ``signoff/diomix.toml`` (wake bench, every corner), the planted slip precharge_pdb judged on wake_time, and the start-up bench's cm_err_mv. @@R13@@
+   * - R14
+     - The drawn blocks' own locked rows keep wide margins against the blocks' wiring, and iref_pct is a ratio to the block's own operating point, so most wrong drawings that LVS accepts would pass.
+     - Checks that cannot fail
+     - Each drawn block's configuration also carries project rows that its drawing can move.
+     - Not built yet. The rows come with the drawn blocks and their configurations (signoff/bias.toml, lolim.toml, cmfb.toml, load.toml and rfin.toml), which are listed as not built in ``signoff/pending``. The limiter's rows already stand on its schematic in ``signoff/diomix.toml`` (R15).
+   * - R15
+     - The schematic limiter drew 2.36 mA against 2.5 mA with 77.5 ps edges against 80 ps at ss_085C_1v62, with no wire load on its nodes and no power-down header, and the chain gain cannot see either budget.
+     - Two budgets missed silently
+     - 5 fF on every limiter node, a shared 1000 um PMOS header on vddlo driven by pd, and a resize of the chain. The budgets are project rows on the lolim bench.
+     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml``. @@R15@@
+   * - R16
+     - At ss_085C_1v62_rclow the worst of 20 mismatch samples read 8.62 dB. The review put the cause in the switch and CG replicas, with 8.7 and 5.8 mV of threshold offset at one sigma.
+     - The mismatch aim at risk
+     - Every bias device that sets the core current, vbs, vgcg or vblo was run apart with a one-sigma threshold shift. The reference devices were the largest terms (xmna 5.3 %, xmpb 5.5 %, xmpa 3.5 % of core current), and with the kit's finger-size factors the replicas carry 20.4 mV (xmswr) and 10.2 mV (xmcgr), not 8.7 and 5.8 mV. The reference pair, the PMOS mirrors and the three replicas were enlarged.
+     - ``make mismatch`` (20 samples at tt_027C_1v80 and ss_085C_1v62_rclow), recorded in the design notes. @@R16@@

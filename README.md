@@ -4,7 +4,7 @@ diomix is a double-balanced downconversion mixer IP for a 2.4 GHz low-IF receive
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, the pins, the operating conditions, every row's figures and the known limits.
 
-The IP holds no logic, so nothing in it is clocked or stored. The sign-off's logic clauses (a reset test in Icarus, the OpenROAD flow and a planted logic fault) therefore have nothing to judge.
+The IP holds no logic, so nothing in it is clocked or stored. The power-down path is static CMOS (an inverter that makes pdb and, in the CMFB block, an RC timer with a NOR gate that precharges the CMFB output for a fixed time after pd falls), with no clock and no state beyond the timer's capacitor. The sign-off's logic clauses (a reset test in Icarus, the OpenROAD flow and a planted logic fault) therefore have nothing to judge.
 
 ```
             rfin          core (drawn)                          load
@@ -88,5 +88,5 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 | `diomix/` | measurement package that the benches' post scripts call, the model (`model.py`) and its command bench (`modelbench.py`) |
 | `layout/` | `core.py`, the klayout.db script that draws the core, and `render.py`, which renders its picture |
 | `tests/` | pytest cases on synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `diomix.toml` and `core.toml`, the locked `diomix.limits.toml` and `core.limits.toml`, and `pending` |
+| `signoff/` | `diomix.toml` and `core.toml`, the locked limits files (`diomix.limits.toml` and `core.limits.toml`, and those of the five periphery blocks, whose configurations come with their drawings), and `pending` |
 | `doc/` | datasheet with `datasheet_table.py`, which writes its results table, `plots.py` with the plots it draws from `records/`, design review, design notes and the layout picture |
