@@ -272,7 +272,28 @@ Chain gain lower at the low-capacitance corners
 
 The chain gain fell by 0.50 dB at ss_085C_1v62_rclow and 0.37 dB at ff_085C_1v62_rclow with the new limiter, and by 0.19 to 0.23 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. It rose by 0.09 dB at ss_n40C_1v62. The old limiter gives 10.32 dB at ss_085C_1v62_rclow in the same chain deck today (rerun on the previous commit), so the drop comes from the limiter. The smaller divider is not the cause. The new limiter with the old 7 by 7 um and 10 by 10 um MIMs reads 9.53 dB there.
 
-The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new limiter each gate rises earlier against the other gate's fall, so glp and gln cross near 1.55 to 1.60 V, above the 1.50 V of vblo, where the old ones crossed near vblo. The plateaus sit about 20 mV lower for nearly the same mean (waveforms of the lolim deck written out for both limiters). We have not yet tied the gain loss to either, and the gain at ff_085C_1v62_rclow keeps 1.50 dB of margin against 8 dB.
+The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new limiter each gate rises earlier against the other gate's fall, so glp and gln cross near 1.55 to 1.60 V, above the 1.50 V of vblo, where the old ones crossed near vblo. The plateaus sit about 20 mV lower for nearly the same mean (waveforms of the lolim deck written out for both limiters). Three single chain runs at ss_085C_1v62_rclow, each on a copy of the present limiter with one change, point at the output stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Chain gain (dB)
+     - Edge at ss_085C_1v62 (ps)
+   * - none
+     - 9.82
+     - 69.3
+   * - header of 8000 um
+     - 9.87
+     - not run
+   * - output PMOS 24 um (p over n 2.7)
+     - 10.12
+     - 82.5
+   * - output stage 7.5/28 um (p over n 3.7)
+     - 9.77
+     - 76.4
+
+The gain follows the output stage's p over n ratio, and the header plays no part. The ratio that recovers gain slows the rising edge past 80 ps at ss_085C_1v62, so the present sizes are kept, and the gain at ff_085C_1v62_rclow keeps 1.50 dB of margin against 8 dB. Matching the rise and fall delays of the output stage with the edges held is the next step.
 
 What was not run with the new limiter: the crossings (``make crossings``), the mismatch record at ss_085C_1v62_rclow, and the s11, iso, ifbw, startup, cmfb and model benches. The s11 bench and the model take the gate swing from the limiter, so their figures will move.
 
