@@ -127,13 +127,19 @@ echo "gln_rise_ps = $&gln_rise"
 echo "gln_fall_ps = $&gln_fall"
 echo "edge_ps = $&edge"
 
-* DUTY
+* DUTY AND CROSSING
 * share of ten whole periods with glp above gln; a skipped period reads 0 %
+* the crossing is the gate level where glp = gln, against the middle of the swing; the lead is
+* how much earlier the rising gate passes its own mid-swing level than the falling gate
 let gdiff = v(xdut.glp) - v(xdut.gln)
+let pmid = glp_lo + 0.5 * (glp_hi - glp_lo)
+let nmid = gln_lo + 0.5 * (gln_hi - gln_lo)
 meas tran t_first when gdiff=0 rise=1 td=$&t0
 let t_up = t_first
 let high = 0
 let skipped = 0
+let cross_sum = 0
+let lead_sum = 0
 repeat 10
   meas tran t_down when gdiff=0 fall=1 td=$&t_up
   meas tran t_next when gdiff=0 rise=1 td=$&t_down
@@ -141,6 +147,17 @@ repeat 10
     let skipped = 1
   end
   let high = high + t_down - t_up
+
+  let ts = t_up - 0.25 * period
+  meas tran x_up find v(xdut.glp) at=$&t_up
+  meas tran pr_mid when v(xdut.glp)=$&pmid rise=1 td=$&ts
+  meas tran nf_mid when v(xdut.gln)=$&nmid fall=1 td=$&ts
+  let ts = t_down - 0.25 * period
+  meas tran x_down find v(xdut.glp) at=$&t_down
+  meas tran pf_mid when v(xdut.glp)=$&pmid fall=1 td=$&ts
+  meas tran nr_mid when v(xdut.gln)=$&nmid rise=1 td=$&ts
+  let cross_sum = cross_sum + x_up + x_down
+  let lead_sum = lead_sum + nf_mid - pr_mid + pf_mid - nr_mid
   let t_up = t_next
 end
 let duty = 100 * high / (t_up - t_first)
@@ -148,5 +165,12 @@ if skipped > 0
   let duty = 0
 end
 echo "duty_pct = $&duty"
+
+let cross = cross_sum / 20
+let cross_mid = 1e3 * (cross - 0.5 * (pmid + nmid))
+let lead = 1e12 * lead_sum / 20
+echo "cross_v = $&cross"
+echo "cross_mv = $&cross_mid"
+echo "lead_ps = $&lead"
 .endc
 .end

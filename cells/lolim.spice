@@ -34,10 +34,13 @@ xn2n cn bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17
 xp2n cn bn vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 
 * THIRD STAGE
-* same fingers as the first two, so its trip point tracks theirs; first full-swing output
-xn3p dp cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* first full-swing output, in the fingers of the first two stages
+* one n finger only, which slows the falling dp to the pace of the rising one; with two the
+* rising gate led the falling one by 39 ps, so the quad gates crossed 120 mV above mid-swing
+* and both switches of a pair shared the current for longer
+xn3p dp cp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp3p dp cp vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-xn3n dn cn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xn3n dn cn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp3n dn cn vsw vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 
 * CROSS-COUPLED PAIR

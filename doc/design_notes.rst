@@ -100,10 +100,14 @@ The resize against the old limiter:
      - 10 by 10 um
      - 14 by 14 um
      - more of the LO reaches the first gate, which ss_n40C_1v62 needs
-   * - First, second and third stages
-     - 3/8, 3/8 and 6/16 um in 1.5 and 4 um fingers
+   * - First and second stages
+     - 3/8 um each, in 1.5 and 4 um fingers
      - 8/11.2 um each, in 4 and 5.6 um fingers
      - gain at ss_n40C_1v62 with the wire estimates (see below)
+   * - Third stage
+     - 6/16 um in 1.5 and 4 um fingers
+     - 4/11.2 um in 4 and 5.6 um fingers
+     - the fingers of the first two stages, and a single n finger that sets the gate crossing (see the chain gain below)
    * - Cross-coupled pair
      - 1.5/4 um
      - unchanged
@@ -119,7 +123,7 @@ The resize against the old limiter:
 
 The smaller shunt lets the gate swing move more with the MIM corner, as the table below shows at the two low-capacitance corners.
 
-Results of ``signoff sim signoff/diomix.toml lolim --corner NAME`` at each corner (limiter schematic, extracted core). The edge is the slowest of the rising and falling 10-90 % edges of glp and gln over ten LO periods, and the duty cycle is taken over the same ten periods. The old figures are from the lolim deck as it was (one edge of glp, one period) on the old limiter, from the earlier section on the slow edges.
+Results of ``signoff sim signoff/diomix.toml lolim --corner NAME`` at each corner, run as one call over the six corners with ``-j 2`` (limiter schematic, extracted core). The edge is the slowest of the rising and falling 10-90 % edges of glp and gln over ten LO periods, and the duty cycle is taken over the same ten periods. The old figures are from the lolim deck as it was (one edge of glp, one period) on the old limiter, from the earlier section on the slow edges. The crossing and the lead are explained under the chain gain below.
 
 .. list-table::
    :header-rows: 1
@@ -131,110 +135,133 @@ Results of ``signoff sim signoff/diomix.toml lolim --corner NAME`` at each corne
      - Duty (%)
      - Swing (Vpp)
      - Gate max (V)
+     - Crossing (mV), lead (ps)
      - Limiter now, old (mA)
    * - tt_027C_1v80
-     - 48.2 / 45.5
-     - 48.2 / 45.5
-     - 48.2, 54.6
-     - 50.01
-     - 0.486
-     - 1.62
-     - 2.38, 2.35
-   * - ss_n40C_1v62
-     - 78.6 / 59.0
-     - 78.7 / 59.0
-     - 78.7, 86.9
+     - 54.6 / 45.4
+     - 54.8 / 45.4
+     - 54.8, 54.6
      - 50.01
      - 0.478
-     - 1.51
-     - 1.77, 1.83
+     - 1.67
+     - +31, 6.3
+     - 2.30, 2.35
+   * - ss_n40C_1v62
+     - 79.7 / 57.9
+     - 79.7 / 57.8
+     - 79.7, 86.9
+     - 50.01
+     - 0.475
+     - 1.55
+     - -22, -6.3
+     - 1.74, 1.83
    * - ss_085C_1v62
-     - 68.6 / 69.3
-     - 68.7 / 69.3
-     - 69.3, 77.5
+     - 76.3 / 68.9
+     - 76.3 / 68.9
+     - 76.3, 77.5
      - 50.01
-     - 0.465
-     - 1.64
-     - 2.12, 2.15
+     - 0.458
+     - 1.70
+     - +23, 6.9
+     - 2.04, 2.15
    * - ss_085C_1v62_rclow
-     - 55.8 / 60.2
-     - 55.8 / 60.3
-     - 60.3, 68.7
-     - 50.01
-     - 0.406
-     - 1.68
-     - 2.01, 2.00
-   * - ff_n40C_1v98
-     - 33.4 / 30.7
-     - 33.4 / 30.7
-     - 33.4, 38.8
-     - 50.01
-     - 0.502
-     - 1.54
-     - 2.72, 2.56
-   * - ff_085C_1v62_rclow
-     - 44.3 / 45.6
-     - 44.2 / 45.6
-     - 45.6, not run
+     - 67.6 / 60.5
+     - 67.6 / 60.5
+     - 67.6, 68.7
      - 50.01
      - 0.398
-     - 1.62
-     - 2.19, not run
+     - 1.71
+     - +20, 6.2
+     - 1.93, 2.00
+   * - ff_n40C_1v98
+     - 39.3 / 31.2
+     - 39.4 / 31.2
+     - 39.4, 38.8
+     - 50.00
+     - 0.493
+     - 1.57
+     - +57, 8.2
+     - 2.63, 2.56
+   * - ff_085C_1v62_rclow
+     - 54.6 / 46.7
+     - 54.7 / 46.7
+     - 54.7, not run
+     - 50.00
+     - 0.391
+     - 1.65
+     - +22, 5.5
+     - 2.13, not run
 
-Every lolim row of ``signoff/diomix.toml`` is met: 69.3 ps at ss_085C_1v62 against 80 ps, 78.7 ps at worst (ss_n40C_1v62) against 100 ps, 50.01 % against 48 to 52 %, 2.38 mA at tt against 2.5 mA, and 1.68 V against 1.98 V. The gate swing is 0.398 Vpp at ff_085C_1v62_rclow, just under the 0.4 Vpp of the block budget, which no row holds.
+Every lolim row of ``signoff/diomix.toml`` is met: 76.3 ps at ss_085C_1v62 against 80 ps, 79.7 ps at worst (ss_n40C_1v62) against 100 ps, 50.00 to 50.01 % against 48 to 52 %, 2.30 mA at tt against 2.5 mA, and 1.71 V against 1.98 V. No run fell back to a transient operating point. The gate swing is 0.391 Vpp at ff_085C_1v62_rclow and 0.398 Vpp at ss_085C_1v62_rclow, under the 0.4 Vpp of the block budget, which no row holds. The edge at ss_085C_1v62 has 3.7 ps of margin left, against 10.7 ps before the third stage was changed.
 
-The chain with the new limiter, ``signoff sim signoff/diomix.toml chain --corner NAME`` at each corner (extracted core), against the figures before the change:
+The chain with the new limiter, ``signoff sim signoff/diomix.toml chain --corner NAME`` run as one call over the six corners with ``-j 2`` (extracted core). The old limiter's gain is the figure before the limiter changed, and the first resize is the limiter with two n fingers in the third stage (see the chain gain below):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain before (dB)
+     - Gain, old limiter (dB)
+     - Gain, first resize (dB)
      - Gain now (dB)
+     - Least xp - sp now (V)
      - Limiter in the chain (mA)
      - Power (mW)
    * - tt_027C_1v80
      - 12.96
      - 12.77
-     - 2.38
-     - 9.89
+     - 13.00
+     - 0.307
+     - 2.30
+     - 9.75
    * - ss_n40C_1v62
      - 12.75
      - 12.84
-     - 1.77
-     - 6.11
+     - 12.86
+     - 0.215
+     - 1.74
+     - 6.05
    * - ss_085C_1v62
      - 12.33
      - 12.11
-     - 2.12
-     - 8.10
+     - 12.45
+     - 0.302
+     - 2.04
+     - 7.97
    * - ss_085C_1v62_rclow
      - 10.32
      - 9.82
-     - 2.01
-     - 10.40
+     - 10.39
+     - 0.266
+     - 1.93
+     - 10.28
    * - ff_n40C_1v98
      - 12.51
      - 12.28
-     - 2.72
-     - 11.79
+     - 12.52
+     - 0.315
+     - 2.64
+     - 11.62
    * - ff_085C_1v62_rclow
      - 9.87
      - 9.50
-     - 2.19
-     - 10.23
+     - 9.87
+     - 0.299
+     - 2.13
+     - 10.13
+
+The gain is now at least the old limiter's at every corner. The margins are small at ff_085C_1v62_rclow (9.874 dB against 9.87 dB, within the rounding of the old figure) and ff_n40C_1v98 (12.524 dB against 12.51 dB), and the least xp - sp at ss_n40C_1v62 fell from 0.253 V with the first resize to 0.215 V, because the gates now cross lower there.
 
 Power-down
 ~~~~~~~~~~
 
-A development deck drives pd high with the LO running and is otherwise the lolim bench. At tt_027C_1v80 the limiter draws 0.037 uA from vddlo, averaged over the last ten LO periods of a 40 ns transient, and vsw floats at 0.69 V or less. The log has no transient fallback of the operating point. The bias block still holds vblo at 1.40 V in this run, because its own power-down is not in yet, so glp and gln sit at vblo rather than at vss. The rest of the circuit draws 3.1 mA from vdd in the same run.
+A development deck drives pd high with the LO running and is otherwise the lolim bench. At tt_027C_1v80 the limiter draws 0.037 uA from vddlo (0.037 uA again with the kept third stage), averaged over the last ten LO periods of a 40 ns transient, and vsw floats at 0.69 V or less. The log has no transient fallback of the operating point. The bias block still holds vblo at 1.40 V in this run, because its own power-down is not in yet, so glp and gln sit at vblo rather than at vss. The rest of the circuit draws 3.1 mA from vdd in the same run.
 
-At ff_085C_1v62_rclow the same deck gives 4.8 uA from vddlo, almost all of it the leakage of the 1000 um header, which is a quarter of the 20 uA that the power-down budget allows the whole circuit at every corner. Only these two corners were run.
+At ff_085C_1v62_rclow the same deck gives 4.8 uA from vddlo (4.5 uA with the kept third stage), almost all of it the leakage of the 1000 um header, which is a quarter of the 20 uA that the power-down budget allows the whole circuit at every corner. Only these two corners were run.
 
 Mismatch
 ~~~~~~~~
 
-``signoff sim benches/mismatch.toml lolim --corner tt_027C_1v80 --samples 20 -j 2`` (limiter schematic, extracted core) gives a duty cycle of 49.88 to 50.21 % over the 20 samples, with a standard deviation of 0.087 %. The mismatch record below gives 49.73 to 50.37 % and 0.178 % for the old limiter, which the deck then measured over one period instead of ten. The mismatch record at ss_085C_1v62_rclow was not rerun.
+``signoff sim benches/mismatch.toml lolim --corner tt_027C_1v80 --samples 20 -j 2`` (limiter schematic, extracted core) gives a duty cycle of 49.89 to 50.30 % over the 20 samples, with a standard deviation of 0.110 %, and every sample meets its row. The first resize, with two n fingers in the third stage, gave 49.88 to 50.21 % and 0.087 %. The mismatch record below gives 49.73 to 50.37 % and 0.178 % for the old limiter, which the deck then measured over one period instead of ten. The mismatch record at ss_085C_1v62_rclow was not rerun.
 
 Limiter stopped at ss_n40C_1v62 with the wire estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -260,19 +287,19 @@ The same four-finger limiter switched in every period with a near-ideal header (
 Edges slowed by the header drop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the old sizes and the wire estimates, the rising edge at ss_085C_1v62 was 77.9 ps on an ideal supply and 86.1, 82.1 and 79.5 ps behind headers of 200, 600 and 1600 um (45, 15 and 6 mV of drop, development deck). About six times the decoupling at 600 um (two 50 by 50 um MIMs instead of two 20 by 20 um) gained 1.3 ps only, so the DC drop sets the loss, at 4 to 6 % of edge time for each 1 % of average drop. The header is 1000 um (about 9 mV at ss_085C_1v62 in the development decks), and the output stage and divider are sized to leave 10.7 ps of the 80 ps there.
+With the old sizes and the wire estimates, the rising edge at ss_085C_1v62 was 77.9 ps on an ideal supply and 86.1, 82.1 and 79.5 ps behind headers of 200, 600 and 1600 um (45, 15 and 6 mV of drop, development deck). About six times the decoupling at 600 um (two 50 by 50 um MIMs instead of two 20 by 20 um) gained 1.3 ps only, so the DC drop sets the loss, at 4 to 6 % of edge time for each 1 % of average drop. The header is 1000 um (about 9 mV at ss_085C_1v62 in the development decks), and the output stage and divider were sized to leave 10.7 ps of the 80 ps there. The single n finger in the third stage, which the chain gain needs, takes 7 ps of that.
 
 Limiter current over budget with the wire estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The wire estimates alone raised the old limiter from 2.36 to 2.47 mA at tt (development deck, no header), and the wider first stages needed for ss_n40C_1v62 would have taken it to about 2.9 mA. Of that, 1.8 mA was the third and output stages, which charge the output stage gates and the divider. The divider now has a smaller shunt and coupling capacitor, and the output stage is smaller, which leaves 2.38 mA.
+The wire estimates alone raised the old limiter from 2.36 to 2.47 mA at tt (development deck, no header), and the wider first stages needed for ss_n40C_1v62 would have taken it to about 2.9 mA. Of that, 1.8 mA was the third and output stages, which charge the output stage gates and the divider. The divider now has a smaller shunt and coupling capacitor, and the output stage is smaller, which left 2.38 mA. The third stage has since lost one n finger, and the limiter draws 2.30 mA.
 
 Chain gain lower at the low-capacitance corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The chain gain fell by 0.50 dB at ss_085C_1v62_rclow and 0.37 dB at ff_085C_1v62_rclow with the new limiter, and by 0.19 to 0.23 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. It rose by 0.09 dB at ss_n40C_1v62. The old limiter gives 10.32 dB at ss_085C_1v62_rclow in the same chain deck today (rerun on the previous commit), so the drop comes from the limiter. The smaller divider is not the cause. The new limiter with the old 7 by 7 um and 10 by 10 um MIMs reads 9.53 dB there.
+The chain gain fell by 0.50 dB at ss_085C_1v62_rclow and 0.37 dB at ff_085C_1v62_rclow with the first resize of the limiter (two 4 um n fingers in the third stage), and by 0.19 to 0.23 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. It rose by 0.09 dB at ss_n40C_1v62. The old limiter gives 10.32 dB at ss_085C_1v62_rclow in the same chain deck today (rerun on the previous commit), so the drop comes from the limiter. The smaller divider is not the cause. The new limiter with the old 7 by 7 um and 10 by 10 um MIMs reads 9.53 dB there.
 
-The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new limiter each gate rises earlier against the other gate's fall, so glp and gln cross near 1.55 to 1.60 V, above the 1.50 V of vblo, where the old ones crossed near vblo. The plateaus sit about 20 mV lower for nearly the same mean (waveforms of the lolim deck written out for both limiters). Three single chain runs at ss_085C_1v62_rclow, each on a copy of the present limiter with one change, point at the output stage:
+The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new limiter each gate rises earlier against the other gate's fall, so glp and gln cross near 1.55 to 1.60 V, above the 1.50 V of vblo, where the old ones crossed near vblo. The plateaus sit about 20 mV lower for nearly the same mean (waveforms of the lolim deck written out for both limiters). Three single chain runs at ss_085C_1v62_rclow, each on a copy of the first resize with one change, point at the output stage:
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +320,54 @@ The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new li
      - 9.77
      - 76.4
 
-The gain follows the output stage's p over n ratio, and the header plays no part. The ratio that recovers gain slows the rising edge past 80 ps at ss_085C_1v62, so the present sizes are kept, and the gain at ff_085C_1v62_rclow keeps 1.50 dB of margin against 8 dB. Matching the rise and fall delays of the output stage with the edges held is the next step.
+The gain follows the output stage's p over n ratio, and the header plays no part. The ratio that recovers gain slows the rising edge past 80 ps at ss_085C_1v62, so the output stage was kept and the timing of the gates was measured instead.
+
+The lolim deck now prints two figures that no row holds. The crossing (cross_mv) is the gate level where glp = gln, against the middle of the swing, and cross_v is the same level in volts. The lead (lead_ps) is how much earlier the rising gate passes its own mid-swing level than the falling gate passes its own. Both are means over the 20 crossings of the ten periods. At ss_085C_1v62_rclow the first resize gives a lead of 38.8 ps and a crossing 123 mV above mid-swing, where the old limiter gives 10.6 ps and 34 mV (the lolim bench on a copy of each limiter, development configuration). With the gates crossing that high, both switches of a pair stay on for longer and share the CG current, so less of it is commutated.
+
+The rising gate comes through bp falling, cp rising, dp falling and ep rising, and the falling gate through bn rising, cn falling, dn rising and en falling. Each path has two rising and two falling stage outputs, so a stage that rises slower than it falls is cancelled by its neighbour if the two are alike. The third stage is not like the second. It drives the output stage and the cross-coupled pair, and with 8/11.2 um its dp rose much slower than it fell, which delayed the falling gate. The old third stage had a p over n ratio of 2.7 and led by less.
+
+Attempts on the third stage, each a copy of the first resize with one change (development configuration, ``lolim`` and ``chain`` benches, extracted core). The lead is at ss_085C_1v62 except where noted, and a dash is a corner that was not run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Third stage n / p (um)
+     - Lead (ps)
+     - Edge at ss_085C_1v62 (ps)
+     - Limiter at tt (mA)
+     - Gain tt, ss_n40C, ss_085C, ss_085C_rclow, ff_n40C, ff_085C_rclow (dB)
+   * - 8 / 11.2 (first resize)
+     - 39.7
+     - 69.3
+     - 2.38
+     - 12.77, 12.84, 12.11, 9.82, 12.28, 9.50
+   * - 8 / 16.8
+     - 15.4
+     - 73.2
+     - 2.46
+     - 12.99, 12.84, 12.43, 10.38, 12.50, 9.94
+   * - 8 / 22.4
+     - -2.0
+     - 73.8
+     - 2.54
+     - -, -, -, -, 12.58, -
+   * - 4 / 16.8
+     - -19.0, and -44.7 at ss_n40C_1v62
+     - 74.9
+     - 2.39
+     - 13.06, 12.70, -, 10.45, 12.62, 9.94
+   * - 4 / 11.2, output PMOS 36 um
+     - 12.2
+     - 73.8
+     - 2.36
+     - -, -, -, 10.34, -, 9.82
+   * - 4 / 11.2 (kept)
+     - 6.9
+     - 76.3
+     - 2.30
+     - 13.00, 12.86, 12.45, 10.39, 12.52, 9.87
+
+The 8/16.8 um stage misses the old gain at ff_n40C_1v98 by 0.015 dB and leaves 1.7 % of the current budget. The 8/22.4 um stage is over the 2.5 mA at tt. The 4/16.8 um stage makes the gates cross 163 mV below mid-swing at ss_n40C_1v62, where the least xp - sp in the chain falls to 0.147 V and the gain to 12.70 dB, so a crossing well below the middle costs gain there through the CG headroom. A larger output PMOS on the kept stage moves the lead back up and loses gain at both low-capacitance corners. The kept stage, one 4 um n finger and two 5.6 um p fingers, brings the lead to between -6.3 and 8.2 ps over the six corners, the crossing to within 57 mV of mid-swing, and the gain to the old limiter's or above at every corner, with 0.08 mA less at tt. Its price is the rising edge, which moves from 68.6 to 76.3 ps at ss_085C_1v62 and from 78.7 to 79.7 ps at ss_n40C_1v62.
 
 What was not run with the new limiter: the crossings (``make crossings``), the mismatch record at ss_085C_1v62_rclow, and the s11, iso, ifbw, startup, cmfb and model benches. The s11 bench and the model take the gate swing from the limiter, so their figures will move.
 
