@@ -6,14 +6,18 @@ xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * CONSTANT-GM REFERENCE
 * K = 4 beta multiplier, 19 uA a branch at tt; gm of the unit device follows 1/rs.
-* The loop turns a threshold offset in either pair into a current error of 1.7 to 3.7 %/mV,
-* so both pairs are drawn large (16 and 160 um2); rs is wide to quiet its head mismatch.
-xmna vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb1 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb3 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb4 vp vn ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs ns vss vss sky130_fd_pr__res_high_po w=2.82 l=37.1
+* The loop turns a threshold offset of xmna into a current error of 1.6 to 2.2 %/mV (each xmnb
+* unit a quarter of that), so both pairs are drawn large (16 and 160 um2); rs is wide to quiet
+* its head mismatch.
+* The NMOS pair runs at W/L = 16 in moderate inversion, which holds the current down at the
+* low-resistor corners. At 8/2 um the CG current rose 10 % at ff_085C_1v62_rclow and the
+* chain lost 0.5 dB there.
+xmna vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmnb1 vp vn ns vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmnb2 vp vn ns vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmnb3 vp vn ns vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmnb4 vp vn ns vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrs ns vss vss sky130_fd_pr__res_high_po w=2.82 l=25.8
 xmpa vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 xmpb vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
@@ -38,12 +42,13 @@ xrsp spr vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 xcg vgcg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * QUAD GATE BIAS
-* switch replica at the crossing density (80 uA in 4 um); rx lifts its source to sp + Vdsat + 0.1 V.
-* At ss_085C_1v62_rclow xmpl sits in triode and vblo stops about 0.1 V under the supply.
+* switch replica at 80 uA in 4 um over rx. vblo is kept no higher than the CG margin needs,
+* because every 30 mV more costs up to 0.13 dB of chain gain.
+* At ss_085C_1v62_rclow xmpl sits in triode and vblo stops about 0.13 V under the supply.
 xmpl1 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
 xmpl2 vblo vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=46.4 as=46.4 pd=338.56 ps=338.56
 xmswr vblo vblo xr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrx xr vss vss sky130_fd_pr__res_high_po w=1.41 l=31.2
+xrx xr vss vss sky130_fd_pr__res_high_po w=1.41 l=29.4
 xcl vblo vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * DDA TAIL BIAS

@@ -557,7 +557,7 @@ One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 wit
 Bias mirror matching
 --------------------
 
-Over the mismatch record above, the core current moved by about 6 % (one sigma) and the worst sample at ss_085C_1v62_rclow read 8.62 dB. We ran every bias device that sets the core current, vbs, vgcg or vblo apart, found the largest terms and enlarged them. The run-apart table, the new sizes and the checks follow. Every figure in this section is from the design with the new sizes unless it is marked as before.
+Over the mismatch record above, the core current moved by about 6 % (one sigma) and the worst sample at ss_085C_1v62_rclow read 8.62 dB. We ran every bias device that sets the core current, vbs, vgcg or vblo apart, found the largest terms and enlarged them. The run-apart table, the new sizes and the checks follow. Every figure up to the last subsection is from the sizes of the table below, with the reference pair at 8/2 um, unless it is marked as before. The last subsection moves the reference pair to 16/1 um and shortens rx, which wins back the chain gain that the 8/2 um pair cost at the low-resistor corners, and gives the figures of the kept design.
 
 How the devices were run apart
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -941,6 +941,234 @@ The nominal chain at the six corners (``signoff sim signoff/diomix.toml chain --
      - 0.313
 
 Every locked row that the chain judges is met at every corner. The gain moves by 0.19 dB or less except at ff_085C_1v62_rclow (above), and the supply power at tt_027C_1v80 stays far inside 24 mW. The limiter (``lolim``), CMFB (``cmfb``, least margin 59.2 deg at ff_n40C_1v98) and start-up benches were run at the six corners and meet their rows. The power-down devices were not part of this work, and the wake-up of vp with its larger gate load was not checked here.
+
+Chain gain lost at the low-resistor corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 8/2 um reference pair, the nominal chain fell from 10.32 to 10.13 dB at ss_085C_1v62_rclow and from 9.87 to 9.35 dB at ff_085C_1v62_rclow, and by 0.04 to 0.05 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98 (table above, extracted core). The CG current at the two low-resistor corners had risen by 4 and 10 % against tt.
+
+The cause is the inversion level of the reference pair. In strong inversion the constant-gm current goes as 1/(beta Rs^2), so the low resistors of the rclow corners raise it by twice their own deviation. The 2/0.5 um pair had held this down through its short-channel effects, and the 8/2 um pair at the same W/L of 4 does not. A 4/1 um pair (W/L = 4, rs retuned) behaves like the 8/2 um pair, while a 16/1 um pair (W/L = 16, 1.2 uA a square, moderate inversion) lowers the current at both rclow corners below its value before the mirror change. The operating points (``benches/opcheck.sp`` through ``signoff sim --schematic``, rs retuned for 1.370 mA at tt_027C_1v80 in each case) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference pair
+     - rs l (um)
+     - CG current, ss_n40C_1v62 (mA)
+     - CG current, ss_085C_1v62_rclow (mA)
+     - CG current, ff_085C_1v62_rclow (mA)
+   * - 2/0.5 um (before the mirror change)
+     - 20
+     - 0.861
+     - 2.000
+     - 1.825
+   * - 8/2 um
+     - 37.1
+     - 0.872
+     - 2.088
+     - 2.004
+   * - 4/1 um
+     - 39.1
+     - 0.887
+     - 2.042
+     - 1.934
+   * - 16/1 um
+     - 25.8
+     - 0.962
+     - 1.858
+     - 1.812
+
+The current now spreads less over the corners (0.70 to 1.36 times its value at tt_027C_1v80, against 0.64 to 1.53 with the 8/2 um pair), and the higher current at ss_n40C_1v62 raises the gain there to 13.28 dB (12.84 dB with the 8/2 um pair). A pair of 32/0.5 um (W/L = 64) did not follow rs at all (1.57 to 1.58 mA at tt for rs from 44 to 57 um), and we dropped it without finding the cause.
+
+The pair keeps its 16 um2 a unit, so the kit's threshold sigma of a unit (0.87 mV, by the factors of the run-apart above) is that of the 8/2 um unit (0.86 mV). The unit runs 76 mV above threshold at tt_027C_1v80, and an offset of xmna moves the core current by 1.6 to 2.2 %/mV (one xmnb unit by a quarter of that) at tt_027C_1v80, ss_n40C_1v62 and both rclow corners (development deck, schematic). 40 sampled operating points of the kept design (development deck, schematic, seeds 1 to 40) spread the sink current by 2.46 % at tt_027C_1v80 and 2.01 % at ss_085C_1v62_rclow, against 2.63 and 2.14 % with the 8/2 um pair, and the least CG margin at the crossing at ss_085C_1v62_rclow is 73.8 mV against 47.1 mV (sigma 6.8 against 8.3 mV). In the operating point the start-up device carries under 0.01 nA at every corner.
+
+We then retuned the replicas for gain, with the chain at three corners after each step (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt_027C_1v80 (dB)
+     - ss_085C_1v62_rclow (dB)
+     - ff_085C_1v62_rclow (dB)
+   * - Before the mirror change
+     - 12.96
+     - 10.32
+     - 9.87
+   * - 8/2 um pair, rsp 13.1, rx 31.2
+     - 12.92
+     - 10.13
+     - 9.35
+   * - 16/1 um pair, rsp 13.1, rx 31.2
+     - 12.93
+     - 10.55
+     - 9.81
+   * - 16/1 um pair, rsp 15, rx 31.2
+     - 12.92
+     - 10.33
+     - 9.68
+   * - 16/1 um pair, rsp 13.1, rx 33
+     - 12.85
+     - 10.51
+     - 9.68
+   * - 16/1 um pair, rsp 13.1, rx 29.4 (kept)
+     - 12.97
+     - 10.59
+     - 9.94
+
+A longer rsp lifts sp and the sink margin (by 30 mV) but takes the same from the CG, and costs gain at every corner. A lower vblo raises the gain at all three corners, and rx cannot be shortened much further, because the CG margin at ss_085C_1v62_rclow falls by about 0.8 mV for each mV of vblo. A shorter rsp leaves the sinks short of their 50 mV (34 mV at ss_085C_1v62_rclow with l = 12 um, ``opcheck``). The design keeps the 16/1 um pair with rs at 25.8 um, rsp at 13.1 um and rx at 29.4 um.
+
+Levels of the kept design, from ``benches/opcheck.sp`` through ``signoff sim --schematic`` at each corner of ``signoff/diomix.toml`` (margins are Vds - Vdsat at the LO crossing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CG current (mA)
+     - vblo (V)
+     - vgcg (V)
+     - CG margin (mV)
+     - Sink margin (mV)
+     - Bias current (uA)
+   * - tt_027C_1v80
+     - 1.370
+     - 1.402
+     - 1.116
+     - 149
+     - 70
+     - 302
+   * - ss_n40C_1v62
+     - 0.961
+     - 1.317
+     - 1.085
+     - 129
+     - 72
+     - 214
+   * - ss_085C_1v62
+     - 1.323
+     - 1.462
+     - 1.157
+     - 134
+     - 68
+     - 284
+   * - ss_085C_1v62_rclow
+     - 1.858
+     - 1.489
+     - 1.210
+     - 94
+     - 52
+     - 396
+   * - ff_n40C_1v98
+     - 1.403
+     - 1.301
+     - 1.075
+     - 153
+     - 70
+     - 319
+   * - ff_085C_1v62_rclow
+     - 1.811
+     - 1.437
+     - 1.135
+     - 130
+     - 54
+     - 398
+
+The CG margin is 94 mV or more at every corner (71 mV with the 8/2 um pair). The sinks keep the 50 mV of the bias plan, with 52 and 54 mV at the two rclow corners (70 and 72 mV with the 8/2 um pair), where the sink margin is now the smallest margin of the stack. The bias block draws 302 uA at tt_027C_1v80 (301 uA with the 8/2 um pair), 2 uA over the 0.3 mA of the bias budget.
+
+The nominal chain at the six corners (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before the mirror change (dB)
+     - 8/2 um pair (dB)
+     - Kept design (dB)
+     - Supply power (mW)
+     - Least xp - sp (V)
+   * - tt_027C_1v80
+     - 12.96
+     - 12.92
+     - 12.97
+     - 10.11
+     - 0.315
+   * - ss_n40C_1v62
+     - 12.75
+     - 12.84
+     - 13.28
+     - 6.71
+     - 0.196
+   * - ss_085C_1v62
+     - 12.33
+     - 12.28
+     - 12.38
+     - 8.54
+     - 0.311
+   * - ss_085C_1v62_rclow
+     - 10.32
+     - 10.13
+     - 10.59
+     - 10.21
+     - 0.289
+   * - ff_n40C_1v98
+     - 12.51
+     - 12.46
+     - 12.52
+     - 11.78
+     - 0.311
+   * - ff_085C_1v62_rclow
+     - 9.87
+     - 9.35
+     - 9.94
+     - 10.36
+     - 0.307
+
+Every corner is at or above its gain before the mirror change, by 0.007 dB at tt_027C_1v80 (12.967 dB), 0.013 dB at ff_n40C_1v98 and 0.045 to 0.53 dB elsewhere. Every locked row that the chain judges is met, and no run log holds "Transient op".
+
+Mismatch record of the kept design, ``signoff sim benches/mismatch.toml chain --corner NAME --samples 20`` (extracted core, seeds 1 to 20, ``-j 3`` at ss_085C_1v62_rclow and ``-j 2`` at tt_027C_1v80). The core current is the vdd pin spread over 0.95, as in the record above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Aim
+     - tt_027C_1v80
+     - ss_085C_1v62_rclow
+     - 8/2 um pair
+   * - vdd pin current, sigma over mean (%)
+     - 
+     - 3.05
+     - 2.58
+     - 3.22 / 2.72
+   * - Core current, sigma over mean (%), from the vdd pin
+     - <= 3
+     - 3.2
+     - 2.7
+     - 3.4 / 2.9
+   * - Least xp - sp (V)
+     - >= 0.05
+     - 0.297
+     - 0.269
+     - 0.323 / 0.253
+   * - Worst gain (dB)
+     - >= 9 at ss_085C_1v62_rclow
+     - 12.79
+     - 10.42
+     - 12.77 / 9.77
+   * - Gain sigma (dB)
+     - 
+     - 0.097
+     - 0.073
+     - 0.088 / 0.152
+   * - Worst IF common-mode error (mV)
+     - <= 20 (row)
+     - 11.91
+     - 14.14
+     - 11.92 / 14.84
+
+The worst-gain and xp - sp aims are met at both corners, and the current aim at ss_085C_1v62_rclow. At tt_027C_1v80 the vdd pin current spreads by 3.05 %, about 3.2 % of the core current, so the current aim stays 0.2 points short there (3.4 % with the 8/2 um pair), and the record's stretch row on the vdd pin reads 3.05 % against its 3 %. The schematic samples of the same design put the sink current at 2.46 %, so the gap between the extracted record and the schematic samples noted above remains. The worst sample at ss_085C_1v62_rclow gains 0.65 dB, and the gain spreads half as much there. The next terms at tt_027C_1v80 are xmpb, xmsd and xmpa, and each costs PMOS gate area on vp or bias current.
+
+The limiter (``lolim``), CMFB (``cmfb``, least phase margin 59.1 deg at ff_n40C_1v98) and start-up (``startup``, iref_pct 99.999 to 100.002 % with both ramps) benches were run at the six corners with the kept design, and the start-up and CMFB rows are met. The limiter reads a duty of 49.999 to 50.119 %, a gate swing of 0.395 to 0.493 Vpp and its slowest rise, 86.8 ps, at ss_n40C_1v62, within 0.6 ps and 11 mV of the limiter table above. The model, the other benches and the power-down devices were not run with this design.
 
 The model
 ---------
