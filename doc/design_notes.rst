@@ -2163,3 +2163,136 @@ Planted slip
 ~~~~~~~~~~~~
 
 ``tests/faults/precharge_pdb.patch`` feeds pdb instead of pd to the nor gate that makes pre. pre is then high only in power-down, where xprs has no current, and never after pd falls. On a patched copy the wake bench reads 8.41 us at tt_027C_1v80 and 15.83 us at ss_n40C_1v62 (``signoff sim signoff/diomix.toml wake --corner ss_n40C_1v62,tt_027C_1v80``, extracted core), so wake_time fails at ss_n40C_1v62 with a figure. Its [[fault]] entry names wake_time. The slip does not move the power-down current.
+
+Sign-off of the merged power-down release
+-----------------------------------------
+
+The power-down, the limiter resize and the bias mirror were built apart and then merged. The figures below are from one ``.ci/run`` in a clean clone of the merged design with an empty HOME, which ran ``signoff run`` on both configurations (core extracted, every other block a schematic). Both ended in SIGNOFF PASS. The run took 2451 s of wall time on 8 cores, while ``make mismatch`` and ``make record-twotone`` ran beside it on the same cores. Its spec group took 1537 s and its faults 669 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ss_085C_1v62
+     - ss_085C_1v62_rclow
+     - ff_n40C_1v98
+     - ff_085C_1v62_rclow
+   * - Chain gain (dB)
+     - 13.01
+     - 13.40
+     - 12.51
+     - 10.66
+     - 12.53
+     - 9.95
+   * - Chain gain of the release before (dB)
+     - 12.96
+     - 12.75
+     - 12.33
+     - 10.32
+     - 12.51
+     - 9.87
+   * - S11, worst from 0.8 to 2.5 GHz (dB)
+     - -11.73
+     - -11.19
+     - -11.03
+     - -11.36
+     - -11.62
+     - -11.71
+   * - IF flatness (dB)
+     - 0.83
+     - 1.08
+     - 1.01
+     - 0.57
+     - 0.58
+     - 0.44
+   * - CMFB phase margin (deg)
+     - 68.7
+     - 72.0
+     - 76.6
+     - 75.5
+     - 59.1
+     - 75.0
+   * - Model IIP3, cascade (dBm)
+     - 1.54
+     - -1.33
+     - -0.22
+     - -1.45
+     - 1.92
+     - -3.21
+   * - Model IIP3, CG alone / IF side (dBm)
+     - 1.80 / 13.90
+     - -1.29 / 18.36
+     - 1.60 / 4.42
+     - 3.74 / 0.11
+     - 1.94 / 25.14
+     - 2.91 / -2.00
+   * - NF_DSB, estimate (dB)
+     - 9.74
+     - 9.78
+     - 10.33
+     - 10.89
+     - 9.61
+     - 10.69
+   * - Model gain error (dB)
+     - 0.33
+     - 0.24
+     - 0.39
+     - 0.33
+     - 0.49
+     - 0.42
+   * - Slowest gate edge (ps)
+     - 54.9
+     - 79.7
+     - 76.3
+     - 67.5
+     - 39.3
+     - 54.5
+   * - Gate peak (V)
+     - 1.65
+     - 1.58
+     - 1.70
+     - 1.69
+     - 1.55
+     - 1.63
+   * - Supply current with pd high (uA)
+     - 0.039
+     - 0.0004
+     - 0.115
+     - 0.123
+     - 0.013
+     - 4.40
+   * - Wake-up time (us)
+     - 0.48
+     - 0.63
+     - 0.69
+     - 0.44
+     - 0.38
+     - 0.43
+
+The limiter draws 2.30 mA at tt_027C_1v80 and its duty cycle is 50.00 to 50.01 % at every corner. The supply power at tt_027C_1v80 is 10.00 mW. Start-up reads 99.999 to 100.001 % at both ramps. The worst isolation of the 20 samples is 54.07 dB (iso) and 52.35 dB on the core alone (coreiso), against 54.12 and 52.95 dB before. The samples are drawn afresh when devices are added to a cell, so the sample that is worst has changed. The worst CMFB phase margin is 0.1 deg under the 59.2 deg of the release before, at ff_n40C_1v98. The chain gain is at or above the release before at every corner.
+
+Planted faults in the same run:
+
+- rdiff_half, now judged on conversion_gain at every corner: 7.80, 8.03, 7.51, 5.77, 7.31 and 5.48 dB in the corner order of the table. It is caught at five corners. At ss_n40C_1v62 the slip reads 8.03 dB and would pass there alone, because the gain at that corner rose by 0.65 dB with the new bias and limiter.
+- cmfb_polarity: -2.94 dB at tt_027C_1v80 on conversion_gain_typical (-26.19 dB before).
+- precharge_pdb: wake-up times of 8.12, 13.80, 9.50, 6.25, 6.93 and 5.61 us, caught at ss_n40C_1v62 by wake_time.
+
+Mismatch record of the merged design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` ran the chain at tt_027C_1v80 with 20 samples (extracted core). The gain spans 12.81 to 13.14 dB (sigma 0.10 dB), the IF common-mode error is 9.5 mV at worst, the least xp - sp is 0.297 V, and the vdd pin current spreads by 3.03 % (sigma over mean), so the core current aim of 3 % is missed by about 0.2 points at tt, as in the bias mirror record above. The chain at ss_085C_1v62_rclow ran with 20 samples by the same command that the target uses (``signoff sim benches/mismatch.toml chain --corner ss_085C_1v62_rclow --samples 20``, with more jobs after CI had finished). The gain spans 10.49 to 10.81 dB (sigma 0.074 dB), so the worst sample is 1.49 dB above the 9 dB aim (8.62 dB in the release before). The IF common-mode error is 11.7 mV at worst, the least xp - sp is 0.269 V, and the vdd pin current spreads by 2.57 %, which meets the 3 % aim there.
+
+The limiter part of ``make mismatch`` at tt_027C_1v80 was stopped after 12 of its 20 samples to free the cores. The 20-sample duty record of the resized limiter (49.89 to 50.30 %, sigma 0.11 %) comes from ``signoff sim benches/mismatch.toml lolim --corner tt_027C_1v80 --samples 20`` on the limiter with the bias of the release before. The limiter at ss_085C_1v62_rclow was not sampled.
+
+Model IIP3 against the two-tone runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-twotone`` ran again on the merged design (extracted core, tones of -35, -30 and -25 dBm). It gives -1.18 dBm at tt_027C_1v80 and -2.91 dBm at ss_n40C_1v62, against -1.18 and -3.98 dBm before. The cascaded model reads 1.54 and -1.33 dBm, so it stays 2.72 and 1.58 dB optimistic there. The aim of 1 dB is missed at both corners. At these two corners the IF side lies 12 to 20 dB above the CG and moves the cascade by 0.04 to 0.26 dB only, so the rest of the gap is not a DC nonlinearity of the IF side. The switching at RF, which no DC sweep holds, remains the candidate. At the three hot corners with a 1.62 V supply the IF side now sets the intercept, and the model's worst corner is ff_085C_1v62_rclow at -3.21 dBm. A two-tone run there on the bias before the last retune gave -4.41 dBm (the bias mirror notes above). The iip3 row stays judged on the model, which still meets -8 dBm with 4.8 dB of margin.
+
+Not rerun on the merged design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The crossing runs (``make crossings``). The start-up and wake-up benches ran at the crossings on the power-down work before the limiter and bias were merged (the section on power-down).
+- The long records other than the two-tone test (gain against IF and LO amplitude, S11 from 0.5 to 3 GHz, isolation samples) and the noise shares of ``make noise-record``. Their CSV files and plots are those of the release before.

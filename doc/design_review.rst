@@ -96,17 +96,17 @@ The signed-off release was read as netlists, layout and waveforms and rerun (R11
      - Rdiff typed at half its value gave 7.75 dB at tt_027C_1v80, 0.25 dB under conversion_gain_typical, the only row that its fault entry named. A gain increase of that size at tt would let the slip pass.
      - The model-moving fault can go uncaught
      - The entry is judged on conversion_gain, which a fault reruns at every corner.
-     - The fault entry rdiff_half in ``signoff/diomix.toml`` with fails = "spec:conversion_gain". @@R11@@
+     - The fault entry rdiff_half in ``signoff/diomix.toml`` with fails = "spec:conversion_gain". ``signoff run signoff/diomix.toml`` on the merged power-down release (extracted core) reads 7.80, 8.03, 7.51, 5.77, 7.31 and 5.48 dB with the slip at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow, so it is caught at five corners, by up to 2.52 dB.
    * - R12
      - The model took its cubic from the CG's DC sweep alone and read 3.0 dB (tt_027C_1v80) and 1.9 dB (ss_n40C_1v62) above the two-tone transistor runs, so the iip3 row could pass where the transistors fail.
      - The iip3 row judged too leniently
      - The model cascades an IF-side polynomial, from a DC sweep of the quad and load at the on phase driven in differential current (+-0.3 mA), with the CG's, as in-phase IM3 terms.
-     - The model bench prints iip3_cg_dbm, iip3_if_dbm and the cascade iip3_dbm, and ``tests/test_model.py`` holds known cascades. @@R12@@
+     - The model bench prints iip3_cg_dbm, iip3_if_dbm and the cascade iip3_dbm, and ``tests/test_model.py`` holds known cascades. The cascade reads 1.54 and -1.33 dBm at tt_027C_1v80 and ss_n40C_1v62 against -1.18 and -2.91 dBm from ``make record-twotone`` on the same design, still 2.72 and 1.58 dB optimistic, so the 1 dB aim is missed. The IF side moves the cascade by 0.26 dB at most there. At the hot 1.62 V corners it sets the intercept, and the model's worst corner is now ff_085C_1v62_rclow at -3.21 dBm (design notes, the sign-off of the merged power-down release).
    * - R13
      - In power-down vctl sits at vdd, and when pd falls the DDA's 1.3 uA output slews the 12.8 pF compensation at about 0.1 V/us, so the wake-up takes 6 us at tt and 11 to 14 us at the cold corners.
      - The wake-up budget fails at the cold corners
      - A timer in cmfb joins vctl to a replica level (one diode-connected finger of the load PMOS on a copy of the bias current) for 0.35 to 0.64 us after pd falls. The DDA and its loop are unchanged.
-     - wake_time and wake_time_aim in ``signoff/diomix.toml`` (wake bench, every corner), the planted slip precharge_pdb judged on wake_time, and the start-up bench's cm_err_mv. @@R13@@
+     - wake_time and wake_time_aim in ``signoff/diomix.toml`` (wake bench, every corner), the planted slip precharge_pdb judged on wake_time, and the start-up bench's cm_err_mv. ``signoff run signoff/diomix.toml`` reads wake-up times of 0.38 to 0.69 us over the six corners (core extracted, other blocks schematics), and the start-up bench at the crossing ff_n40C_1v98_rchigh now leaves the IF common mode 0.23 mV from vcm after the 100 ns ramp, against 323 mV before (``signoff sim benches/crossings.toml startup``).
    * - R14
      - The drawn blocks' own locked rows keep wide margins against the blocks' wiring, and iref_pct is a ratio to the block's own operating point, so most wrong drawings that LVS accepts would pass.
      - Checks that cannot fail
@@ -116,9 +116,9 @@ The signed-off release was read as netlists, layout and waveforms and rerun (R11
      - The schematic limiter drew 2.36 mA against 2.5 mA with 77.5 ps edges against 80 ps at ss_085C_1v62, with no wire load on its nodes and no power-down header, and the chain gain cannot see either budget.
      - Two budgets missed silently
      - 5 fF on every limiter node, a shared 1000 um PMOS header on vddlo driven by pd, and a resize of the chain. The budgets are project rows on the lolim bench.
-     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml``. @@R15@@
+     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml``. ``signoff run signoff/diomix.toml`` reads 76.3 ps at ss_085C_1v62, 79.7 ps at worst (ss_n40C_1v62), duty 50.00 to 50.01 %, 2.30 mA at tt and a gate peak of 1.70 V at worst. The first resize met every budget but lost up to 0.5 dB of chain gain, because the gates crossed 123 mV above mid-swing. The third stage's NMOS was halved to even the crossing (design notes, the limiter with wire estimates and a header).
    * - R16
      - At ss_085C_1v62_rclow the worst of 20 mismatch samples read 8.62 dB. The review put the cause in the switch and CG replicas, with 8.7 and 5.8 mV of threshold offset at one sigma.
      - The mismatch aim at risk
      - Every bias device that sets the core current, vbs, vgcg or vblo was run apart with a one-sigma threshold shift. The reference devices were the largest terms (xmna 5.3 %, xmpb 5.5 %, xmpa 3.5 % of core current), and with the kit's finger-size factors the replicas carry 20.4 mV (xmswr) and 10.2 mV (xmcgr), not 8.7 and 5.8 mV. The reference pair, the PMOS mirrors and the three replicas were enlarged.
-     - ``make mismatch`` (20 samples at tt_027C_1v80 and ss_085C_1v62_rclow), recorded in the design notes. @@R16@@
+     - ``make mismatch`` (20 samples at tt_027C_1v80 and ss_085C_1v62_rclow), recorded in the design notes. The reference pair is 16/1 um, because an 8/2 um pair made the current rise at the low-resistor corners and cost 0.5 dB at ff_085C_1v62_rclow. At ss_085C_1v62_rclow the worst of 20 samples reads 10.42 dB (aim 9 dB) and the least CG margin at the crossing over 40 sampled operating points is 73.8 mV (schematic), against 47.1 mV before. The core current sigma is about 3.2 % at tt_027C_1v80 and 2.7 % at ss_085C_1v62_rclow, so the 3 % aim is missed at tt by about 0.2 points. The aim on chain.xp_sp_min_v (50 mV) could not fail, because that figure is xp - sp (0.27 V nominal at ss_085C_1v62_rclow), not the CG's Vds - Vdsat. On the merged design ``make mismatch`` gives a worst sample of 10.49 dB at ss_085C_1v62_rclow and 12.81 dB at tt_027C_1v80, with the vdd pin current spreading by 2.57 % and 3.03 % (design notes, the sign-off of the merged power-down release).

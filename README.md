@@ -27,24 +27,33 @@ The figures below are those of the datasheet table, from one `signoff run signof
 
 | Row | Limit | Worst figure | Corner | Typical (tt_027C_1v80) | Bench |
 |---|---|---|---|---|---|
-| conversion_gain | >= 8 dB | 9.87 dB | ff_085C_1v62_rclow | 12.96 dB | chain |
-| conversion_gain_typical | >= 8 dB | 12.96 dB | tt_027C_1v80 | 12.96 dB | chain |
-| if_bandwidth | <= 3 dB | 1.10 dB | ss_n40C_1v62 | 0.82 dB | ifbw |
-| s11 | <= -8 dB | -10.67 dB | ss_n40C_1v62 | -11.74 dB | s11 |
-| lo_if_isolation | >= 35 dB | 54.12 dB (sample 12, worst of 20) | tt_027C_1v80 | 54.12 to 87.45 dB over 20 samples | iso |
-| supply_power | <= 24 mW | 9.86 mW | tt_027C_1v80 | 9.86 mW | chain |
-| cmfb_phase_margin | >= 45 deg | 59.2 deg | ff_n40C_1v98 | 68.8 deg | cmfb |
-| bias_startup | 95 to 105 % | 99.994 % (tramp=1e-07) | tt_027C_1v80 | 99.994, 100.000 % | startup |
-| s11_stretch (stretch) | <= -10 dB | -10.67 dB | ss_n40C_1v62 | -11.74 dB | s11 |
-| core_lo_if_isolation | >= 35 dB | 52.95 dB (sample 6, worst of 20) | tt_027C_1v80 | 52.95 to 81.52 dB over 20 samples | coreiso |
-| iip3 | >= -8 dBm | -2.13 dBm | ss_n40C_1v62 | 1.81 dBm | model |
-| nf_dsb (estimate) | <= 14 dB | 11.13 dB | ss_085C_1v62_rclow | 9.80 dB | model |
-| nf_dsb_stretch (stretch, estimate) | <= 12 dB | 11.13 dB | ss_085C_1v62_rclow | 9.80 dB | model |
-| model_gain_error | <= 1 dB | 0.49 dB | ff_n40C_1v98 | 0.32 dB | model |
+| conversion_gain | >= 8 dB | 9.95 dB | ff_085C_1v62_rclow | 13.01 dB | chain |
+| conversion_gain_typical | >= 8 dB | 13.01 dB | tt_027C_1v80 | 13.01 dB | chain |
+| if_bandwidth | <= 3 dB | 1.08 dB | ss_n40C_1v62 | 0.83 dB | ifbw |
+| s11 | <= -8 dB | -11.03 dB | ss_085C_1v62 | -11.73 dB | s11 |
+| lo_if_isolation | >= 35 dB | 54.07 dB (sample 12, worst of 20) | tt_027C_1v80 | 54.07 to 87.39 dB over 20 samples | iso |
+| supply_power | <= 24 mW | 10.00 mW | tt_027C_1v80 | 10.00 mW | chain |
+| cmfb_phase_margin | >= 45 deg | 59.1 deg | ff_n40C_1v98 | 68.7 deg | cmfb |
+| bias_startup | 95 to 105 % | 99.999 % (tramp=1e-07) | ss_n40C_1v62 | 100.001, 100.000 % | startup |
+| s11_stretch (stretch) | <= -10 dB | -11.03 dB | ss_085C_1v62 | -11.73 dB | s11 |
+| core_lo_if_isolation | >= 35 dB | 52.35 dB (sample 11, worst of 20) | tt_027C_1v80 | 52.35 to 93.54 dB over 20 samples | coreiso |
+| iip3 | >= -8 dBm | -3.21 dBm | ff_085C_1v62_rclow | 1.54 dBm | model |
+| nf_dsb (estimate) | <= 14 dB | 10.89 dB | ss_085C_1v62_rclow | 9.74 dB | model |
+| nf_dsb_stretch (stretch, estimate) | <= 12 dB | 10.89 dB | ss_085C_1v62_rclow | 9.74 dB | model |
+| model_gain_error | <= 1 dB | 0.49 dB | ff_n40C_1v98 | 0.33 dB | model |
+| lolim_edges_slow (project) | <= 80 ps at ss_085C_1v62 | 76.3 ps | ss_085C_1v62 | not held at tt | lolim |
+| lolim_edges (project) | <= 100 ps | 79.7 ps | ss_n40C_1v62 | 54.9 ps | lolim |
+| lolim_duty (project) | 48 to 52 % | 50.01 % | ss_n40C_1v62 | 50.01 % | lolim |
+| lolim_current (project) | <= 2.5 mA at tt | 2.30 mA | tt_027C_1v80 | 2.30 mA | lolim |
+| lolim_gate_max (project) | <= 1.98 V | 1.70 V | ss_085C_1v62 | 1.65 V | lolim |
+| pd_current_typical (project) | <= 1 uA at tt | 0.039 uA | tt_027C_1v80 | 0.039 uA | pdcur |
+| pd_current (project) | <= 20 uA | 4.40 uA | ff_085C_1v62_rclow | 0.039 uA | pdcur |
+| wake_time (project) | <= 10 us | 0.69 us | ss_085C_1v62 | 0.48 us | wake |
+| wake_time_aim (project, stretch) | <= 2 us | 0.69 us | ss_085C_1v62 | 0.48 us | wake |
 
-The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the extracted core, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 comes from a DC polynomial of the transconductor and reads 2 to 3 dB above the two-tone transistor runs of the long records (`make record-twotone`, extracted core), as the design notes' section on the model records.
+The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the extracted core, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 cascades a DC polynomial of the transconductor with one of the quad and load, as the design notes' section on the model records. Rows marked (project) are the project's own, beyond the specification: the limiter's budgets on its schematic, the supply current with pd high and the wake-up time.
 
-The chain gain is 12.96, 12.75, 12.33, 10.32, 12.51 and 9.87 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow. The limiter draws 2.36 mA at tt_027C_1v80, and its edges at the quad gates are 77.5 ps (rise) and 72.0 ps (fall) at ss_085C_1v62 with a 49.99 % duty cycle (lolim bench, five locked corners). The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. The three planted faults are caught. The CMFB polarity swap (-26.19 dB) and Rdiff typed at half its value (7.75 dB, only 0.25 dB under the limit) fail conversion_gain_typical at tt_027C_1v80, and the quad cross-connection slip fails LVS. At the four crossings that the locked corners leave out (`make crossings`), every binding row is met. Over 20 mismatch samples (`make mismatch`) the gain spreads by 0.24 dB (sigma) at tt_027C_1v80 and 0.45 dB at ss_085C_1v62_rclow, whose worst sample reads 8.62 dB, and the limiter duty cycle stays within 49.69 to 50.61 %. `signoff/pending` is empty, because every row is met and every part is built. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing, mismatch, model and long records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
+The chain gain is 13.01, 13.40, 12.51, 10.66, 12.53 and 9.95 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow, at or above the figures of the release before power-down at every corner. The limiter carries 5 fF of wire estimate on every node and a shared PMOS header on vddlo, draws 2.30 mA at tt_027C_1v80 and gives 76.3 ps edges at ss_085C_1v62 with a 50.01 % duty cycle. With pd high the mixer draws 0.039 uA at tt_027C_1v80 and 4.40 uA at worst (ff_085C_1v62_rclow), and it wakes in 0.38 to 0.69 us over the six corners. The drawn core covers 1058.3 um2 and carries 179.8 fF of wiring capacitance, with zero DRC errors and an LVS match. The four planted faults are caught: the CMFB polarity swap fails conversion_gain_typical (-2.94 dB at tt_027C_1v80), Rdiff typed at half its value fails conversion_gain at five of the six corners (5.48 to 7.80 dB, and 8.03 dB at ss_n40C_1v62), the precharge gate on the wrong phase of pd fails wake_time (13.80 us at ss_n40C_1v62), and the quad cross-connection slip fails LVS. Over 20 mismatch samples (`make mismatch`, chain) the worst gain is 12.81 dB at tt_027C_1v80 and 10.49 dB at ss_085C_1v62_rclow (8.62 dB in the release before), with a gain sigma of 0.10 and 0.074 dB, after the bias mirror was enlarged. The vdd pin current spreads by 3.03 % and 2.57 %, so the core current aim of 3 % is missed at tt_027C_1v80 by a few tenths of a point. `signoff/pending` lists the locked rows and the layouts of the five periphery blocks (bias, lolim, cmfb, load and rfin), whose drawings and configurations are not built yet. Every other row is met and every other part is built. The design notes in `doc/design_notes.rst` hold the layout, operating-point, crossing, mismatch, model, power-down and long records and each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
 `signoff` labels every row of the models configuration "on the schematic", and its values.csv says "schematic" in the netlist column, although the runs simulate Magic's extraction of the core. The run folders show which: `build/signoff/diomix/netlists/core.spice` is the extraction, and the spec notes list rfin, bias, load, cmfb and lolim alone as simulated from their SPICE netlists.
 
@@ -75,7 +84,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/diomix` and `build/signoff/core` (`DIOMIX_RUN` and `CORE_RUN` name others). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws the core into `build/gds/core.gds` and `make picture` renders `doc/core_layout.png` from it. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/diomix` and `build/signoff/core` (`DIOMIX_RUN` and `CORE_RUN` name others). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench, `make pdcur` and `make wake` the power-down current and wake-up benches), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
