@@ -1,14 +1,7 @@
-import os
-
 import klayout.db as db
 
-# LAYERS
-DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
-LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
-MET2, VIA2, MET3 = (69, 20), (69, 44), (70, 20)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+from draw import (DIFF, LI, MET1, MET2, MET3, NSDM, PIN, POLY, TEXT, Pen, new_layout, poly_bar, poly_pad,
+                  strip, tap, via, write)
 
 # DEVICE GRID, IN NM
 WIDTH = 5000                  # every finger
@@ -17,89 +10,8 @@ SINK_L, CG_L, SHORT_L = 500, 165, 150
 SINK_PITCH, CG_PITCH, SHORT_PITCH = SD + SINK_L, SD + CG_L, SD + SHORT_L
 PATTERN = "ABBAABBA"          # A on sp and xp, B on sn and xn
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
+layout, top = new_layout("core")
 quad_cell = layout.create_cell("quad")
-
-
-class Pen:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(layout.layer(*layer)).insert(box)
-
-    def text(self, layer, name, x, y):
-        self.cell.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans(db.Vector(x, y))))
-
-
-def cuts(pen, layer, x1, y1, x2, y2, size, space):
-    pitch = size + space
-    columns = max(1, (x2 - x1 + space) // pitch)
-    rows = max(1, (y2 - y1 + space) // pitch)
-    x0 = (x1 + x2 - columns * pitch + space) // 10 * 5
-    y0 = (y1 + y2 - rows * pitch + space) // 10 * 5
-    for column in range(columns):
-        for row in range(rows):
-            pen.box(layer, x0 + column * pitch, y0 + row * pitch, x0 + column * pitch + size, y0 + row * pitch + size)
-    return x0, y0, x0 + columns * pitch - space, y0 + rows * pitch - space
-
-
-def strip(pen, x, y1, y2, metal=True):
-    """Contacts of a source or drain strip, giving the extent of its met1."""
-    bottom, top_ = cuts(pen, LICON, x - 85, y1 + 100, x + 85, y2 - 100, 170, 170)[1::2]
-    pen.box(LI, x - 85, bottom - 80, x + 85, top_ + 80)
-    if metal:
-        bottom, top_ = cuts(pen, MCON, x - 85, bottom - 80, x + 85, top_ + 80, 170, 190)[1::2]
-        pen.box(MET1, x - 115, bottom - 60, x + 115, top_ + 60)
-        return bottom - 60, top_ + 60
-
-
-def poly_bar(pen, x1, x2, y1):
-    """Contacted gate bar from y1 up, giving the extent of its li."""
-    pen.box(POLY, x1, y1, x2, y1 + 270)
-    left, _, right, _ = cuts(pen, LICON, x1 + 80, y1 + 50, x2 - 80, y1 + 220, 170, 170)
-    pen.box(LI, left - 80, y1 + 50, right + 80, y1 + 220)
-    pen.box(NPC, left - 100, y1 - 50, right + 100, y1 + 320)
-    return left - 80, right + 80
-
-
-def poly_pad(pen, x, y1):
-    pen.box(POLY, x - 165, y1, x + 165, y1 + 270)
-    pen.box(LICON, x - 85, y1 + 50, x + 85, y1 + 220)
-    pen.box(NPC, x - 185, y1 - 50, x + 185, y1 + 320)
-
-
-def via(pen, x, y, low, high):
-    stack = [LI, MET1, MET2, MET3]
-    for lower in stack[stack.index(low):stack.index(high)]:
-        if lower == LI:
-            pen.box(LI, x - 85, y - 175, x + 85, y + 175)
-            pen.box(MCON, x - 85, y - 85, x + 85, y + 85)
-            pen.box(MET1, x - 160, y - 160, x + 160, y + 160)
-        elif lower == MET1:
-            pen.box(VIA1, x - 75, y - 75, x + 75, y + 75)
-            pen.box(MET1, x - 160, y - 160, x + 160, y + 160)
-            pen.box(MET2, x - 160, y - 160, x + 160, y + 160)
-        else:
-            pen.box(VIA2, x - 100, y - 100, x + 100, y + 100)
-            pen.box(MET2, x - 185, y - 185, x + 185, y + 185)
-            pen.box(MET3, x - 165, y - 165, x + 165, y + 165)
-
-
-def tap(pen, x1, y1, x2, y2, metal=False, span=None):
-    """p-tap strip, with its contacts held inside span along x when given."""
-    pen.box(TAP, x1, y1, x2, y2)
-    pen.box(PSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
-    pen.box(LI, x1, y1, x2, y2)
-    left, right = span or (x1, x2)
-    cuts(pen, LICON, left + 120, y1 + 120, right - 120, y2 - 120, 170, 170)
-    if metal:
-        cuts(pen, MCON, left + 120, y1 + 120, right - 120, y2 - 120, 170, 190)
-        pen.box(MET1, x1, y1, x2, y2)
-
 
 pen = Pen(top)
 
@@ -388,5 +300,4 @@ pen.text(PIN[MET1], "vss", CENTER, outer[1] + 205)
 pen.text(TEXT[MET2], "xp", CENTER - 3000, sum(XP_BUS) // 2)
 pen.text(TEXT[MET2], "xn", CENTER - 3000, sum(XN_BUS) // 2)
 
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/core.gds")
+write(layout, "core")
