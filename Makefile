@@ -14,11 +14,14 @@ all: main
 main: chain
 
 # LAYOUT
-# The script needs the klayout module: $PYTHON_EXE has it, and so does the venv of .ci/run.
-layout: build/gds/core.gds
+# One script a drawn block; draw.py holds their drawing helpers and render.py the pictures.
+# The scripts need the klayout module: $PYTHON_EXE has it, and so does the venv of .ci/run.
+DRAWN := $(filter-out draw render,$(basename $(notdir $(wildcard layout/*.py))))
 
-build/gds/core.gds: layout/core.py
-	$(PYTHON_EXE) layout/core.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_EXE) layout/$*.py
 
 # LAYOUT PICTURE, COMMITTED AS doc/core_layout.png
 picture: build/gds/core.gds

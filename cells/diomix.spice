@@ -1,3 +1,13 @@
+* BLOCKS
+* signoff replaces each listed block with its own netlist, so that a bench
+* takes drawn blocks extracted and the others as these schematics.
+.include rfin.spice
+.include core.spice
+.include bias.spice
+.include load.spice
+.include cmfb.spice
+.include lolim.spice
+
 * CMFB LOOP OPEN AT VCTL
 * The loop-gain bench breaks vctl here; diomix_rf joins the two ends.
 .subckt diomix_rf_open rfp rfn glp gln ifp ifn vcm vblo pd pdb vdd vss vctl vctl_load

@@ -132,11 +132,14 @@ xcm vdd 0 0 pdb ifp ifn vcm vctl vbn cmfb
 IF_POINTS = 200
 
 
+def levels_above():
+    """cells/diomix.spice without its block includes, since the netlist holds every block."""
+    lines = (ROOT / "cells" / "diomix.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
 def deck(title, body, header, netlist):
-    return (
-        f"{title}\n.include {header}\n.include {netlist}\n"
-        f".include {ROOT / 'cells' / 'diomix.spice'}\n\n{body}"
-    )
+    return f"{title}\n.include {header}\n.include {netlist}\n{levels_above()}\n\n{body}"
 
 
 def run_deck(run_dir, name, text):
