@@ -12,6 +12,8 @@ from .post import figures
 from .wrdata import read_wrdata
 
 S11_BAND = (0.8e9, 2.5e9)   # Hz, the band of the s11 row
+S11_Z0 = 100.0               # ohm, differential reference of the input port
+BLOCKS = ("bias", "cmfb", "core", "load", "lolim", "rfin")
 
 
 class RecordError(ValueError):
@@ -35,11 +37,11 @@ def run_header(run_dir):
         except ValueError:
             continue
     seed = re.search(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.MULTILINE | re.IGNORECASE)
-    extracted = re.search(r"^\*\s*core, extracted\b", cells, re.MULTILINE) is not None
+    extracted = re.findall(r"^\*\s*(\w+), extracted\b", cells, re.MULTILINE)
     return {
         "parameters": parameters,
         "seed": int(seed.group(1)) if seed else None,
-        "core": "extracted" if extracted else "schematic",
+        "extracted": tuple(sorted(extracted)),
     }
 
 
@@ -75,11 +77,12 @@ def bench_runs(out_dir, bench, tag):
     return runs
 
 
-def core_of(runs):
-    cores = {run["core"] for run in runs}
-    if len(cores) != 1:
-        raise RecordError("the runs mix an extracted and a schematic core")
-    return cores.pop()
+def extracted_of(runs):
+    """Blocks that every run took extracted; runs that differ give no record."""
+    kinds = {run["extracted"] for run in runs}
+    if len(kinds) != 1:
+        raise RecordError("the runs differ in which blocks are extracted")
+    return kinds.pop()
 
 
 def corner_order(corner):
@@ -105,8 +108,13 @@ def table(title, header, rows):
     return text.getvalue()
 
 
-def title(kind, out_dir, config, bench, corners, core):
-    blocks = "core extracted (capacitance only), other blocks schematic" if core == "extracted" else "every block schematic"
+def title(kind, out_dir, config, bench, corners, extracted):
+    if set(extracted) >= set(BLOCKS):
+        blocks = "every block extracted (capacitance only)"
+    elif extracted:
+        blocks = f"{', '.join(extracted)} extracted (capacitance only), other blocks schematic"
+    else:
+        blocks = "every block schematic"
     return (
         f"python3 -m diomix.records {kind} from {out_dir}: "
         f"signoff sim {config} {bench} at {' '.join(corners)}, {blocks}"
@@ -118,7 +126,7 @@ def twotone_record(out_dir, config):
     runs = bench_runs(out_dir, "twotone", "pin_dbm")
     runs.sort(key=lambda run: (corner_order(run["corner"]), run["parameters"]["pin_dbm"]))
     corners = corners_of(runs)
-    name = title("twotone", out_dir, config, "twotone", corners, core_of(runs))
+    name = title("twotone", out_dir, config, "twotone", corners, extracted_of(runs))
     levels = ["fund_low_dbv", "fund_high_dbv", "im3_low_dbv", "im3_high_dbv", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"]
     rows = [
         [run["corner"], number(run["parameters"]["pin_dbm"], 2), *(number(run["figures"][key], 3) for key in levels)]
@@ -163,7 +171,7 @@ def twotone_record(out_dir, config):
 def gain_record(kind, parameter, column, scale, out_dir, config):
     runs = bench_runs(out_dir, kind, parameter)
     runs.sort(key=lambda run: (corner_order(run["corner"]), run["parameters"][parameter]))
-    name = title(kind, out_dir, config, kind, corners_of(runs), core_of(runs))
+    name = title(kind, out_dir, config, kind, corners_of(runs), extracted_of(runs))
     rows = [
         [run["corner"], f"{run['parameters'][parameter] * scale:g}", number(run["figures"]["cg_db"], 3)]
         for run in runs
@@ -177,7 +185,7 @@ def isolation_record(out_dir, config):
     runs.sort(key=lambda run: (corner_order(run["corner"]), run["seed"] if run["seed"] is not None else -1))
     if any(run["seed"] is None for run in runs):
         raise RecordError("a mismatch run carries no seed")
-    name = title("isolation", out_dir, config, "iso", corners_of(runs), core_of(runs))
+    name = title("isolation", out_dir, config, "iso", corners_of(runs), extracted_of(runs))
     rows = [
         [run["corner"], run["dir"].name.rsplit("_", 1)[-1], run["seed"], number(run["figures"]["iso_db"], 3)]
         for run in runs
@@ -187,9 +195,9 @@ def isolation_record(out_dir, config):
     return {"isolation.csv": table(name, ["corner", "sample", "seed", "iso_db"], rows)}, printed
 
 
-def s11_curve(path, column):
-    data = read_wrdata(path, columns=(column,), scale="frequency")
-    return data.time, data[column]
+def s11_curve(path, columns):
+    data = read_wrdata(path, columns=columns, scale="frequency")
+    return data.time, [data[column] for column in columns]
 
 
 def band_worst(freqs, values):
@@ -199,20 +207,37 @@ def band_worst(freqs, values):
     return float(values[inside].max())
 
 
+def touchstone(freqs, s11, comments):
+    """One-port Touchstone text of s11 against the 100 ohm differential reference."""
+    import skrf
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freqs, unit="Hz"), s=s11.reshape(-1, 1, 1), z0=S11_Z0,
+                           name="diomix_s11")
+    network.comments = "\n".join(comments)
+    return network.write_touchstone(return_string=True, skrf_comment=False, form="ri")
+
+
+def touchstone_corners(corners, worst):
+    """The typical corner and the two others with the highest in-band S11."""
+    typical = [corner for corner in corners if corner.startswith("tt_")]
+    others = sorted((corner for corner in corners if not corner.startswith("tt_")), key=lambda corner: -worst[corner])
+    return typical + others[:2]
+
+
 def s11_record(out_dir, config):
     runs = sorted(run_folders(out_dir, "s11_wide"), key=lambda run: corner_order(run.name))
     headers = [run_header(run) for run in runs]
     corners = [run.name for run in runs]
-    core = core_of(headers)
-    name = title("s11_wide", out_dir, config, "s11_wide", corners, core)
+    name = title("s11_wide", out_dir, config, "s11_wide", corners, extracted_of(headers))
 
     frequencies = None
-    curves = []
+    curves = {}
+    complex_curves = {}
     worst_rows = []
     for run, corner in zip(runs, corners):
         try:
-            freqs, frozen = s11_curve(run / "s11_frozen.txt", "s11_db")
-            cross_freqs, cross = s11_curve(run / "s11_cross.txt", "s11c_db")
+            freqs, (frozen, real, imaginary) = s11_curve(run / "s11_frozen.txt", ("s11_db", "s11_re", "s11_im"))
+            cross_freqs, (cross,) = s11_curve(run / "s11_cross.txt", ("s11c_db",))
         except ValueError as error:
             raise RecordError(f"{run}: {error}") from None
         if frequencies is None:
@@ -221,7 +246,11 @@ def s11_record(out_dir, config):
             raise RecordError(f"{run}: the sweep differs from the other corners")
         if not np.allclose(cross_freqs, freqs, rtol=1e-6):
             raise RecordError(f"{run}: the two sweeps differ")
-        curves.append(frozen)
+        s11 = real + 1j * imaginary
+        if not np.allclose(20 * np.log10(np.abs(s11)), frozen, rtol=0, atol=0.01):
+            raise RecordError(f"{run}: s11_re and s11_im disagree with s11_db")
+        curves[corner] = frozen
+        complex_curves[corner] = s11
         worst_rows.append([
             corner,
             number(band_worst(freqs, frozen), 3), number(float(frozen.max()), 3),
@@ -229,7 +258,7 @@ def s11_record(out_dir, config):
         ])
 
     curve_rows = [
-        [f"{freq / 1e9:.3f}", *(number(curve[k], 2) for curve in curves)]
+        [f"{freq / 1e9:.3f}", *(number(curves[corner][k], 2) for corner in corners)]
         for k, freq in enumerate(frequencies)
     ]
     printed = [
@@ -237,12 +266,23 @@ def s11_record(out_dir, config):
         f"crossing {row[3]} dB ({row[4]} dB)"
         for row in worst_rows
     ]
-    return {
+    files = {
         "s11.csv": table(name + ", frozen LO phase", ["freq_ghz", *corners], curve_rows),
         "s11_worst.csv": table(name, [
             "corner", "frozen_band_db", "frozen_wide_db", "crossing_band_db", "crossing_wide_db",
         ], worst_rows),
-    }, printed
+    }
+
+    worst = {row[0]: float(row[1]) for row in worst_rows}
+    for corner in touchstone_corners(corners, worst):
+        comments = [
+            f"diomix input port rfp-rfn at {corner}, frozen LO phase, 100 ohm differential reference",
+            f"generated by {name.split(':')[0]}",
+            f"run: {name.split(': ', 1)[1]}",
+        ]
+        files[f"diomix_s11_{corner}.s1p"] = touchstone(frequencies, complex_curves[corner], comments)
+        printed.append(f"{corner}: Touchstone file diomix_s11_{corner}.s1p")
+    return files, printed
 
 
 RECORDS = {

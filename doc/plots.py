@@ -55,6 +55,8 @@ def values(rows, key, name):
 
 
 def netlist_words(title):
+    if "every block extracted" in title:
+        return "extracted blocks"
     return "extracted core" if "core extracted" in title else "schematic"
 
 

@@ -81,13 +81,16 @@ def wave_of(time, columns):
     return Waveform("synthetic", ["time", *columns], np.column_stack([time, *columns.values()]))
 
 
-def run_folder(path, parameters, core="extracted", seed=1):
+BLOCKS = ("rfin", "core", "bias", "load", "cmfb", "lolim")
+
+
+def run_folder(path, parameters, extracted=("core",), seed=1):
     path.mkdir(parents=True)
     lines = ["* run at tt, 1.8 V, 27 C", f".option seed={seed} ", ".param vdd=1.8"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     (path / "run.sp").write_text("\n".join(lines) + "\n.include cells.spice\n")
-    marker = "* core, extracted by Magic" if core == "extracted" else "* core, schematic"
-    (path / "cells.spice").write_text(f"* The cells of bench\n{marker}\n")
+    markers = [f"* {block}, extracted by Magic" if block in extracted else f"* {block}" for block in BLOCKS]
+    (path / "cells.spice").write_text("* The cells of bench\n" + "\n".join(markers) + "\n")
     return path
 
 
@@ -260,8 +263,8 @@ def test_twotone_record(tmp_path):
 
 def test_record_refuses_a_mixed_core(tmp_path):
     out = tmp_path / "out"
-    for pin, core in ((-30.0, "extracted"), (-25.0, "schematic")):
-        run = run_folder(out / "spec" / "twotone" / f"tt_027C_1v80_pin_dbm_{pin}", {"pin_dbm": pin}, core=core)
+    for pin, extracted in ((-30.0, ("core",)), (-25.0, BLOCKS)):
+        run = run_folder(out / "spec" / "twotone" / f"tt_027C_1v80_pin_dbm_{pin}", {"pin_dbm": pin}, extracted=extracted)
         time, columns = twotone_wave(pin)
         write_table(run / "twotone.txt", "time", time, columns)
     with pytest.raises(RecordError):
@@ -280,7 +283,8 @@ def s11_run(out, corner, offset):
     run = run_folder(out / "spec" / "s11_wide" / corner, {})
     # worst at 2.5 GHz inside the band, and higher still at 3 GHz outside it
     frozen = -12.0 + offset + 4.0 * ((freqs - 1.2e9) / 1.8e9) ** 2
-    write_table(run / "s11_frozen.txt", "frequency", freqs, {"s11_db": frozen})
+    s11 = 10 ** (frozen / 20) * np.exp(-1j * 2 * np.pi * freqs * 40e-12)
+    write_table(run / "s11_frozen.txt", "frequency", freqs, {"s11_db": frozen, "s11_re": s11.real, "s11_im": s11.imag})
     write_table(run / "s11_cross.txt", "frequency", freqs, {"s11c_db": frozen - 0.5})
     return run
 
@@ -298,6 +302,51 @@ def test_s11_record(tmp_path):
     curve = files["s11.csv"].splitlines()
     assert curve[1] == "freq_ghz,tt_027C_1v80,ss_n40C_1v62"
     assert len(curve) == 2 + 101
+
+
+def test_title_names_the_extracted_blocks(tmp_path):
+    out = tmp_path / "out"
+    for extracted, words in ((BLOCKS, "every block extracted"), ((), "every block schematic"),
+                             (("core", "load"), "core, load extracted (capacitance only), other blocks schematic")):
+        run = run_folder(out / str(len(extracted)) / "spec" / "s11_wide" / "tt_027C_1v80", {}, extracted=extracted)
+        freqs = 0.5e9 + 25e6 * np.arange(101)
+        s11 = np.full(101, 0.2 + 0.1j)
+        write_table(run / "s11_frozen.txt", "frequency", freqs,
+                    {"s11_db": 20 * np.log10(np.abs(s11)), "s11_re": s11.real, "s11_im": s11.imag})
+        write_table(run / "s11_cross.txt", "frequency", freqs, {"s11c_db": 20 * np.log10(np.abs(s11))})
+        files, _ = s11_record(out / str(len(extracted)), "benches/records.toml")
+        assert words in files["s11.csv"].splitlines()[0]
+
+
+def test_s11_touchstone_files(tmp_path):
+    skrf = pytest.importorskip("skrf")
+    out = tmp_path / "out"
+    for corner, offset in (("tt_027C_1v80", 0.0), ("ss_n40C_1v62", 1.0), ("ff_n40C_1v98", 2.0), ("ss_085C_1v62", 0.5)):
+        s11_run(out, corner, offset)
+    files, _ = s11_record(out, "benches/records.toml")
+    written = sorted(name for name in files if name.endswith(".s1p"))
+    assert written == ["diomix_s11_ff_n40C_1v98.s1p", "diomix_s11_ss_n40C_1v62.s1p", "diomix_s11_tt_027C_1v80.s1p"]
+
+    path = tmp_path / "ff.s1p"
+    path.write_text(files["diomix_s11_ff_n40C_1v98.s1p"])
+    network = skrf.Network(str(path))
+    freqs = 0.5e9 + 25e6 * np.arange(101)
+    expected = 10 ** ((-10.0 + 4.0 * ((freqs - 1.2e9) / 1.8e9) ** 2) / 20) * np.exp(-1j * 2 * np.pi * freqs * 40e-12)
+    assert network.z0[:, 0] == pytest.approx(100.0)
+    assert network.f == pytest.approx(freqs)
+    assert network.s[:, 0, 0] == pytest.approx(expected, abs=1e-6)
+
+
+def test_s11_record_refuses_a_complex_column_that_disagrees(tmp_path):
+    out = tmp_path / "out"
+    run = s11_run(out, "tt_027C_1v80", 0.0)
+    lines = (run / "s11_frozen.txt").read_text().splitlines()
+    fields = lines[5].split()
+    fields[2] = f"{-float(fields[2]) * 2:.7e}"
+    lines[5] = " ".join(fields)
+    (run / "s11_frozen.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        s11_record(out, "benches/records.toml")
 
 
 def test_s11_record_refuses_a_garbled_sweep(tmp_path):

@@ -52,6 +52,8 @@ alter vlow dc = $&lowside
 ac lin 101 0.5g 3g
 let s11 = 2 * (v(rfp) - v(rfn)) - 1
 let s11_db = db(s11)
+let s11_re = real(s11)
+let s11_im = imag(s11)
 meas ac s11_frozen max s11_db from=0.8g to=2.5g
 meas ac s11_wide max s11_db
 echo "s11_max_db = $&s11_frozen"
@@ -59,7 +61,7 @@ echo "s11_wide_max_db = $&s11_wide"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata s11_frozen.txt s11_db
+wrdata s11_frozen.txt s11_db s11_re s11_im
 
 alter vhigh dc = 0
 alter vlow dc = 0
