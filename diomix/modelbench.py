@@ -285,6 +285,21 @@ def core_roles(netlist):
     return Roles(frozenset(switches), frozenset(transconductor))
 
 
+def load_resistors(netlist):
+    """Instance names of the res_high_po devices in the load subcircuit."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+load\s+(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"{netlist}: no load subcircuit")
+    names = {
+        line.split()[0].lower() for line in match[1].splitlines()
+        if line[:1].lower() == "x" and "res_high_po" in line.lower()
+    }
+    if len(names) < 2:
+        raise SimulationError(f"{netlist}: the load's resistors were not found")
+    return names
+
+
 def grouped(devices, roles):
     groups = {}
     for device, density in devices.items():
@@ -680,7 +695,8 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
     on_groups = grouped(if_on, roles)
     for name in ("load", "cmfb"):
         output[name] = on_groups.get(name, np.zeros(1))[0] * (abs(z_side) / z_on) ** 2
-    resistors = [density[0] for device, density in if_on.items() if ".xload.xr" in device]
+    in_load = {f".xload.{name}." for name in load_resistors(netlist)}
+    resistors = [density[0] for device, density in if_on.items() if any(part in device for part in in_load)]
     if len(resistors) < 2 or min(resistors) <= 0:
         raise SimulationError("the load's res_high_po resistors make no noise")
 

@@ -9,7 +9,8 @@ import pytest
 
 from diomix import model
 from diomix.modelbench import (
-    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, read_ascii_raw, read_if_sweep,
+    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, load_resistors, read_ascii_raw,
+    read_if_sweep,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -338,6 +339,31 @@ def test_core_roles_by_gate(tmp_path):
     assert roles.group("m.xdut.xopen.xcore.x3.msky130_fd_pr__nfet_01v8") == "core dummies"
     assert roles.group("r.xdut.xopen.xload.xrp.rbody") == "load"
     assert roles.group("rsn") == "source"
+
+
+def test_load_resistors_in_either_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(
+        ".subckt load vdd ifp ifn vctl\n"
+        "xmp ifp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10\n"
+        "xrp ifp mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35\n"
+        "xrn ifn mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35\n"
+        ".ends\n"
+    )
+    assert load_resistors(schematic) == {"xrp", "xrn"}
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(
+        ".subckt load vdd ifp ifn vctl\n"
+        "X0 ifp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5\n"
+        "X1 mid ifp vdd sky130_fd_pr__res_high_po_5p73 l=7.35\n"
+        "X2 ifn mid vdd sky130_fd_pr__res_high_po_5p73 l=7.35\n"
+        ".ends\n"
+    )
+    assert load_resistors(extracted) == {"x1", "x2"}
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt load vdd ifp ifn vctl\nX0 ifp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5\n.ends\n")
+    with pytest.raises(SimulationError):
+        load_resistors(bare)
 
 
 # THE BENCH
