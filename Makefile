@@ -23,9 +23,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(PYTHON_EXE) layout/$*.py
 
-# LAYOUT PICTURE, COMMITTED AS doc/core_layout.png
-picture: build/gds/core.gds
-	$(PYTHON_EXE) layout/render.py
+# LAYOUT PICTURES, COMMITTED AS doc/layout_NAME.png
+picture: layout
+	$(PYTHON_EXE) layout/render.py $(DRAWN)
 
 # TESTS
 test: pytest layout signoff
