@@ -41,11 +41,11 @@ signoff: layout
 	done
 
 # DATASHEET TABLE
-DIOMIX_RUN ?= build/signoff/diomix
-CORE_RUN ?= build/signoff/core
+# One run folder a configuration, build/signoff/NAME as make signoff leaves them.
+SIGNOFF_RUNS ?= build/signoff
 
 datasheet:
-	python3 doc/datasheet_table.py --diomix $(DIOMIX_RUN) --core $(CORE_RUN)
+	python3 doc/datasheet_table.py --runs $(SIGNOFF_RUNS)
 
 # ONE BENCH AT ONE CORNER
 $(BENCHES):

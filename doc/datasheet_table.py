@@ -10,9 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt_027C_1v80"
-LIMIT_FILES = ["signoff/diomix.limits.toml", "signoff/core.limits.toml"]
 DIGITS = {"deg": 1, "%": 3}
-TOP_CELL = "diomix"  # cells/diomix.spice only joins the blocks, so a deck that includes it names no block by it
+BLOCKS = ("rfin", "core", "bias", "load", "cmfb", "lolim")
+TOP_CELL = "diomix"  # cells/diomix.spice joins the blocks and includes all six
+ORDER = ("diomix", "core", "bias", "lolim", "cmfb", "load", "rfin")
 
 
 def git_describe():
@@ -48,7 +49,7 @@ def margin(spec, value):
 # RUN FOLDERS
 
 class Run:
-    def __init__(self, folder):
+    def __init__(self, name, folder):
         self.folder = Path(folder)
         values = self.folder / "spec" / "values.csv"
         if not values.is_file():
@@ -63,7 +64,10 @@ class Run:
             sys.exit(f"error: {report} is missing; the table takes whole signoff runs only")
         self.report = json.loads(report.read_text())
         self.name = self.report["name"]
-        self.config = tomllib.loads((ROOT / "signoff" / f"{self.name}.toml").read_text())
+        if self.name != name:
+            sys.exit(f"error: {folder} holds a run of {self.name}, not of {name}")
+        self.config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        self.limits = tomllib.loads((ROOT / self.config["include"]).read_text())
 
         self.extracted = []
         self.schematic = []
@@ -94,15 +98,24 @@ class Run:
             if entry["name"] == bench and "deck" in entry:
                 deck = (ROOT / entry["deck"]).read_text()
                 for name in re.findall(r"^\.include\s+cells/(\w+)\.spice", deck, re.MULTILINE):
-                    if name != TOP_CELL:
-                        schematic.add(name)
-        schematic -= set(self.extracted)
-        parts = []
-        if self.extracted:
-            parts.append(", ".join(self.extracted) + " extracted (C only)")
-        if schematic:
-            parts.append(", ".join(sorted(schematic)) + " schematic")
-        return "; ".join(parts)
+                    schematic.update(BLOCKS if name == TOP_CELL else [name])
+        return blocks_text(self.extracted, schematic - set(self.extracted))
+
+
+def blocks_text(extracted, schematic):
+    if set(extracted) >= set(BLOCKS):
+        return "every block extracted (C only)"
+    parts = []
+    if extracted:
+        parts.append(", ".join(extracted) + " extracted (C only)")
+    if schematic:
+        parts.append(", ".join(sorted(schematic)) + " schematic")
+    return "; ".join(parts)
+
+
+def configurations():
+    names = [path.stem for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")]
+    return sorted(names, key=lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name))
 
 
 # TABLE ROWS
@@ -140,10 +153,9 @@ def figures(spec, lines):
 
 def table_rows(runs):
     rows = []
-    for limits_file, run in zip(LIMIT_FILES, runs):
-        limits = tomllib.loads((ROOT / limits_file).read_text())
-        # the specification's rows first, then the project's own rows of the same configuration
-        specs = [(spec, "") for spec in limits["spec"]]
+    for run in runs:
+        # the specification's rows first, then the project's own rows and goals of the same configuration
+        specs = [(spec, "") for spec in run.limits.get("spec", [])]
         specs += [(spec, ", project row") for spec in run.config.get("spec", [])]
         for spec, kind in specs:
             limit = limit_text(spec) + (", stretch" if spec.get("stretch") else "") + kind
@@ -159,6 +171,13 @@ def table_rows(runs):
             else:
                 worst = typical = made_by = "not yet run"
             rows.append([spec["name"], limit, worst, typical, source, made_by])
+        for goal in run.config.get("goal", []):
+            figure = goal["figure"]
+            value = run.report.get("figures", {}).get(figure)
+            cell = figure.split(".")[0]
+            source = "extracted layout" if cell in run.extracted else "schematic"
+            worst = f"{value:.1f}" if value is not None else "not yet run"
+            rows.append([figure, limit_text(goal) + ", project goal", worst, "no corner", source, run.name])
     return rows
 
 
@@ -175,24 +194,24 @@ def rst_table(rows):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--diomix", default="build/signoff/diomix")
-    parser.add_argument("--core", default="build/signoff/core")
+    parser.add_argument("--runs", default="build/signoff", help="folder that holds a run folder NAME for each configuration")
     parser.add_argument("--out", default="doc/datasheet_table.rst")
     args = parser.parse_args()
 
-    runs = [Run(args.diomix), Run(args.core)]
+    names = configurations()
+    runs = [Run(name, Path(args.runs) / name) for name in names]
     rows = table_rows(runs)
 
     lines = [
-        f".. Generated by doc/datasheet_table.py (make datasheet) from {args.diomix} and {args.core}",
+        f".. Generated by doc/datasheet_table.py (make datasheet) from the run folders in {args.runs}",
         f".. at git commit {git_describe()}. Edit the script or rerun signoff, never this file.",
         "",
     ]
     lines += rst_table(rows)
     lines.append("")
-    for run, folder in zip(runs, [args.diomix, args.core]):
+    for run in runs:
         changed = run.changed_inputs()
-        sentence = f"The {run.name} run is ``signoff run signoff/{run.name}.toml``, read from ``{folder}``"
+        sentence = f"The {run.name} run is ``signoff run signoff/{run.name}.toml``, read from ``{args.runs}/{run.name}``"
         if changed:
             sentence += ". These inputs have changed since it ran: " + ", ".join(changed) + "."
         else:
