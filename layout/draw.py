@@ -106,7 +106,7 @@ def via(pen, x, y, low, high):
             pen.box(MET3, x - 165, y - 165, x + 165, y + 165)
         else:
             pen.box(VIA3, x - 100, y - 100, x + 100, y + 100)
-            pen.box(MET3, x - 165, y - 165, x + 165, y + 165)
+            pen.box(MET3, x - 190, y - 190, x + 190, y + 190)
             pen.box(MET4, x - 165, y - 165, x + 165, y + 165)
 
 
@@ -154,7 +154,7 @@ def fingers(pen, x0, y0, width, length, count, implant=NSDM, gate="below"):
     for finger in range(count):
         x = first + finger * pitch
         pen.box(POLY, x, low, x + length, high)
-    middle = (first + last) // 2
+    middle = (first + last) // 10 * 5            # on the 5 nm grid at l = 0.165
     bar_left, bar_right = min(first, middle - 165), max(last, middle + 165)
     li_left, li_right = poly_bar(pen, bar_left, bar_right, bar_y)
 
