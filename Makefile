@@ -6,7 +6,7 @@ EXTRA := benches/extra.toml
 BENCHES := chain ifbw s11 iso cmfb startup lolim pdcur wake model
 RECORDS := record-twotone record-gain-if record-gain-lo record-isolation record-s11
 
-.PHONY: all main test pytest layout picture signoff datasheet $(BENCHES) coreiso opcheck crossings crossing-runs mismatch noise-record records $(RECORDS) plots clean
+.PHONY: all main test pytest layout extracted picture signoff datasheet $(BENCHES) coreiso opcheck crossings crossing-runs mismatch noise-record records $(RECORDS) plots clean
 
 all: main
 
@@ -23,17 +23,30 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(PYTHON_EXE) layout/$*.py
 
+# MERGED EXTRACTIONS
+# Magic gives every finger of the periphery as a device of its own, which slows each transient
+# several times over. signoff/diomix.toml simulates these netlists instead, with the parallel
+# fingers merged back into multi-finger devices and every wiring capacitance kept; each block's
+# own configuration signs off Magic's netlist as it is.
+MERGED := $(filter-out core,$(DRAWN))
+
+extracted: $(MERGED:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds cells/%.spice diomix/netlist.py
+	signoff extract signoff/$*.toml $*
+	python3 -m diomix.netlist build/extracted/$*.spice $@
+
 # LAYOUT PICTURES, COMMITTED AS doc/layout_NAME.png
 picture: layout
 	$(PYTHON_EXE) layout/render.py $(DRAWN)
 
 # TESTS
-test: pytest layout signoff
+test: pytest layout extracted signoff
 
 pytest:
 	python3 -m pytest -q
 
-signoff: layout
+signoff: layout extracted
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
