@@ -9,10 +9,4 @@ xmn ifn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=43.5 as=43.5 p
 xrp ifp mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35 $ 490 ohm half of Rdiff
 xrn ifn mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35 $ 490 ohm half of Rdiff
 
-* WIRE ESTIMATES
-* to vdd, the AC ground of this cell
-cw_ifp ifp vdd 10f
-cw_ifn ifn vdd 10f
-cw_mid mid vdd 5f
-
 .ends
