@@ -31,8 +31,10 @@ save v(ifp) v(ifn) v(vcm) v(vctl) v(vctl_load) vinj#branch
 
 op
 let vcm_err = 1e3*((v(ifp)+v(ifn))/2 - v(vcm))
+let vcm_err_abs = abs(vcm_err)
 let vctl_dc = v(vctl)
 echo "vcm_err_mv = $&vcm_err"
+echo "vcm_err_abs_mv = $&vcm_err_abs"
 echo "vctl_v = $&vctl_dc"
 
 * INJECTIONS

@@ -59,10 +59,4 @@ xpru vpre vpre vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 p
 * PRECHARGE SWITCH
 xprc vctl pre vpre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE ESTIMATES
-cw_x x vss 10f
-cw_y y vss 10f
-cw_ifp ifp vss 5f
-cw_ifn ifn vss 5f
-
 .ends
