@@ -1,4 +1,4 @@
-from draw import (DIFF, LI, MET1, MET2, MET3, NPC, NWELL, POLY, PSDM, Pen, fingers, ntap, new_layout, poly_pad,
+from draw import (DIFF, LI, MET1, MET2, NPC, NWELL, POLY, PSDM, Pen, fingers, ntap, new_layout, poly_pad,
                   resistor, strip, via, write)
 
 # DEVICE GRID, IN NM
@@ -46,11 +46,6 @@ for side in (-1, 1):
     pen.box(LI, gate_x - 165 * side, bar[1], outer_x + 85 * side, bar[3])
     pen.box(LI, outer_x - 85, WIDTH - 300, outer_x + 85, bar[3])
 
-    # a small n-tap under each end keeps the lower corners of the row within reach of a tap
-    tap_x = sorted((side * (OUTER - 410), side * OUTER))
-    ntap(pen, tap_x[0], -900, tap_x[1], -490, metal=False)
-    pen.box(LI, outer_x - 85, -600, outer_x + 85, 300)
-
 # vctl leaves from the gate bar over the two middle drains, where only sources cross it
 VCTL_Y = (bar[1] + bar[3]) // 2
 for x in (drains[4], drains[5]):
@@ -77,23 +72,21 @@ for index, head in ((3, xrp[1]), (6, xrn[1])):
     x = drains[index]
     pen.box(MET1, x - 115, head[3] - 100, x + 115, strip_low + 100)
 
-# dummy resistors shorted to vdd over met3
-for dummy in (dummy_left, dummy_right):
-    low, high = dummy
-    x = (low[0] + low[2]) // 2
-    pen.box(MET1, low[0], low[1], low[2], high[3])
-    via(pen, x, (high[1] + high[3]) // 2, MET1, MET3)
-    pen.box(MET3, x - 150, (high[1] + high[3]) // 2, x + 150, sum(RAIL) // 2)
-    via(pen, x, sum(RAIL) // 2, MET1, MET3)
-
 # BODY
-# One n-well for the sources and Rdiff, tied by the rail over the gate bar
+# One n-well for the sources and Rdiff. The rail over the gate bar ties it to vdd, and
+# a tap beside each dummy resistor takes both heads of that dummy.
 ntap(pen, -OUTER, RAIL[0], OUTER, RAIL[1])
-pen.box(NWELL, -OUTER - 180, -1080, OUTER + 180, RAIL[1] + 180)
-pen.box(NWELL, -span // 2 - 200, res_bottom - 200, span // 2 + 200, -1080)
+side_tap = span // 2 + 800
+for dummy, side in ((dummy_left, -1), (dummy_right, 1)):
+    tap_x = sorted((side * side_tap, side * (side_tap + 410)))
+    ntap(pen, tap_x[0], res_bottom, tap_x[1], RES_TOP)
+    for head in dummy:
+        pen.box(MET1, min(head[0], tap_x[0]), head[1], max(head[2], tap_x[1]), head[3])
+pen.box(NWELL, -OUTER - 180, -180, OUTER + 180, RAIL[1] + 180)
+pen.box(NWELL, -side_tap - 590, res_bottom - 180, side_tap + 590, -180)
 
 # PORTS
-EDGE = OUTER + 800
+EDGE = max(OUTER, side_tap + 410) + 800
 ifp_end = max(x for x, kind in zip(drains, PATTERN) if kind == "A")
 ifn_end = min(x for x, kind in zip(drains, PATTERN) if kind == "B")
 pen.box(MET2, -EDGE, IFP_Y - 150, ifp_end, IFP_Y + 150)
