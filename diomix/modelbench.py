@@ -228,6 +228,14 @@ def device_noise(vectors):
     return devices
 
 
+def load_resistor_noise(noise):
+    """Output noise of every res_high_po body in the load, named as in the schematic or the extraction.
+
+    The drawn load's dummy resistors, shorted on both heads, make none.
+    """
+    return [density[0] for device, density in noise.items() if ".xload." in device and device.endswith(".rbody")]
+
+
 def device_flicker(vectors):
     """The 1/f part of each device's output noise density, V^2/Hz."""
     return {
@@ -680,8 +688,7 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
     on_groups = grouped(if_on, roles)
     for name in ("load", "cmfb"):
         output[name] = on_groups.get(name, np.zeros(1))[0] * (abs(z_side) / z_on) ** 2
-    resistors = [density[0] for device, density in if_on.items() if ".xload.xr" in device]
-    if len(resistors) < 2 or min(resistors) <= 0:
+    if sum(1 for density in load_resistor_noise(if_on) if density > 0) < 2:
         raise SimulationError("the load's res_high_po resistors make no noise")
 
     devices = device_runs(run_dir, header, netlist, op)

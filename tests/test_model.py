@@ -9,7 +9,8 @@ import pytest
 
 from diomix import model
 from diomix.modelbench import (
-    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, read_ascii_raw, read_if_sweep,
+    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, load_resistor_noise, read_ascii_raw,
+    read_if_sweep,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -338,6 +339,24 @@ def test_core_roles_by_gate(tmp_path):
     assert roles.group("m.xdut.xopen.xcore.x3.msky130_fd_pr__nfet_01v8") == "core dummies"
     assert roles.group("r.xdut.xopen.xload.xrp.rbody") == "load"
     assert roles.group("rsn") == "source"
+
+
+def test_load_resistors_in_the_schematic_and_the_extraction():
+    schematic = {
+        "r.xdut.xopen.xload.xrp.rbody": [2e-17],
+        "r.xdut.xopen.xload.xrp.rhead": [1e-19],
+        "r.xdut.xopen.xload.xrn.rbody": [3e-17],
+        "m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8": [5e-17],
+    }
+    extracted = {
+        "r.xdut.xopen.xload.x18.x0.rbody": [2e-17],
+        "r.xdut.xopen.xload.x21.x0.rbody": [0.0],
+        "r.xdut.xopen.xload.x24.x0.rbody": [3e-17],
+        "r.xdut.xopen.xload.rsubstrate": [1e-30],
+        "r.xdut.xopen.xcm.x9.x0.rbody": [4e-17],
+    }
+    assert sorted(load_resistor_noise(schematic)) == [2e-17, 3e-17]
+    assert sorted(load_resistor_noise(extracted)) == [0.0, 2e-17, 3e-17]
 
 
 # THE BENCH
