@@ -1,4 +1,4 @@
-from draw import (LI, MET1, MET2, MET3, MET4, NSDM, NWELL, POLY, PSDM, DIFF, SD, Pen, fingers, mim, new_layout,
+from draw import (DIFF, LI, MET1, MET2, MET3, MET4, NSDM, NWELL, POLY, PSDM, SD, Pen, fingers, mim, new_layout,
                   ntap, poly_bar, resistor, strip, tap, via, write)
 
 layout, top = new_layout("cmfb")
@@ -109,12 +109,15 @@ def pair(x0):
     high = poly_bar(pen, gates[1], gates[2] + PAIR_L, YP + PAIR_W + 400)
     centres = [x0 + SD // 2 + index * pitch for index in range(5)]
     metal = [strip(pen, x, YP, YP + PAIR_W) for x in centres]
-    return centres, metal[0], (low[0], YP - 620, low[1], YP - 450), (high[0], YP + PAIR_W + 450, high[1], YP + PAIR_W + 620)
+    low_bar = (low[0], YP - 620, low[1], YP - 450)
+    high_bar = (high[0], YP + PAIR_W + 450, high[1], YP + PAIR_W + 620)
+    return centres, metal[0], low_bar, high_bar
 
 
 # input pairs, xip with xrp left of the axis and xin with xrn right of it
 pair_width = 4 * (SD + PAIR_L) + SD
-for side, name, track in ((-1, "ifp", None), (1, "ifn", None)):
+inputs = {}
+for side, name in ((-1, "ifp"), (1, "ifn")):
     x0 = AXIS - 300 - pair_width if side < 0 else AXIS + 300
     strips, metal, low, high = pair(x0)
     if side < 0:
@@ -132,11 +135,7 @@ for side, name, track in ((-1, "ifp", None), (1, "ifn", None)):
 
     # input gate up to the top edge on met3
     input_x = AXIS + side * 4100
-    input_y = gate_via(low, input_x, MET3)
-    if side < 0:
-        IFP_X, IFP_Y0 = input_x, input_y
-    else:
-        IFN_X, IFN_Y0 = input_x, input_y
+    inputs[name] = (input_x, gate_via(low, input_x, MET3))
 
 vcm_y = (left_high[1] + left_high[3]) // 2
 via(pen, AXIS, vcm_y, LI, MET3)
@@ -152,7 +151,7 @@ Y_RIGHT = AXIS + 500 + ISLAND_8 + BREAK + ISLAND_9
 
 
 def mirror_row(x0, output_first):
-    """Diode fingers and output finger of one mirror; gives diode drains, sources, output strip."""
+    """Diode fingers and output finger of one mirror; gives the diode drains, the output drain and the strip met1."""
     if output_first:
         out_strips, metal, out_bar = fingers(pen, x0, YM, MIRROR_W, MIRROR_L, 9, PSDM, "below")
         other, _, other_bar = fingers(pen, x0 - BREAK - ISLAND_8, YM, MIRROR_W, MIRROR_L, 8, PSDM, "below")
@@ -356,7 +355,8 @@ for x in (UNIT * 1000 // 2, UNIT_PITCH + UNIT * 1000 // 2, CT_X + 16000):
 
 # PORTS
 # The inputs, vctl and vdd leave at the top, the power-down pins and vbn at the bottom.
-for name, x, y in (("ifp", IFP_X, IFP_Y0), ("vcm", AXIS, vcm_y), ("ifn", IFN_X, IFN_Y0)):
+inputs["vcm"] = (AXIS, vcm_y)
+for name, (x, y) in inputs.items():
     vwire(MET3, x, y, outer[3])
     pen.port(MET3, name, x, outer[3] - 200)
 for name in ("pd", "pdb", "vbn"):

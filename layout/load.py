@@ -1,12 +1,12 @@
-from draw import (DIFF, LI, MET1, MET2, NPC, NWELL, POLY, PSDM, Pen, fingers, ntap, new_layout, poly_pad,
-                  resistor, strip, via, write)
+from draw import (DIFF, LI, MET1, MET2, NPC, NWELL, POLY, PSDM, RES_HEAD, SD, Pen, fingers, ntap, new_layout,
+                  poly_pad, resistor, strip, via, write)
 
 # DEVICE GRID, IN NM
 WIDTH = 15000                 # every source finger
 LENGTH = 500
-PITCH = 280 + LENGTH
+PITCH = SD + LENGTH
 GATES = 20
-ROW_LEFT = -(GATES * PITCH + 280) // 2
+ROW_LEFT = -(GATES * PITCH + SD) // 2
 ROW_RIGHT = -ROW_LEFT
 OUTER = ROW_RIGHT + PITCH     # outer strip edge beyond each dummy gate
 
@@ -18,7 +18,7 @@ RES_W, RES_L = 5.73, 7.35
 DUMMY_W = 1.41
 RES_GAP = 400
 RES_TOP = -700
-RES_HEIGHT = 2 * 2080 + 7350
+RES_HEIGHT = 2 * RES_HEAD + round(RES_L * 1000)
 RAIL = (WIDTH + 700, WIDTH + 1110)
 
 layout, top = new_layout("load")
@@ -36,7 +36,7 @@ for x, kind in zip(drains, PATTERN):
 # dummy gate at each end on vdd, contacted beside the gate bar
 for side in (-1, 1):
     gate_x = side * (ROW_RIGHT + 250)
-    outer_x = side * (OUTER - 140)
+    outer_x = side * (OUTER - SD // 2)
     pen.box(DIFF, side * ROW_RIGHT, 0, side * OUTER, WIDTH)
     pen.box(PSDM, side * ROW_RIGHT, -125, side * (OUTER + 125), WIDTH + 125)
     pen.box(POLY, gate_x - 250, -130, gate_x + 250, bar[3] + 50)
