@@ -228,6 +228,14 @@ def device_noise(vectors):
     return devices
 
 
+def load_resistor_noise(noise):
+    """Output noise of every res_high_po body in the load, named as in the schematic or the extraction.
+
+    The drawn load's dummy resistors, shorted on both heads, make none.
+    """
+    return [density[0] for device, density in noise.items() if ".xload." in device and device.endswith(".rbody")]
+
+
 def device_flicker(vectors):
     """The 1/f part of each device's output noise density, V^2/Hz."""
     return {
@@ -283,21 +291,6 @@ def core_roles(netlist):
     if not switches or not transconductor:
         raise SimulationError(f"{netlist}: the core's switches or transconductor were not found")
     return Roles(frozenset(switches), frozenset(transconductor))
-
-
-def load_resistors(netlist):
-    """Instance names of the res_high_po devices in the load subcircuit."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+load\s+(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError(f"{netlist}: no load subcircuit")
-    names = {
-        line.split()[0].lower() for line in match[1].splitlines()
-        if line[:1].lower() == "x" and "res_high_po" in line.lower()
-    }
-    if len(names) < 2:
-        raise SimulationError(f"{netlist}: the load's resistors were not found")
-    return names
 
 
 def grouped(devices, roles):
@@ -695,9 +688,7 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
     on_groups = grouped(if_on, roles)
     for name in ("load", "cmfb"):
         output[name] = on_groups.get(name, np.zeros(1))[0] * (abs(z_side) / z_on) ** 2
-    in_load = {f".xload.{name}." for name in load_resistors(netlist)}
-    resistors = [density[0] for device, density in if_on.items() if any(part in device for part in in_load)]
-    if len(resistors) < 2 or min(resistors) <= 0:
+    if sum(1 for density in load_resistor_noise(if_on) if density > 0) < 2:
         raise SimulationError("the load's res_high_po resistors make no noise")
 
     devices = device_runs(run_dir, header, netlist, op)

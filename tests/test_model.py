@@ -9,7 +9,7 @@ import pytest
 
 from diomix import model
 from diomix.modelbench import (
-    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, load_resistors, read_ascii_raw,
+    SimulationError, core_roles, crossing, device_flicker, device_noise, echoed, load_resistor_noise, read_ascii_raw,
     read_if_sweep,
 )
 
@@ -341,29 +341,22 @@ def test_core_roles_by_gate(tmp_path):
     assert roles.group("rsn") == "source"
 
 
-def test_load_resistors_in_either_netlist(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(
-        ".subckt load vdd ifp ifn vctl\n"
-        "xmp ifp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10\n"
-        "xrp ifp mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35\n"
-        "xrn ifn mid vdd sky130_fd_pr__res_high_po w=5.73 l=7.35\n"
-        ".ends\n"
-    )
-    assert load_resistors(schematic) == {"xrp", "xrn"}
-    extracted = tmp_path / "extracted.spice"
-    extracted.write_text(
-        ".subckt load vdd ifp ifn vctl\n"
-        "X0 ifp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5\n"
-        "X1 mid ifp vdd sky130_fd_pr__res_high_po_5p73 l=7.35\n"
-        "X2 ifn mid vdd sky130_fd_pr__res_high_po_5p73 l=7.35\n"
-        ".ends\n"
-    )
-    assert load_resistors(extracted) == {"x1", "x2"}
-    bare = tmp_path / "bare.spice"
-    bare.write_text(".subckt load vdd ifp ifn vctl\nX0 ifp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5\n.ends\n")
-    with pytest.raises(SimulationError):
-        load_resistors(bare)
+def test_load_resistors_in_the_schematic_and_the_extraction():
+    schematic = {
+        "r.xdut.xopen.xload.xrp.rbody": [2e-17],
+        "r.xdut.xopen.xload.xrp.rhead": [1e-19],
+        "r.xdut.xopen.xload.xrn.rbody": [3e-17],
+        "m.xdut.xopen.xload.xmp.msky130_fd_pr__pfet_01v8": [5e-17],
+    }
+    extracted = {
+        "r.xdut.xopen.xload.x18.x0.rbody": [2e-17],
+        "r.xdut.xopen.xload.x21.x0.rbody": [0.0],
+        "r.xdut.xopen.xload.x24.x0.rbody": [3e-17],
+        "r.xdut.xopen.xload.rsubstrate": [1e-30],
+        "r.xdut.xopen.xcm.x9.x0.rbody": [4e-17],
+    }
+    assert sorted(load_resistor_noise(schematic)) == [2e-17, 3e-17]
+    assert sorted(load_resistor_noise(extracted)) == [0.0, 2e-17, 3e-17]
 
 
 # THE BENCH
