@@ -202,3 +202,13 @@ def resistor(pen, x1, y1, w, l):
         heads.append((x1 + 50, low + 55, x2 - 50, high - 55))
         pen.box(MET1, *heads[-1])
     return heads
+
+
+def via_to_met4(pen, x, y, low):
+    """Via stack from low up to met4, as to a MIM top plate.
+
+    via() alone leaves a 330 nm met3 pad under via3, short of the met3 area rule
+    and of the 90 nm enclosure on two adjacent edges, so the pad is widened here.
+    """
+    via(pen, x, y, low, MET4)
+    pen.box(MET3, x - 250, y - 250, x + 250, y + 250)
