@@ -73,18 +73,4 @@ xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrbp glp vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbn gln vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* WIRE ESTIMATES
-cw_vsw vsw vss 5f
-cw_ap ap vss 5f
-cw_an an vss 5f
-cw_bp bp vss 5f
-cw_bn bn vss 5f
-cw_cp cp vss 5f
-cw_cn cn vss 5f
-cw_dp dp vss 5f
-cw_dn dn vss 5f
-cw_ep ep vss 5f
-cw_en en vss 5f
-cw_glp glp vss 5f
-cw_gln gln vss 5f
 .ends lolim
