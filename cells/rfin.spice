@@ -5,8 +5,4 @@
 xcp sp rfp sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 xcn sn rfn sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
-* BOTTOM-PLATE ESTIMATES
-* metal3 plate of 5900 um2 over field, about 0.04 fF/um2
-cw_bp rfp vss 0.24p
-cw_bn rfn vss 0.24p
 .ends rfin
