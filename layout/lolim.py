@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from draw import (LI, MET1, MET2, MET3, MET4, NWELL, POLY, PSDM, Pen, fingers, mim, new_layout, ntap,
-                  resistor, tap, via, via_to_met4, write)
+from draw import (LI, MET1, MET2, MET3, MET4, NWELL, POLY, PSDM, RES_HEAD, Pen, fingers, mim, new_layout,
+                  ntap, resistor, tap, via, via_to_met4, write)
 
 # GRID, IN NM
 # The left side is drawn in its own cell and mirrored about x = 0 for the right side.
@@ -31,8 +31,8 @@ LATCH_GATE = (-5230, -2200)               # latch gate contact under its NMOS
 EP_X, EP_JOG = -2560, -5500
 
 # LOWER FIELD
-RES_TOP = -5600
 RES_W, RES_L = 0.35, 20
+RES_BOTTOM = -5600 - 2 * RES_HEAD - RES_L * 1000
 RF_X, RB_X = -11000, -1700
 HEAD_TOP, HEAD_BOTTOM = -6300, -28400     # via level on the upper and lower resistor heads
 AP_X = -13000
@@ -116,12 +116,11 @@ rf_centre = RF_X + 175
 pen.box(MET2, AP_X - 150, HEAD_BOTTOM - 150, rf_centre + 150, HEAD_BOTTOM + 150)
 
 # FEEDBACK RESISTOR
-resistor(pen, RF_X, RES_TOP - 2 * 2080 - RES_L * 1000, RES_W, RES_L)
+resistor(pen, RF_X, RES_BOTTOM, RES_W, RES_L)
 via(pen, rf_centre, HEAD_BOTTOM, MET1, MET2)
 via(pen, rf_centre, HEAD_TOP, MET1, MET2)
-bp_x = rf_centre
-via(pen, bp_x, BUS_Y, MET1, MET2)
-pen.box(MET2, bp_x - 150, HEAD_TOP, bp_x + 150, BUS_Y)
+via(pen, rf_centre, BUS_Y, MET1, MET2)
+pen.box(MET2, rf_centre - 150, HEAD_TOP, rf_centre + 150, BUS_Y)
 
 # INPUT COUPLING
 # top plate on ap through a stack well clear of the bottom plate, bottom plate out to the pin
@@ -149,12 +148,11 @@ pen.box(MET3, ground - 350, RING[1] - 370, ground + 350, shunt_plate[1] + 10)
 via(pen, ground, RING[1] - 205, MET1, MET3)
 
 # top plates joined on met4
-cout_left, cout_bottom, _ = COUT
-pen.box(MET4, tab - 300, CSH[1] + round(CSH[2] * 1000) - 400, tab + 300, cout_bottom + 400)
+pen.box(MET4, tab - 300, CSH[1] + round(CSH[2] * 1000) - 400, tab + 300, COUT[1] + 400)
 
 # GATE BIAS RESISTOR
 # upper head on vblo, lower head on the gate node
-resistor(pen, RB_X, RES_TOP - 2 * 2080 - RES_L * 1000, RES_W, RES_L)
+resistor(pen, RB_X, RES_BOTTOM, RES_W, RES_L)
 rb_centre = RB_X + 175
 via_to_met4(pen, rb_centre, HEAD_BOTTOM, MET1)
 pen.box(MET4, CSH[0] + round(CSH[2] * 1000) - 400, HEAD_BOTTOM - 400, rb_centre + 165, HEAD_BOTTOM + 400)
