@@ -3,8 +3,10 @@
 * POWER-DOWN HEADER
 * one device for both sides, so its drop cannot skew one side against the other; 1000 um keeps
 * the drop near 9 mV at ss_085C, where each 1 % of drop slows the edges by 4 to 6 %
+* 20 um fingers rather than 4 um: every drawn finger is a device of its own in the extraction,
+* and 250 of them more than doubled the chain's run time for the same figures
 * the two MIMs hold the rail through the edge current pulses
-xhd vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=250 ad=290 as=290 pd=2145 ps=2145
+xhd vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=50 ad=290 as=290 pd=2029 ps=2029
 xdc1 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xdc2 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -184,33 +184,30 @@ tap(pen, RING[0], RAIL[0], RING[2], RAIL[1], metal=True)
 pen.box(MET1, -13000, VSW[0], 13000, VSW[1])
 
 # POWER-DOWN HEADER
-# Five rows of 50 fingers between alternating vsw buses and vdd taps; even rows
-# take their drains down, odd rows up. The gate bars meet li spines at both ends.
+# One row of 50 fingers, drains down to the vsw rail and sources up to a vdd tap.
+# Taps run up both ends too, to keep every p diffusion within 15 um of one. The
+# gate bar meets li spines beyond them.
 HEADER_X = -(50 * PITCH + 280) // 2
-SPINE = 11500
-rows = [VSW[1] + 720 + 5600 * row for row in range(5)]
-buses = [row - 1130 for row in rows] + [rows[-1] + 5600 - 1130]
-for row, y0 in enumerate(rows):
-    centres, metal, bar = fingers(pen, HEADER_X, y0, 4000, L, 50, implant=PSDM, gate="below")
-    pen.box(LI, -SPINE - 85, bar[1], SPINE + 85, bar[3])
-    for index, x in enumerate(centres):
-        down = (index % 2 == 1) == (row % 2 == 0)
-        if down:
-            extend(x, buses[row] + 300, metal[0] + 100)
-        else:
-            extend(x, metal[1] - 100, buses[row + 1] + 110)
-for index, y in enumerate(buses):
+HEADER_W = 20000
+END_TAP = (11290, 11700)
+SPINE = 12400
+row_y = VSW[1] + 720
+tap_y = row_y + HEADER_W + 720
+centres, metal, bar = fingers(pen, HEADER_X, row_y, HEADER_W, L, 50, implant=PSDM, gate="below")
+pen.box(LI, -SPINE - 85, bar[1], SPINE + 85, bar[3])
+for index, x in enumerate(centres):
     if index % 2:
-        ntap(pen, HEADER_X, y, -HEADER_X, y + 410)
-        for x in (-8000, 8000):
-            via(pen, x, y + 205, MET1, MET2)
+        extend(x, VSW[0] + 300, metal[0] + 100)
     else:
-        pen.box(MET1, HEADER_X, y, -HEADER_X, y + 410)
-        via(pen, 0, y + 205, MET1, MET2)
-pen.box(MET2, -150, VSW[0], 150, buses[4] + 410)
+        extend(x, metal[1] - 100, tap_y + 110)
+ntap(pen, -END_TAP[1], tap_y, END_TAP[1], tap_y + 410)
+for left, right in ((-END_TAP[1], -END_TAP[0]), END_TAP):
+    ntap(pen, left, row_y + 170, right, tap_y)
+for x in (-8000, 8000):
+    via(pen, x, tap_y + 205, MET1, MET2)
 for x in (-SPINE, SPINE):
-    pen.box(LI, x - 85, rows[0] - 420, x + 85, buses[5] + 700)
-pen.box(NWELL, -13300, WELL_BOTTOM, 13300, buses[5] + 410 + 400)
+    pen.box(LI, x - 85, bar[1], x + 85, tap_y + 1000)
+pen.box(NWELL, -13300, WELL_BOTTOM, 13300, tap_y + 410 + 400)
 
 # DECOUPLING
 # top plates on vsw through a stack on the axis, bottom plates on the ring
@@ -219,6 +216,8 @@ DECAP_Y = 8400
 centre = DECAP_Y + DECAP * 500
 mim(pen, -2000 - DECAP * 1000, DECAP_Y, DECAP, DECAP)
 mim(pen, 2000, DECAP_Y, DECAP, DECAP)
+via(pen, 0, sum(VSW) // 2, MET1, MET2)
+pen.box(MET2, -150, VSW[0], 150, centre + 250)
 via_to_met4(pen, 0, centre, MET2)
 pen.box(MET4, -2400, centre - 400, 2400, centre + 400)
 for sign in (-1, 1):
@@ -245,10 +244,10 @@ lo_y = CIN[1] + round(CIN[2] * 500)
 pen.port(MET3, "lop", outer[0] + 200, lo_y)
 pen.port(MET3, "lon", outer[2] - 200, lo_y)
 for x in (-8000, 8000):
-    pen.box(MET2, x - 150, buses[1], x + 150, outer[3])
+    pen.box(MET2, x - 150, tap_y, x + 150, outer[3])
 pen.port(MET2, "vdd", -8000, outer[3] - 200)
-via(pen, -SPINE, buses[5] + 600, LI, MET2)
-pen.box(MET2, -SPINE - 150, buses[5] + 600, -SPINE + 150, outer[3])
+via(pen, -SPINE, tap_y + 900, LI, MET2)
+pen.box(MET2, -SPINE - 150, tap_y + 900, -SPINE + 150, outer[3])
 pen.port(MET2, "pd", -SPINE, outer[3] - 200)
 pen.box(MET2, SPINE - 150, outer[3] - 600, SPINE + 150, outer[3])
 pen.port(MET2, "pdb", SPINE, outer[3] - 200)
