@@ -3,8 +3,10 @@
 * POWER-DOWN HEADER
 * one device for both sides, so its drop cannot skew one side against the other; 1000 um keeps
 * the drop near 9 mV at ss_085C, where each 1 % of drop slows the edges by 4 to 6 %
+* 20 um fingers rather than 4 um: every drawn finger is a device of its own in the extraction,
+* and 250 of them more than doubled the chain's run time for the same figures
 * the two MIMs hold the rail through the edge current pulses
-xhd vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=250 ad=290 as=290 pd=2145 ps=2145
+xhd vsw pd vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=50 ad=290 as=290 pd=2029 ps=2029
 xdc1 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xdc2 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -73,18 +75,4 @@ xshn gln vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrbp glp vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbn gln vblo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* WIRE ESTIMATES
-cw_vsw vsw vss 5f
-cw_ap ap vss 5f
-cw_an an vss 5f
-cw_bp bp vss 5f
-cw_bn bn vss 5f
-cw_cp cp vss 5f
-cw_cn cn vss 5f
-cw_dp dp vss 5f
-cw_dn dn vss 5f
-cw_ep ep vss 5f
-cw_en en vss 5f
-cw_glp glp vss 5f
-cw_gln gln vss 5f
 .ends lolim
