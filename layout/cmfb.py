@@ -1,5 +1,5 @@
 from draw import (DIFF, LI, MET1, MET2, MET3, MET4, NSDM, NWELL, POLY, PSDM, SD, Pen, fingers, mim, new_layout,
-                  ntap, poly_bar, resistor, strip, tap, via, write)
+                  ntap, poly_bar, resistor, strip, tap, via, via_to_met4, write)
 
 layout, top = new_layout("cmfb")
 pen = Pen(top)
@@ -28,12 +28,6 @@ def drop(x, metal, y):
     else:
         via(pen, x, y, MET1, MET2)
         landed[y].append(x)
-
-
-def plate_via(x, y):
-    """Track on met2 up to a MIM top plate strap on met4; via() leaves too small a met3 pad for via3."""
-    via(pen, x, y, MET2, MET4)
-    pen.box(MET3, x - 250, y - 250, x + 250, y + 250)
 
 
 def gate_via(bar, x, high=MET1):
@@ -218,7 +212,7 @@ CT_X = 94000
 ct_plate = mim(pen, CT_X, 1000, 32, 32)
 pen.box(MET3, ct_plate[0], ct_plate[1] - PLATE_TAB, ct_plate[2], ct_plate[1])
 CT_TOP_X = CT_X + 34000
-plate_via(CT_TOP_X, TM_Y)
+via_to_met4(pen, CT_TOP_X, TM_Y, MET2)
 pen.box(MET4, CT_X + 31000, TM_Y - 300, CT_TOP_X + 165, TM_Y + 300)
 
 # PRECHARGE LOGIC
@@ -317,7 +311,7 @@ hwire(MET2, TR_Y, tr_x, RISERS["tr"])
 via(pen, RISERS["tr"], TR_Y, MET2, MET3)
 risers["tr"].append(TR_Y)
 hwire(MET2, VCTL_Y, CC_RIGHT + 2000, RISERS["vctl"])
-plate_via(CC_RIGHT + 2000, VCTL_Y)
+via_to_met4(pen, CC_RIGHT + 2000, VCTL_Y, MET2)
 pen.box(MET4, CC_RIGHT - 1000, VCTL_Y - 300, CC_RIGHT + 2165, VCTL_Y + 300)
 via(pen, RISERS["vctl"], VCTL_Y, MET2, MET3)
 risers["vctl"].append(VCTL_Y)
