@@ -61,11 +61,11 @@ datasheet:
 	python3 doc/datasheet_table.py --runs $(SIGNOFF_RUNS)
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES):
+$(BENCHES): extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # CORE ALONE, 20 MISMATCH SAMPLES
-coreiso:
+coreiso: layout
 	signoff sim $(CORE_CONFIG) $@ --corner $(CORNER)
 
 # OPERATING POINT AT THE CROSSING AND AT A FROZEN PHASE
@@ -105,7 +105,7 @@ endef
 
 $(foreach corner,$(CROSSING_CORNERS),$(foreach run,$(CROSSING_RUNS),$(eval $(call crossing_rule,$(corner),$(run)))))
 
-crossings:
+crossings: extracted
 	@rm -rf $(CROSSING_OUT)
 	@$(MAKE) --no-print-directory -k -j 2 crossing-runs; status=$$?; \
 	  echo "== crossing rows"; awk 'FNR > 1 || NR == 1' $(CROSSING_OUT)/*/*/spec/values.csv; exit $$status
@@ -117,7 +117,7 @@ MISMATCH_CORNERS := tt_027C_1v80 ss_085C_1v62_rclow
 MISMATCH_OUT := build/signoff/mismatch
 MISMATCH_JOBS ?= 2
 
-mismatch:
+mismatch: extracted
 	@rm -rf $(MISMATCH_OUT)
 	@status=0; for corner in $(MISMATCH_CORNERS); do \
 	  for bench in chain lolim; do \
@@ -132,7 +132,7 @@ mismatch:
 # NOISE SHARES AT tt, FOR THE DATASHEET PLOT
 NOISE_OUT := build/signoff/records/model
 
-noise-record:
+noise-record: extracted
 	rm -rf $(NOISE_OUT)
 	signoff sim $(CONFIG) model --corner tt_027C_1v80 -j 1 --out $(NOISE_OUT)
 	mkdir -p doc/records
@@ -165,22 +165,22 @@ define record_call
 	  exit $$status
 endef
 
-record-twotone:
+record-twotone: extracted
 	$(call record_call,twotone,twotone --corner $(subst $(space),$(comma),$(strip $(TWOTONE_CORNERS))) --at pin_dbm=$(TWOTONE_LEVELS))
 
-record-gain-if:
+record-gain-if: extracted
 	$(call record_call,gain_if,gain_if --corner tt_027C_1v80 --at fif=$(GAIN_IF_HZ))
 
-record-gain-lo:
+record-gain-lo: extracted
 	$(call record_call,gain_lo,gain_lo --corner tt_027C_1v80 --at lo_diff=$(GAIN_LO_V))
 
-record-isolation:
+record-isolation: extracted
 	$(call record_call,isolation,iso --corner tt_027C_1v80 --samples 20)
 
-record-s11:
+record-s11: extracted
 	$(call record_call,s11_wide,s11_wide --corner $(S11_CORNERS))
 
-records:
+records: extracted
 	@$(MAKE) --no-print-directory -k $(RECORDS)
 
 # DATASHEET PLOTS FROM doc/records/

@@ -1,5 +1,5 @@
 from draw import (DIFF, LI, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, RPM, Pen, fingers, mim, new_layout,
-                  ntap, poly_pad, resistor, strip, tap, via, write)
+                  ntap, poly_pad, resistor, strip, tap, tap_ring, via, write)
 
 layout, top = new_layout("bias")
 pen = Pen(top)
@@ -226,11 +226,7 @@ spans["vp"].append(VP_X)
 # SUBSTRATE RING
 extent = top.bbox()
 ring = (extent.left - 1500, extent.bottom - 800, extent.right + 1500, extent.top + 1500)
-outer = (ring[0] - 410, ring[1] - 410, ring[2] + 410, ring[3] + 410)
-tap(pen, outer[0], outer[1], ring[0], outer[3], metal=True)
-tap(pen, ring[2], outer[1], outer[2], outer[3], metal=True)
-tap(pen, outer[0], outer[1], outer[2], ring[1], metal=True, span=(ring[0] + 300, ring[2] - 300))
-tap(pen, outer[0], ring[3], outer[2], outer[3], metal=True, span=(ring[0] + 300, ring[2] - 300))
+outer = tap_ring(pen, ring)
 pen.box(MET1, ring[0], LOWER_TAP[0], VDD_X[0], LOWER_TAP[1])
 pen.box(MET1, SPINE_X["vbn"] + 2000, UPPER_TAP[0], ring[2], UPPER_TAP[1])
 

@@ -1,5 +1,5 @@
 from draw import (DIFF, LI, MET1, MET2, MET3, MET4, NSDM, NWELL, POLY, PSDM, SD, Pen, fingers, mim, new_layout,
-                  ntap, poly_bar, resistor, strip, tap, via, via_to_met4, write)
+                  ntap, poly_bar, resistor, strip, tap, tap_ring, via, via_to_met4, write)
 
 layout, top = new_layout("cmfb")
 pen = Pen(top)
@@ -335,11 +335,7 @@ vwire(MET2, SPINE_X, sum(L_RAIL) // 2, sum(DDA_RAIL) // 2)
 # SUBSTRATE RING
 extent = top.bbox()
 ring = (extent.left - 500, extent.bottom - 500, extent.right + 500, extent.top + 500)
-outer = (ring[0] - 410, ring[1] - 410, ring[2] + 410, ring[3] + 410)
-tap(pen, outer[0], outer[1], ring[0], outer[3], metal=True)
-tap(pen, ring[2], outer[1], outer[2], outer[3], metal=True)
-tap(pen, outer[0], outer[1], outer[2], ring[1], metal=True, span=(ring[0] + 300, ring[2] - 300))
-tap(pen, outer[0], ring[3], outer[2], outer[3], metal=True, span=(ring[0] + 300, ring[2] - 300))
+outer = tap_ring(pen, ring)
 tap(pen, AXIS + 2500, DDA_TAP[0], ring[2], DDA_TAP[1], metal=True)
 tap(pen, 134300, L_TAP[0], ring[2], L_TAP[1], metal=True)
 RING_Y = (outer[1] + ring[1]) // 2

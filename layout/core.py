@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from draw import (DIFF, LI, MET1, MET2, MET3, NSDM, PIN, POLY, TEXT, Pen, new_layout, poly_bar, poly_pad,
-                  strip, tap, via, write)
+                  strip, tap, tap_ring, via, write)
 
 # DEVICE GRID, IN NM
 WIDTH = 5000                  # every finger
@@ -246,11 +246,7 @@ pen.box(LI, dummy_x[0], CHANNEL_TAP[0] + 100, dummy_x[1], placed(Q_DUMMIES[0] + 
 extent = top.bbox()
 half_width = max(CENTER - extent.left, extent.right - CENTER) + 500
 ring = (CENTER - half_width, extent.bottom - 500, CENTER + half_width, extent.top + 500)
-outer = (ring[0] - 410, ring[1] - 410, ring[2] + 410, ring[3] + 410)
-tap(pen, outer[0], outer[1], ring[0], outer[3], metal=True)
-tap(pen, ring[2], outer[1], outer[2], outer[3], metal=True)
-tap(pen, outer[0], outer[1], outer[2], ring[1], metal=True, span=(ring[0] + 300, ring[2] - 300))
-tap(pen, outer[0], ring[3], outer[2], outer[3], metal=True, span=(ring[0] + 300, ring[2] - 300))
+outer = tap_ring(pen, ring)
 tap(pen, ring[0], CHANNEL_TAP[0], ring[2], CHANNEL_TAP[1])
 tap(pen, 0, MID_TAP[0], ring[2], MID_TAP[1], metal=True)
 pen.box(MET1, ring[0], MID_TAP[0], 0, MID_TAP[1])

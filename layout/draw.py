@@ -122,6 +122,16 @@ def tap(pen, x1, y1, x2, y2, metal=False, span=None):
         pen.box(MET1, x1, y1, x2, y2)
 
 
+def tap_ring(pen, ring):
+    """p-tap ring on met1 whose inner edge is ring (x1, y1, x2, y2), giving its outer edge."""
+    outer = (ring[0] - 410, ring[1] - 410, ring[2] + 410, ring[3] + 410)
+    tap(pen, outer[0], outer[1], ring[0], outer[3], metal=True)
+    tap(pen, ring[2], outer[1], outer[2], outer[3], metal=True)
+    tap(pen, outer[0], outer[1], outer[2], ring[1], metal=True, span=(ring[0] + 300, ring[2] - 300))
+    tap(pen, outer[0], ring[3], outer[2], outer[3], metal=True, span=(ring[0] + 300, ring[2] - 300))
+    return outer
+
+
 def ntap(pen, x1, y1, x2, y2, metal=True):
     """n-tap strip; the caller's n-well must enclose it by 180 nm."""
     pen.box(TAP, x1, y1, x2, y2)

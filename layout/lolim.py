@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from draw import (LI, MET1, MET2, MET3, MET4, NWELL, POLY, PSDM, RES_HEAD, Pen, fingers, mim, new_layout,
-                  ntap, resistor, tap, via, via_to_met4, write)
+                  ntap, resistor, tap, tap_ring, via, via_to_met4, write)
 
 # GRID, IN NM
 # The left side is drawn in its own cell and mirrored about x = 0 for the right side.
@@ -226,11 +226,7 @@ for sign in (-1, 1):
         via(pen, sign * (RING[2] + 205), y, MET1, MET3)
 
 # SUBSTRATE RING
-outer = (RING[0] - 410, RING[1] - 410, RING[2] + 410, RING[3] + 410)
-tap(pen, outer[0], outer[1], RING[0], outer[3], metal=True)
-tap(pen, RING[2], outer[1], outer[2], outer[3], metal=True)
-tap(pen, outer[0], outer[1], outer[2], RING[1], metal=True, span=(RING[0] + 300, RING[2] - 300))
-tap(pen, outer[0], RING[3], outer[2], outer[3], metal=True, span=(RING[0] + 300, RING[2] - 300))
+outer = tap_ring(pen, RING)
 
 # PORTS
 # Every port leaves over the ring and is labelled at the edge.

@@ -1,4 +1,4 @@
-from draw import MET1, MET3, MET4, Pen, mim, new_layout, tap, via_to_met4, write
+from draw import MET1, MET3, MET4, Pen, mim, new_layout, tap_ring, via_to_met4, write
 
 # GRID, IN NM
 # The two capacitors mirror about x = 0, rfp and sp on the left, rfn and sn on the right.
@@ -12,7 +12,7 @@ RING = (-GAP - SIZE - 2500, STACK_Y - 2500, GAP + SIZE + 2500, SIZE + 2500)
 
 layout, top = new_layout("rfin")
 pen = Pen(top)
-outer = (RING[0] - 410, RING[1] - 410, RING[2] + 410, RING[3] + 410)
+outer = (RING[0] - 410, RING[1] - 410, RING[2] + 410, RING[3] + 410)  # the tap ring's outer edge
 
 for sign, pin, node in ((-1, "rfp", "sp"), (1, "rfn", "sn")):
     left = -GAP - SIZE if sign < 0 else GAP
@@ -33,10 +33,7 @@ for sign, pin, node in ((-1, "rfp", "sp"), (1, "rfn", "sn")):
     pen.port(MET3, node, centre, outer[1] + 200)
 
 # SUBSTRATE RING
-tap(pen, outer[0], outer[1], RING[0], outer[3], metal=True)
-tap(pen, RING[2], outer[1], outer[2], outer[3], metal=True)
-tap(pen, outer[0], outer[1], outer[2], RING[1], metal=True, span=(RING[0] + 300, RING[2] - 300))
-tap(pen, outer[0], RING[3], outer[2], outer[3], metal=True, span=(RING[0] + 300, RING[2] - 300))
+tap_ring(pen, RING)
 pen.port(MET1, "vss", 0, outer[1] + 205)
 
 write(layout, "rfin")
