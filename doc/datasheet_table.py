@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt_027C_1v80"
-DIGITS = {"deg": 1, "%": 3}
+DIGITS = {"deg": 1, "%": 3, "V": 3, "uA": 3, "fF": 1}
 BLOCKS = ("rfin", "core", "bias", "load", "cmfb", "lolim")
 TOP_CELL = "diomix"  # cells/diomix.spice joins the blocks and includes all six
 ORDER = ("diomix", "core", "bias", "lolim", "cmfb", "load", "rfin")
@@ -172,12 +172,14 @@ def table_rows(runs):
                 worst = typical = made_by = "not yet run"
             rows.append([spec["name"], limit, worst, typical, source, made_by])
         for goal in run.config.get("goal", []):
+            # a layout figure carries its unit in its name (wiring_fF, area_um2)
             figure = goal["figure"]
+            goal = {"unit": figure.rsplit("_", 1)[-1], **goal}
             value = run.report.get("figures", {}).get(figure)
             cell = figure.split(".")[0]
-            source = "extracted layout" if cell in run.extracted else "schematic"
-            worst = f"{value:.1f}" if value is not None else "not yet run"
-            rows.append([figure, limit_text(goal) + ", project goal", worst, "no corner", source, run.name])
+            source = f"{cell} extracted (C only)" if cell in run.extracted else "schematic"
+            worst = f"{number(value, goal['unit'])} {goal['unit']}" if value is not None else "not yet run"
+            rows.append([figure, limit_text(goal) + ", project goal", worst, "no corner (layout figure)", source, run.name])
     return rows
 
 

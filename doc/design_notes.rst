@@ -2296,3 +2296,69 @@ Not rerun on the merged design
 
 - The crossing runs (``make crossings``). The start-up and wake-up benches ran at the crossings on the power-down work before the limiter and bias were merged (the section on power-down).
 - The long records other than the two-tone test (gain against IF and LO amplitude, S11 from 0.5 to 3 GHz, isolation samples) and the noise shares of ``make noise-record``. Their CSV files and plots are those of the release before.
+
+Drawn periphery
+---------------
+
+The five periphery blocks are drawn by ``layout/bias.py``, ``lolim.py``, ``cmfb.py``, ``load.py`` and ``rfin.py``, which share their drawing helpers with ``core.py`` through ``layout/draw.py``. Each is signed off alone in ``signoff/NAME.toml`` on Magic's extraction, with every other block as a schematic. Block areas, wiring capacitance and the sign-off figures are in the datasheet. The notes below are the failures met while drawing them, each with the run that shows it. Unless another command is named, the run is ``signoff run signoff/NAME.toml --only drc,lvs,pex -j 2`` on the block named.
+
+Row-end dummies counted by LVS (bias)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bias drawing put the dummy fingers at the row ends on the shared gate bar, and LVS found 17 nfet against 15 and 10 pfet against 9. signoff drops a dummy only when its gate, source and drain share one net. Each dummy now has its own contacted pad, joined in li to its outer strip.
+
+Implants and plates too close (bias, lolim, cmfb)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- res_high_po bodies 0.38 um apart in the bias block left their NPC and PSDM too close (npc.2, psdm.1). One NPC, PSDM and RPM box now covers the whole resistor row.
+- In the limiter each resistor's p+ implant stood 265 nm from the implant of the vss rail tap, where 380 nm is needed (psdm.1). The resistors and the ring moved down by 300 nm.
+- MIM bottom plates 0.6 um apart failed capm.2b (1.2 um), and met3 feeds within 1.34 um of a capm failed capm.11. Plates are now 1.6 um apart, and feeds end 1.8 um from the capm and reach the top plate on met4.
+- A PMOS dummy pad in the bias block had its poly contact 0.2 um from p+ diffusion, where licon.9 with psdm.5a wants 0.235 um. The pad moved up by 50 nm.
+
+Shared helpers that failed DRC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ``fingers()`` put the gate bar of a 0.165 um device off the 5 nm grid (x.1b, xmcgr in bias). The bar is now centred on the grid.
+- ``via()`` left 65 nm of met3 around via3 (via3.5), and a stack from met2 to met4 left a met3 pad under the met3 area rule (m3.6). ``via()`` encloses via3 by 90 nm, and ``via_to_met4()`` widens the pad to 500 nm for the stacks that reach a MIM top plate (lolim, cmfb, rfin).
+
+Shorts in the CMFB drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- LVS found one PMOS missing and x merged with y. The mirror's diode drain nearest the axis sat 80 nm from the pair's y drain, and its drop to the x track ran through the y via. The two diode drains nearest the axis now reach their track through the gate bar only.
+- pex refused the cell with vdd and vctl shorted, because vctl left at the right edge on met2 across the met2 line joining the two n-tap rails. vctl now leaves at the top on its met3 riser.
+- LVS split the timer node tm in two, because its met2 track ended at the 2 pF strap. The track now runs from the resistor end to the tm riser.
+
+Latch-up reach (load, lolim)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's LU.3 flagged p-diffusion more than 15 um from an n-tap: the lower ends of the load's 15 um fingers with only a rail above them, and the ends of the limiter header's single row of 20 um fingers. Taps beside the load's dummy resistors, and n-taps up both ends of the header row, now cover them. Run: ``--only drc`` on each block.
+
+A typed resistor length fails LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planned bias fault was a resistor drawn at a typed length, which LVS was expected to pass. With rs drawn at 28.5 um, LVS fails ("xrs is res_high_po W=2.82 L=25.8 in the schematic and W=2.82 L=28.5 in the layout"), because signoff holds resistor sizes to 1 %. It also holds a bent resistor to 1 % unless the schematic carries ``b``: a U-shaped rs with 13 um legs extracted at 29.82 um and failed. The slip that LVS passes is a body split in series through a shared middle head, since LVS sums series lengths, while the extra head moves the value. That split is the planted fault ``bias_rs_split``, caught by the bias_current row at ss_n40C_1v62 (202.92 uA against 207.7 uA, ``signoff sim signoff/bias.toml biasop`` on the patched copy).
+
+Run time of per-finger extractions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts each finger as a device of its own. With the bias drawn (312 devices against 34), the chain at tt_027C_1v80 took 8 min 27 s against 2 min 50 s for the same netlist with its parallel fingers merged, for 13.0147 and 13.0148 dB (``signoff sim`` of the chain at tt_027C_1v80 on two scratch configurations with the bias drawn, one taking Magic's netlist and one the merged netlist). With the limiter's header drawn as 250 fingers of 4 um, the chain at ff_085C_1v62_rclow took 456 s against 187 s on the schematic limiter, and ``signoff run signoff/lolim.toml`` 1341 s. Two fixes were taken:
+
+- ``make extracted`` writes each periphery block's extraction with its parallel fingers merged (``python3 -m diomix.netlist``), and ``signoff/diomix.toml`` simulates these netlists through its ``extracted`` keys. signoff matches them against the schematics and finds all of Magic's capacitance in them. The blocks' own configurations sign off Magic's netlists as they are.
+- The header is 50 fingers of 20 um (w=1000 nf=50), which moves no figure on the schematic (72.67 against 72.72 ps of slowest edge at ss_085C_1v62, ``signoff sim signoff/lolim.toml lolim --schematic``), and ``signoff run signoff/lolim.toml`` fell to 524 s.
+
+Model bench on the drawn load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench stopped with "the load's res_high_po resistors make no noise", because Magic renames the two halves of Rdiff and the drawn dummy resistors, shorted on both heads, make none. The bench now takes every res_high_po body in the load and asks for at least two that make noise. Run: ``signoff sim`` of the model at tt_027C_1v80 on a scratch configuration with the load drawn.
+
+Wiring goals out of reach (load, rfin)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ``load.wiring_fF`` reads 130.9 fF against the goal of 100 fF (173 fF on the first drawing, before Rdiff was packed under the sources and the dummy resistors were narrowed). 61 fF of it is the n-well to the substrate, under the PMOS sources and Rdiff, whose bodies sit on vdd, and the IF pins carry 24.9 fF each against their 0.3 pF budget. The well and the contact fringe of the twenty 15 um fingers put the floor of this schematic near 110 fF. The goal stands in ``signoff/pending``.
+- ``rfin.wiring_fF`` reads 1203 fF against 120 fF. Magic extracts, beside each MIM device, the met4-to-met3 overlap of its own plates (502 fF for each 77 um MIM, about 0.085 fF/um2), and each bottom plate carries 88 fF to the substrate on the pin side. The straps and plate edges give 23 fF, and sp and sn carry 11.7 fF each. The goal stands in ``signoff/pending``.
+- The same plate overlap is simulated on every MIM of the extracted blocks, about 4 % more capacitance than the device. It moves the rfin coupling from 12.0 to 12.5 pF and the CMFB compensation by the same share.
+
+Faults on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With cmfb and load extracted in ``signoff/diomix.toml``, a patch on their schematics alone no longer changes what is simulated. The three patches now make the same slip in the layout script as in the schematic, so that LVS still matches, and their build is ``make layout extracted``. On the drawn CMFB the swapped sense latches the IF common mode near the supply, not near 0 V: the chain at tt_027C_1v80 reads -26.26 dB with the common mode 900 mV above vcm (``signoff sim`` of the chain on a patched copy with cmfb and load drawn).
