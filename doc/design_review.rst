@@ -66,7 +66,7 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - With the DDA's sense swapped, the operating point latches at four corners and the cmfb bench gives no figure, so cmfb_phase_margin errors instead of failing. At ff_n40C_1v98 the loop settles on its balanced point and the bench read 238.7 deg, which meets 45 deg.
      - Blocks the planted-fault check
      - The fault is judged on conversion_gain_typical, where the swapped loop gives -25.75 dB at tt (IF common mode at 0 V). The cmfb bench wraps the loop phase at the crossing into (-360, 0] deg before taking the margin.
-     - The fault entry cmfb_polarity in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml``. The cmfb bench at every corner: 68.8, 72.9, 76.6, 75.8, 59.2 and 74.7 deg at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (extracted core), and -121.3 deg at ff_n40C_1v98 with the fault applied (schematic).
+     - The fault entry cmfb_polarity in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml``. The cmfb bench at every corner: 68.8, 72.9, 76.6, 75.8, 59.2 and 74.7 deg at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (extracted core), and -121.3 deg at ff_n40C_1v98 with the fault applied (schematic). With the CMFB drawn the patch makes the same slip in the layout script, and the IF common mode latches near the supply instead: -26.00 dB at tt_027C_1v80 (every block extracted).
    * - R9
      - Each half of Rdiff keeps about 84 ohm in its heads, so Rdiff typed at half its length gives 7.30 dB at tt, only 0.7 dB under the limit, and a later gain increase lets the slip pass.
      - The model-moving fault can go uncaught
@@ -111,12 +111,12 @@ The signed-off release was read as netlists, layout and waveforms and rerun (R11
      - The drawn blocks' own locked rows keep wide margins against the blocks' wiring, and iref_pct is a ratio to the block's own operating point, so most wrong drawings that LVS accepts would pass.
      - Checks that cannot fail
      - Each drawn block's configuration also carries project rows that its drawing can move.
-     - Not built yet. The rows come with the drawn blocks and their configurations (signoff/bias.toml, lolim.toml, cmfb.toml, load.toml and rfin.toml), which are listed as not built in ``signoff/pending``. The limiter's rows already stand on its schematic in ``signoff/diomix.toml`` (R15).
+     - The per-block rows in ``signoff run`` of each block's configuration, with that block extracted. ``signoff/bias.toml``: bias_current (the block's whole supply current, which follows the reference one for one), bias_vblo and bias_vgcg within the schematic's span over the five corners widened by 3 %, and bias_cg_margin (CG Vds - Vdsat at the crossing) at least 0.05 V; they read 214.07 uA, 1.302 V, 1.075 V and 0.094 V at their worst. The planted fault bias_rs_split draws rs in two halves through a middle head, which LVS passes, and bias_current catches it at ss_n40C_1v62 (202.92 uA against 207.7 uA). ``signoff/lolim.toml``: the limiter rows of R15 on the drawn limiter. ``signoff/cmfb.toml``: cmfb_cm_error, at most 20 mV over 20 mismatch samples at tt (13.49 mV at worst). ``signoff/load.toml`` and ``signoff/rfin.toml``: the wiring goals, unmet at 130.9 fF (against 100 fF) and 1203.3 fF (against 120 fF) and listed in ``signoff/pending`` with their reasons. The premise that a bent resistor passes LVS within 2 w a bend does not hold here: signoff holds resistor sizes to 1 % unless the schematic gives ``b``, so a typed or bent length fails LVS and the slip that passes is a series split (design notes, a typed resistor length fails LVS).
    * - R15
      - The schematic limiter drew 2.36 mA against 2.5 mA with 77.5 ps edges against 80 ps at ss_085C_1v62, with no wire load on its nodes and no power-down header, and the chain gain cannot see either budget.
      - Two budgets missed silently
      - 5 fF on every limiter node, a shared 1000 um PMOS header on vddlo driven by pd, and a resize of the chain. The budgets are project rows on the lolim bench.
-     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml``. ``signoff run signoff/diomix.toml`` reads 76.3 ps at ss_085C_1v62, 79.7 ps at worst (ss_n40C_1v62), duty 50.00 to 50.01 %, 2.30 mA at tt and a gate peak of 1.70 V at worst. The first resize met every budget but lost up to 0.5 dB of chain gain, because the gates crossed 123 mV above mid-swing. The third stage's NMOS was halved to even the crossing (design notes, the limiter with wire estimates and a header).
+     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml`` and, on the drawn limiter with the other blocks as schematics, in ``signoff/lolim.toml``. On the drawn limiter ``signoff run signoff/lolim.toml`` reads 78.19 ps at ss_085C_1v62, 82.91 ps at worst (ss_n40C_1v62), duty 49.993 % at its farthest from 50 %, 2.33 mA at tt and a gate peak of 1.71 V, and ``signoff run signoff/diomix.toml`` with every block extracted reads 78.70 ps, 83.40 ps, 2.34 mA and 1.70 V. The drawn wiring is about 44 fF a side against the 30 fF of the estimates, and the edge at ss_085C_1v62 keeps 1.3 ps of margin. With the schematic's 5 fF estimates the figures were 76.3 ps at ss_085C_1v62, 79.7 ps at worst and 2.30 mA at tt. The first resize met every budget but lost up to 0.5 dB of chain gain, because the gates crossed 123 mV above mid-swing. The third stage's NMOS was halved to even the crossing (design notes, the limiter with wire estimates and a header).
    * - R16
      - At ss_085C_1v62_rclow the worst of 20 mismatch samples read 8.62 dB. The review put the cause in the switch and CG replicas, with 8.7 and 5.8 mV of threshold offset at one sigma.
      - The mismatch aim at risk
