@@ -2302,6 +2302,20 @@ Drawn periphery
 
 The five periphery blocks are drawn by ``layout/bias.py``, ``lolim.py``, ``cmfb.py``, ``load.py`` and ``rfin.py``, which share their drawing helpers with ``core.py`` through ``layout/draw.py``. Each is signed off alone in ``signoff/NAME.toml`` on Magic's extraction, with every other block as a schematic. Block areas, wiring capacitance and the sign-off figures are in the datasheet. The notes below are the failures met while drawing them, each with the run that shows it. Unless another command is named, the run is ``signoff run signoff/NAME.toml --only drc,lvs,pex -j 2`` on the block named.
 
+Areas, wiring and the figures that moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's lvs and pex figures in the clean-clone run of ``.ci/run``: bias 10908.5 um2 and 1510.2 fF, lolim 5193.7 um2 and 659.1 fF, cmfb 15104.2 um2 and 924.8 fF, load 559.6 um2 and 130.9 fF, rfin 14127.6 um2 and 1203.3 fF, with the core at 1058.3 um2 and 179.8 fF, 46951.9 um2 in all. The MIMs' own plate overlap is 174.6, 224.2, 652.7 and 1003.8 fF of the bias, lolim, cmfb and rfin figures. Figures that moved, extracted against schematic:
+
+- Whole circuit, every block extracted (``signoff run signoff/diomix.toml``) against the core alone extracted in the release before: chain gain 13.01 / 13.41 / 12.52 / 10.74 / 12.52 / 10.10 dB against 13.01 / 13.40 / 12.51 / 10.66 / 12.53 / 9.95 dB at tt_027C_1v80 / ss_n40C_1v62 / ss_085C_1v62 / ss_085C_1v62_rclow / ff_n40C_1v98 / ff_085C_1v62_rclow; worst S11 -12.47 against -11.03 dB; worst IF flatness 1.06 against 1.08 dB; worst CMFB margin 61.0 against 59.1 deg; supply power 10.08 against 10.00 mW; worst wake-up 0.75 against 0.69 us; worst pd current 4.28 against 4.40 uA; slowest limiter edge 78.70 against 76.3 ps at ss_085C_1v62 and 83.40 against 79.7 ps at ss_n40C_1v62; limiter current 2.34 against 2.30 mA; model IIP3 1.48 against 1.54 dBm at tt and -3.12 against -3.21 dBm at worst; NF_DSB 10.72 against 10.89 dB at worst; gate swing 0.400 to 0.503 against 0.389 to 0.489 Vpp.
+- bias (``signoff run signoff/bias.toml`` against ``signoff sim ... biasop --schematic``): the operating-point figures agree within 0.1 uA, 0.3 mV and 0.3 mV of CG margin at every corner, for example 396.84 against 396.91 uA at ss_085C_1v62_rclow.
+- lolim (``signoff run signoff/lolim.toml`` against ``--schematic`` with no wire estimates): slowest edge 78.20 against 72.67 ps at ss_085C_1v62 and 82.92 against 78.06 ps at ss_n40C_1v62, current 2.333 against 2.123 mA at tt, gate swing about 5 % larger. The drawn signal nets carry about 44 fF a side, plate terms apart, against the 30 fF of the removed estimates.
+- cmfb (``signoff run signoff/cmfb.toml`` against ``--schematic``): phase margin within 0.2 deg at every corner (59.47 against 59.27 deg at ff_n40C_1v98); worst common-mode error over 20 samples 13.49 against 10.72 mV, where the extraction draws a mismatch for each finger. The timer resistor in eight 55 um segments extracts at 445.5 kohm against 438.7 kohm at tt.
+- load (``signoff run signoff/load.toml`` against ``--schematic``): IF flatness within 0.004 dB at every corner (1.048 against 1.050 dB at ss_n40C_1v62).
+- rfin (``signoff run signoff/rfin.toml`` against ``--schematic`` with no bottom-plate estimate): S11 -12.53 against -12.67 dB at ff_n40C_1v98 and -12.94 against -13.75 dB at ss_085C_1v62.
+
+The block-alone comparisons are the helpers' runs in their own clones, before the merge. The whole-circuit figures are the clean-clone run.
+
 Row-end dummies counted by LVS (bias)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
