@@ -96,7 +96,8 @@ def two_tone_levels(wave, f_rf1, f_rf2, f_lo, t0, t1, tones=()):
     """IF levels of both fundamentals and both third-order products, in dB of 1 V peak.
 
     The low product (2 f_rf1 - f_rf2) lands beside the f_rf1 fundamental and
-    the high one beside f_rf2, on either sideband.
+    the high one beside f_rf2, on either sideband. f_lo = 0 stands for a quad
+    held at a frozen phase, where the tones and products stay at RF.
     """
     if f_rf1 == f_rf2:
         raise ValueError("the two RF tones coincide")
@@ -107,7 +108,7 @@ def two_tone_levels(wave, f_rf1, f_rf2, f_lo, t0, t1, tones=()):
     if min(f_if1, f_if2, f_im_low, f_im_high) == 0:
         raise ValueError("a tone or product lands at DC")
 
-    rf_side = [f_rf1, f_rf2, f_lo, 2 * f_rf1 - f_rf2, 2 * f_rf2 - f_rf1]
+    rf_side = [f_rf1, f_rf2, *([f_lo] if f_lo else []), 2 * f_rf1 - f_rf2, 2 * f_rf2 - f_rf1]
     if_side = [f_if1, f_if2, f_im_low, f_im_high, abs(f_if2 - f_if1), 2 * f_if1, 2 * f_if2, f_if1 + f_if2]
     freqs = distinct([*rf_side, *if_side, *tones])
     fit = fit_tones(wave.time, differential(wave, IF_PINS), freqs, t0, t1)

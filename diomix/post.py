@@ -6,8 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .mixer import GATE_PINS, conversion_gain_db, intercept_dbm, isolation_db, two_tone_levels, worst_of
-from .tones import window_mask, window_mean
+from .mixer import GATE_PINS, conversion_gain_db, intercept_dbm, isolation_db, ratio_db, two_tone_levels, worst_of
+from .quadrature import I_PINS, Q_PINS, image_rejection_db, quadrature
+from .tones import fit_tones, window_mask, window_mean
 from .wrdata import read_wrdata
 
 F_LO = 2.4e9
@@ -56,10 +57,54 @@ COREISO = Bench(
 )
 
 
+# QUADRATURE BENCHES
+# The LO pins carry twice the switching frequency. The IF benches leave its tone out of the
+# fit, as the single mixer's leave out the LO harmonics: whole periods keep it orthogonal.
+F_LO_IQ = 4.8e9
+IQ_CORE_XP = "v(xdut.xrf.xopen.xcore.xp)"
+IQ_CORE_XN = "v(xdut.xrf.xopen.xcore.xn)"
+IQ_IF = ("v(ifp_i)", "v(ifn_i)", "v(ifp_q)", "v(ifn_q)")
+
+IQ_CHAIN = Bench(
+    window=100e-9,
+    tones={"rf": 2.41e9, "lo": F_LO, "if": 10e6},
+    columns=(
+        "time", "v(rfp)", "v(rfn)", *IQ_IF, "v(vcm)", "i(vdd)", "i(vddlo)",
+        IQ_CORE_XP, IQ_CORE_XN, SOURCE_P, SOURCE_N,
+    ),
+)
+
+IQ_BALANCE = Bench(
+    window=20e-9,
+    tones={"rf": 2.45e9, "lo": F_LO, "if": 50e6},
+    columns=("time", "v(rfp)", "v(rfn)", *IQ_IF),
+)
+
+IQ_IFBW = Bench(
+    window=100e-9,
+    tones={"rf10": 2.41e9, "rf150": 2.55e9, "lo": F_LO, "if10": 10e6, "if150": 150e6},
+    columns=("time", "v(rfp)", "v(rfn)", *IQ_IF),
+)
+
+IQ_ISO = Bench(
+    window=20e-9,
+    tones={"lo": F_LO, "lo2": F_LO_IQ},
+    columns=("time", "v(lo2p)", "v(lo2n)", *IQ_IF),
+)
+
+
 # LONG RECORDS
 TWOTONE = Bench(
     window=500e-9,
     tones={"rf1": 2.41e9, "rf2": 2.412e9, "lo": F_LO},
+    columns=("time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"),
+    parameters=("pin_dbm",),
+)
+
+# Quad gates held at a frozen phase: the tones and their products stay at RF on the IF pins.
+TWOTONE_FROZEN = Bench(
+    window=500e-9,
+    tones={"rf1": 2.41e9, "rf2": 2.412e9, "lo": 0.0},
     columns=("time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"),
     parameters=("pin_dbm",),
 )
@@ -137,8 +182,93 @@ def coreiso_figures(wave, t0, t1, vdd):
     return {"iso_db": iso_db, "vcm_err_mv": common_mode_error_mv(wave, t0, t1)}
 
 
-def twotone_figures(wave, t0, t1, vdd, pin_dbm):
-    tones = TWOTONE.tones
+def channel_view(wave, pins):
+    """The wave with one channel's IF pins under the single mixer's names."""
+    plus, minus = pins
+    return wave.renamed({plus: "v(ifp)", minus: "v(ifn)"})
+
+
+def iq_chain_figures(wave, t0, t1, vdd):
+    if vdd is None:
+        raise ValueError("SIGNOFF_VDD is not set")
+    tones = IQ_CHAIN.tones
+    pair = quadrature(wave, tones["rf"], tones["lo"], t0, t1, tones.values())
+
+    def mean(values):
+        return window_mean(wave.time, values, t0, t1)
+
+    supply = mean(wave["i(vdd)"])
+    lo_path = mean(wave["i(vddlo)"])
+    inside = window_mask(wave.time, t0, t1)
+    headroom = worst_of({
+        "xp-sp": (wave[IQ_CORE_XP] - wave[SOURCE_P])[inside].min(),
+        "xn-sn": (wave[IQ_CORE_XN] - wave[SOURCE_N])[inside].min(),
+    }, "min")
+    if_low = worst_of({name: wave[name][inside].min() for name in IQ_IF}, "min")
+    common_mode = worst_of({
+        "i": common_mode_error_mv(channel_view(wave, I_PINS), t0, t1),
+        "q": common_mode_error_mv(channel_view(wave, Q_PINS), t0, t1),
+    }, "max")
+
+    return {
+        "cg_db": worst_of({"i": pair.gain_i_db, "q": pair.gain_q_db}, "min").value,
+        "cg_i_db": pair.gain_i_db,
+        "cg_q_db": pair.gain_q_db,
+        "gain_error_db": pair.gain_error_db,
+        "phase_error_deg": pair.phase_error_deg,
+        "image_rejection_db": image_rejection_db(pair.gain_error_db, pair.phase_error_deg),
+        "power_mw": -(supply + lo_path) * vdd * 1e3,
+        "supply_ma": -supply * 1e3,
+        "lo_path_ma": -lo_path * 1e3,
+        "vcm_err_mv": common_mode.value,
+        "xp_sp_min_v": headroom.value,
+        "if_min_v": if_low.value,
+    }
+
+
+def iq_balance_figures(wave, t0, t1, vdd):
+    tones = IQ_BALANCE.tones
+    pair = quadrature(wave, tones["rf"], tones["lo"], t0, t1, tones.values())
+    return {
+        "cg_i_db": pair.gain_i_db,
+        "cg_q_db": pair.gain_q_db,
+        "gain_error_db": pair.gain_error_db,
+        "phase_error_deg": pair.phase_error_deg,
+        "image_rejection_db": image_rejection_db(pair.gain_error_db, pair.phase_error_deg),
+    }
+
+
+def iq_ifbw_figures(wave, t0, t1, vdd):
+    tones = IQ_IFBW.tones
+    figures = {}
+    for channel, pins in (("i", I_PINS), ("q", Q_PINS)):
+        view = channel_view(wave, pins)
+        g10 = conversion_gain_db(view, tones["rf10"], tones["lo"], t0, t1, tones.values())
+        g150 = conversion_gain_db(view, tones["rf150"], tones["lo"], t0, t1, tones.values())
+        figures[f"g10_{channel}_db"] = g10
+        figures[f"g150_{channel}_db"] = g150
+        figures[f"flatness_{channel}_db"] = abs(g150 - g10)
+    figures["flatness_db"] = worst_of(
+        {"i": figures["flatness_i_db"], "q": figures["flatness_q_db"]}, "max").value
+    return figures
+
+
+def iq_iso_figures(wave, t0, t1, vdd):
+    """The LO pins' 4.8 GHz against the larger of 2.4 and 4.8 GHz on either IF pair."""
+    tones = IQ_ISO.tones
+    freqs = list(tones.values())
+    lo = fit_tones(wave.time, wave["v(lo2p)"] - wave["v(lo2n)"], freqs, t0, t1).at(tones["lo2"])
+    figures = {}
+    for channel, (plus, minus) in (("i", I_PINS), ("q", Q_PINS)):
+        leak = fit_tones(wave.time, wave[plus] - wave[minus], freqs, t0, t1)
+        for name in ("lo", "lo2"):
+            figures[f"iso_{channel}_{name}_db"] = ratio_db(abs(lo), abs(leak.at(tones[name])), "LO-to-IF isolation")
+    figures["iso_db"] = worst_of(figures, "min").value
+    return figures
+
+
+def twotone_figures(wave, t0, t1, vdd, pin_dbm, setup=TWOTONE):
+    tones = setup.tones
     levels = two_tone_levels(wave, tones["rf1"], tones["rf2"], tones["lo"], t0, t1)
     low = intercept_dbm(pin_dbm, levels.fund_low_db, levels.im3_low_db)
     high = intercept_dbm(pin_dbm, levels.fund_high_db, levels.im3_high_db)
@@ -151,6 +281,10 @@ def twotone_figures(wave, t0, t1, vdd, pin_dbm):
         "iip3_high_dbm": high,
         "iip3_dbm": worst_of({"low": low, "high": high}, "min").value,
     }
+
+
+def twotone_frozen_figures(wave, t0, t1, vdd, pin_dbm):
+    return twotone_figures(wave, t0, t1, vdd, pin_dbm, setup=TWOTONE_FROZEN)
 
 
 def gain_if_figures(wave, t0, t1, vdd, fif):
@@ -169,8 +303,13 @@ BENCHES = {
     "iso": (ISO, iso_figures),
     "coreiso": (COREISO, coreiso_figures),
     "twotone": (TWOTONE, twotone_figures),
+    "twotone_frozen": (TWOTONE_FROZEN, twotone_frozen_figures),
     "gain_if": (GAIN_IF, gain_if_figures),
     "gain_lo": (GAIN_LO, gain_lo_figures),
+    "iq_chain": (IQ_CHAIN, iq_chain_figures),
+    "iq_balance": (IQ_BALANCE, iq_balance_figures),
+    "iq_ifbw": (IQ_IFBW, iq_ifbw_figures),
+    "iq_iso": (IQ_ISO, iq_iso_figures),
 }
 
 

@@ -122,11 +122,11 @@ def title(kind, out_dir, config, bench, corners, extracted):
 
 
 # RECORDS
-def twotone_record(out_dir, config):
-    runs = bench_runs(out_dir, "twotone", "pin_dbm")
+def twotone_record(out_dir, config, bench="twotone"):
+    runs = bench_runs(out_dir, bench, "pin_dbm")
     runs.sort(key=lambda run: (corner_order(run["corner"]), run["parameters"]["pin_dbm"]))
     corners = corners_of(runs)
-    name = title("twotone", out_dir, config, "twotone", corners, extracted_of(runs))
+    name = title(bench, out_dir, config, bench, corners, extracted_of(runs))
     levels = ["fund_low_dbv", "fund_high_dbv", "im3_low_dbv", "im3_high_dbv", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"]
     rows = [
         [run["corner"], number(run["parameters"]["pin_dbm"], 2), *(number(run["figures"][key], 3) for key in levels)]
@@ -158,14 +158,14 @@ def twotone_record(out_dir, config):
             number(high_slope, 3), number(low_in, 3), number(high_in, 3), number(worst.value, 3), number(oip3, 3),
         ])
         printed.append(
-            f"{corner}: fundamental slope {fund_slope:.3f}, IM3 slope {low_slope:.3f} (8 MHz) and "
-            f"{high_slope:.3f} (14 MHz), IIP3 {low_in:.2f} and {high_in:.2f} dBm, lower {worst.value:.2f} dBm"
+            f"{corner}: fundamental slope {fund_slope:.3f}, IM3 slope {low_slope:.3f} (low product) and "
+            f"{high_slope:.3f} (high product), IIP3 {low_in:.2f} and {high_in:.2f} dBm, lower {worst.value:.2f} dBm"
         )
     fits = table(name, [
         "corner", "pin_min_dbm", "pin_max_dbm", "fund_slope", "im3_low_slope", "im3_high_slope",
         "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm", "oip3_dbv",
     ], fit_rows)
-    return {"twotone.csv": per_run, "twotone_fit.csv": fits}, printed
+    return {f"{bench}.csv": per_run, f"{bench}_fit.csv": fits}, printed
 
 
 def gain_record(kind, parameter, column, scale, out_dir, config):
@@ -287,6 +287,7 @@ def s11_record(out_dir, config):
 
 RECORDS = {
     "twotone": twotone_record,
+    "twotone_frozen": lambda out_dir, config: twotone_record(out_dir, config, "twotone_frozen"),
     "gain_if": lambda out_dir, config: gain_record("gain_if", "fif", "if_mhz", 1e-6, out_dir, config),
     "gain_lo": lambda out_dir, config: gain_record("gain_lo", "lo_diff", "lo_diff_v", 1.0, out_dir, config),
     "isolation": isolation_record,

@@ -35,6 +35,13 @@ class Waveform:
     def time(self):
         return self.data[:, 0]
 
+    def renamed(self, names):
+        """The same columns with some of them under other names."""
+        new = [names.get(name, name) for name in self.names]
+        if len(set(new)) != len(new):
+            raise WaveformError(f"{self.path}: renaming gives two columns of one name")
+        return Waveform(self.path, new, self.data)
+
 
 def read_wrdata(path, columns=(), min_rows=3, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.

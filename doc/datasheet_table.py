@@ -66,8 +66,10 @@ class Run:
         self.name = self.report["name"]
         if self.name != name:
             sys.exit(f"error: {folder} holds a run of {self.name}, not of {name}")
-        self.config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-        self.limits = tomllib.loads((ROOT / self.config["include"]).read_text())
+        self.limits = {}
+        self.config = {}
+        for path, table in read_config(ROOT / "signoff" / f"{name}.toml"):
+            merge(self.limits if path.name.endswith(".limits.toml") else self.config, table)
 
         self.extracted = []
         self.schematic = []
@@ -100,6 +102,25 @@ class Run:
                 for name in re.findall(r"^\.include\s+cells/(\w+)\.spice", deck, re.MULTILINE):
                     schematic.update(BLOCKS if name == TOP_CELL else [name])
         return blocks_text(self.extracted, schematic - set(self.extracted))
+
+
+def read_config(path):
+    """A configuration and the files that it includes, each as (path, table), includes first."""
+    table = tomllib.loads(path.read_text())
+    include = table.pop("include", [])
+    found = []
+    for name in [include] if isinstance(include, str) else include:
+        found += read_config(ROOT / name)
+    return found + [(path, table)]
+
+
+def merge(into, table):
+    """Included files add up: arrays of tables are joined, other keys taken as they are."""
+    for key, value in table.items():
+        if isinstance(value, list) and value and isinstance(value[0], dict):
+            into.setdefault(key, []).extend(value)
+        else:
+            into.setdefault(key, value)
 
 
 def blocks_text(extracted, schematic):
