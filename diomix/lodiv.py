@@ -46,16 +46,25 @@ def skew_ps(i_edges, q_edges, period):
 
 def measure(wave, start, stop):
     time = wave.time
-    if time[0] > start or time[-1] < stop:
+    if time[0] >= start or time[-1] <= stop:
         raise WaveformError(f"{wave.path}: runs {time[0]:.4g} s to {time[-1]:.4g} s, not over the window")
     inside = (time >= start) & (time <= stop)
     t = time[inside]
     period = 1 / F_OUT
 
-    i_diff = wave["v(ip)"][inside] - wave["v(in)"][inside]
-    q_diff = wave["v(qp)"][inside] - wave["v(qn)"][inside]
-    i_rise, i_fall = crossings(t, i_diff, 0, 1), crossings(t, i_diff, 0, -1)
-    q_rise, q_fall = crossings(t, q_diff, 0, 1), crossings(t, q_diff, 0, -1)
+    # Edges are kept on [start, stop), so a window of whole periods holds exactly one rise a
+    # period whatever the divider's phase; the samples either side of the window find the
+    # crossings at its ends.
+    first = max(np.searchsorted(time, start) - 1, 0)
+    last = np.searchsorted(time, stop, side="right") + 1
+    span = time[first:last]
+
+    def edges(name_p, name_n, direction):
+        found = crossings(span, wave[name_p][first:last] - wave[name_n][first:last], 0, direction)
+        return found[(found >= start) & (found < stop)]
+
+    i_rise, i_fall = edges("v(ip)", "v(in)", 1), edges("v(ip)", "v(in)", -1)
+    q_rise, q_fall = edges("v(qp)", "v(qn)", 1), edges("v(qp)", "v(qn)", -1)
 
     result = {}
     result["periods_i"] = float(i_rise.size)

@@ -31,7 +31,7 @@ xdut vddlo 0 pd pdb vbn lo2p lo2n ip in qp qn lodiv
 
 .control
 save v(ip) v(in) v(qp) v(qn) i(vddlo) v(xdut.mp) v(xdut.mn)
-tran 1p 200n 148n 2p
+tran 1p 201n 148n 2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
