@@ -1,0 +1,18 @@
+.subckt bias_iq vdd vss pd pdb vbs vgcg vblo vblq vbn
+
+xbias vdd vss pd pdb vbs vgcg vblo vbn bias
+
+* QUAD-GATE LEVEL FOR 25 % GATES
+* A second switch replica, fed from a copy of the vbn current, sits a quarter of the gate
+* swing under vblo, so the IQ gates cross where the single quad's do.
+xmqn qd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 19 uA copy of vbn
+xmqd qd qd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xmqm vblq qd vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+xmswq vblq vblq xq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq xq vss vss sky130_fd_pr__res_high_po w=1.41 l=34
+xclq vblq vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* POWER-DOWN PULLS
+xpdqd qd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdlq vblq pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges xclq
+.ends bias_iq
