@@ -15,7 +15,9 @@ xm2 xn vgcg sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.165 nf=16 ad=11.6 as=11.6 pd
 * SWITCHES, ONE PHASE A PAIR
 * The single quad's 40 um switch: at a commutation two adjacent switches share one side's
 * current exactly as the single quad's pair does at its crossing, so Vgs at half current and
-* the CG margin that it leaves carry over.
+* the CG margin that it leaves carry over. The four sources on xp do not argue for less width.
+* At 32 um the chain lost 0.12 dB and the CG margin at ss_085C_1v62_rclow fell from 97 to 77 mV,
+* and 48 um lost 0.07 dB.
 xm0p ifp_i g0 xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xm0n ifn_i g0 xn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xm90p ifp_q g90 xp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64

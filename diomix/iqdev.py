@@ -12,6 +12,7 @@ from .tones import fit_tones, window_mask, window_mean
 from .wrdata import Waveform, read_wrdata
 
 F_LO = 2.4e9
+PERIOD = 1 / F_LO
 WINDOW = 100e-9
 TONES = {"rf10": 2.41e9, "rf150": 2.55e9, "lo": F_LO, "if10": 10e6, "if150": 150e6}
 
@@ -36,7 +37,10 @@ def channel(wave, pins):
 
 
 def gate_overlap_ps(wave, t0, t1):
-    """Least time by which g0 falls through vblo after g90 rises through it, over the window."""
+    """Least time by which g0 falls through vblo after g90 rises through it, over the window.
+
+    A gap between the two phases reads negative.
+    """
     level = window_mean(wave.time, wave["v(vblo)"], t0, t1)
     inside = window_mask(wave.time, t0, t1)
     time = wave.time[inside]
@@ -44,8 +48,14 @@ def gate_overlap_ps(wave, t0, t1):
     falls = crossings(time, wave["v(g0)"][inside], level, -1)
     if rises.size < 2 or falls.size < 2:
         raise ValueError("the gates do not cross vblo in the window")
-    overlaps = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
-    return min(overlaps) * 1e12
+
+    # Each rise pairs with the nearest fall, which comes before it when the phases leave a gap.
+    nearest = falls[np.abs(falls[None, :] - rises[:, None]).argmin(axis=1)]
+    overlaps = nearest - rises
+    paired = np.abs(overlaps) < PERIOD / 8
+    if not np.any(paired):
+        raise ValueError("no fall of g0 lies near a rise of g90")
+    return float(overlaps[paired].min()) * 1e12
 
 
 def chain_gates_figures(wave, t0, t1, vdd):
@@ -71,6 +81,9 @@ def chain_gates_figures(wave, t0, t1, vdd):
     common_i = mean((wave[IF_I[0]] + wave[IF_I[1]]) / 2) - vcm
     common_q = mean((wave[IF_Q[0]] + wave[IF_Q[1]]) / 2) - vcm
     if_min = min(wave[pin][inside].min() for pin in IF_I + IF_Q)
+
+    # The common mode carries the 4.8 GHz ripple of two current pulses a period.
+    ripple = max(np.ptp(((wave[plus] + wave[minus]) / 2)[inside]) for plus, minus in (IF_I, IF_Q))
     xp_sp = min((wave[CORE_XP] - wave[SOURCE_P])[inside].min(), (wave[CORE_XN] - wave[SOURCE_N])[inside].min())
     supply = -mean(wave["i(vdd)"])
 
@@ -88,6 +101,7 @@ def chain_gates_figures(wave, t0, t1, vdd):
         "vcm_err_i_mv": common_i * 1e3,
         "vcm_err_q_mv": common_q * 1e3,
         "if_min_v": if_min,
+        "if_ripple_mv": ripple * 1e3,
         "xp_sp_min_v": xp_sp,
         "gate_overlap_ps": gate_overlap_ps(wave, t0, t1),
     }
