@@ -116,6 +116,26 @@ def intercept_amplitude(a1, a3):
     return math.sqrt(4 / 3 * abs(a1 / a3))
 
 
+def commutated_cubic(drive, levels, a1, a3):
+    """LO fundamentals c1 and c3 of the linear and cubic terms over one period.
+
+    drive is the half-difference of the gates at equal phase steps; a1 and a3
+    are the terms of DC sweeps at the gate offsets levels (positive, rising).
+    Both terms are odd in the offset and pass through zero at the crossing.
+    """
+    levels = np.concatenate(([0.0], np.asarray(levels, dtype=float)))
+    if (np.diff(levels) <= 0).any():
+        raise ValueError("the gate offsets must rise from zero")
+    drive = np.asarray(drive, dtype=float)
+    size = np.abs(drive)
+    sign = np.sign(drive)
+    terms = []
+    for values in (a1, a3):
+        values = np.concatenate(([0.0], np.asarray(values, dtype=float)))
+        terms.append(harmonic(sign * np.interp(size, levels, values), -1))
+    return terms[0], terms[1]
+
+
 def available_dbm(amplitude, r_source=SOURCE_OHMS):
     """Available power of a source of peak EMF amplitude behind r_source, in dBm."""
     return db10(amplitude ** 2 / (8 * r_source) / 1e-3)

@@ -22,6 +22,9 @@ V_LO = 0.6                  # peak differential at lop-lon, as in the chain benc
 PHASES = 128
 HARMONICS = (1, 3, 5, 7)
 SWEEP_V = 0.2               # differential EMF each way, where a 7th-order fit has settled
+# Gate offsets of the sweeps across the commutation, as shares of the gate half-swing. The
+# differential current is odd in the offset, so the crossing itself (0) needs no run.
+COMMUTATION_LEVELS = (0.04, 0.08, 0.12, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0)
 SWEEP_STEP = 0.0025
 IF_SWEEP_A = 0.3e-3         # differential current each way; the quad and load stay linear to about 0.6 mA
 
@@ -589,6 +592,41 @@ wrdata sweep.txt iout vin
     return wave["v-sweep"], wave["iout"], wave["vin"]
 
 
+def commutation_sweeps(run_dir, header, netlist, half, v_if):
+    """The DC sweep of dc_sweep repeated with the gates at each of COMMUTATION_LEVELS of half.
+
+    One deck holds every sweep, so that the kit is read once.
+    """
+    body = SWEEP.format(v_if=v_if, half=half, minus_half=-half) + """
+* FLOATING DIFFERENTIAL SOURCE, 100 OHM
+vdrive srcp srcn 0
+rsp srcp sp 50
+rsn srcn sn 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+"""
+    for k, share in enumerate(COMMUTATION_LEVELS):
+        body += f"""alter vhigh dc = {share * half:.6g}
+alter vlow dc = {-share * half:.6g}
+dc vdrive {-SWEEP_V:g} {SWEEP_V:g} {SWEEP_STEP:g}
+let iout = i(vifn) - i(vifp)
+wrdata commute_{k}.txt iout
+"""
+    body += ".endc\n.end\n"
+    run_deck(run_dir, "commute", deck("model: core input DC sweeps across the commutation", body, header, netlist))
+    sweeps = []
+    for k in range(len(COMMUTATION_LEVELS)):
+        try:
+            wave = read_wrdata(Path(run_dir) / f"commute_{k}.txt", columns=("iout",), min_rows=50, scale="v-sweep")
+        except WaveformError as error:
+            raise SimulationError(str(error)) from None
+        sweeps.append((wave["v-sweep"], wave["iout"]))
+    return sweeps
+
+
 def if_sweep(run_dir, header, netlist, half, i_tail, span):
     """Differential IF voltage against a differential current drawn at the quad's sources.
 
@@ -719,7 +757,16 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
 
     cg_intercept = model.intercept_amplitude(a1, a3)
     if_intercept = model.intercept_amplitude(b1, b3)
-    iip3 = at_rf(model.cascade_intercept(cg_intercept, to_if, if_intercept))
+    iip3_frozen = at_rf(model.cascade_intercept(cg_intercept, to_if, if_intercept))
+
+    # The CG and sinks are driven nearest triode while two switches share a side's current, so
+    # the cubic term is taken at each gate state across the commutation and weighted by the
+    # time that the LO spends there, as the linear term is.
+    states = [model.sweep_cubic(v, i) for v, i in commutation_sweeps(run_dir, header, netlist, half, op["v(ifp)"])]
+    levels = half * np.array(COMMUTATION_LEVELS)
+    c1, c3 = model.commutated_cubic((high - low) / 2, levels, *zip(*states))
+    cg_intercept_lo = model.intercept_amplitude(abs(c1), abs(c3))
+    iip3 = at_rf(model.cascade_intercept(cg_intercept_lo, to_if, if_intercept))
 
     # LO FEEDTHROUGH
     sink_sigma = model.current_mismatch(devices["sink_vt_sigma"], devices["sink_gm"] / i_tail)
@@ -758,7 +805,9 @@ def evaluate(run_dir, header, netlist, vdd, celsius):
         "tail_ma": i_tail * 1e3,
         "gamma_switch": gamma,
         "switch_id_ratio": devices["switch_id"] / (i_tail / 2),
-        "iip3_cg_dbm": at_rf(cg_intercept),
+        "iip3_frozen_dbm": iip3_frozen,
+        "iip3_cg_dbm": at_rf(cg_intercept_lo),
+        "iip3_cg_frozen_dbm": at_rf(cg_intercept),
         "iip3_if_dbm": at_rf(if_intercept / to_if),
         "if_transresistance_ohm": abs(b1),
         "cg_cubic_sign": math.copysign(1, a3 / a1),
