@@ -13,16 +13,18 @@ xdc2 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * (lead) sits at the top of the stack and the one that ends it (trail) at the bottom, so
 * every input drives one lead and one trail position and all four are loaded alike.
 * The trail PMOS and the driver NMOS end a pulse about 5 ps after the next one starts at
-* tt (1 ps at ss_085C_1v62), so adjacent phases overlap at vblo and never leave a gap.
+* tt (3 ps at ss_085C_1v62), so adjacent phases overlap at vblo and never leave a gap.
+* The bottom NMOS is twice the top one because the stack sets how much the rise slows at
+* ss_085C_1v62 against tt; with both at 12 um the overlap there came to 1 ps.
 * The lead PMOS only holds the NAND output high while the lead input is low, so it is
 * small; at the trail PMOS's size it fights the stack on every rise, and the overlap at
 * ss_085C_1v62 then falls 1 to 2 ps further below tt's.
 
 * SLICE 0
-xna0 n0 ip s0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xnb0 s0 qn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xna0 n0 ip s0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xnb0 s0 qn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa0 n0 ip vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb0 n0 qn vsw vddlo sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xpb0 n0 qn vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
 xdn0 e0 n0 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
 xdp0 e0 n0 vsw vddlo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
 * output coupling over shunt, switch gates and wire (about 105 fF) sets the swing near a quarter
@@ -37,10 +39,10 @@ cw_n0 n0 vss 3f
 cw_e0 e0 vss 5f
 
 * SLICE 90
-xna90 n90 qp s90 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xnb90 s90 ip vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xna90 n90 qp s90 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xnb90 s90 ip vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa90 n90 qp vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb90 n90 ip vsw vddlo sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xpb90 n90 ip vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
 xdn90 e90 n90 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
 xdp90 e90 n90 vsw vddlo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
 xco90 g90 e90 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
@@ -50,10 +52,10 @@ cw_n90 n90 vss 3f
 cw_e90 e90 vss 5f
 
 * SLICE 180
-xna180 n180 in s180 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xnb180 s180 qp vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xna180 n180 in s180 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xnb180 s180 qp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa180 n180 in vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb180 n180 qp vsw vddlo sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xpb180 n180 qp vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
 xdn180 e180 n180 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
 xdp180 e180 n180 vsw vddlo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
 xco180 g180 e180 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
@@ -63,10 +65,10 @@ cw_n180 n180 vss 3f
 cw_e180 e180 vss 5f
 
 * SLICE 270
-xna270 n270 qn s270 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xnb270 s270 in vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xna270 n270 qn s270 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xnb270 s270 in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa270 n270 qn vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb270 n270 in vsw vddlo sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+xpb270 n270 in vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
 xdn270 e270 n270 vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
 xdp270 e270 n270 vsw vddlo sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
 xco270 g270 e270 sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
