@@ -13,7 +13,7 @@ from .wrdata import WaveformError, read_wrdata
 F_LO = 2.4e9
 PERIOD = 1 / F_LO
 PHASES = ("g0", "g90", "g180", "g270")
-COLUMNS = ("time",) + tuple(f"v({phase})" for phase in PHASES) + ("v(vblo)", "i(vddlo)")
+COLUMNS = ("time",) + tuple(f"v({phase})" for phase in PHASES) + ("v(vblo)", "v(vblq)", "i(vddlo)")
 
 # The window is ten whole periods that end one period before the run does, so
 # that the last pulse in it can still fall. The gate bias needs about 20 ns to
@@ -123,6 +123,9 @@ def figures(wave):
     result["swing_max_vpp"] = max(swings)
     result["vsw_quarter_v"] = float(np.mean(swings)) / 4
     result["vcross_v"] = float(np.mean(levels))
+    vblq = window_mean(time, wave["v(vblq)"], t0, t1)
+    result["vblq_v"] = vblq
+    result["vblq_error_mv"] = abs(vblq - (vblo - result["vsw_quarter_v"])) * 1e3
 
     # PEAK AND CURRENT
     result["gate_max_v"] = max(float(gate.max()) for gate in gates.values())

@@ -9,6 +9,7 @@ SWING = 0.45
 RAMP = 40e-12            # 0-100 %, so 32 ps from 10 to 90 %
 END = 25e-9
 CURRENT = -2.5e-3
+VBLQ = LOW + SWING / 2 - SWING / 4 + 7e-3
 
 
 def pulse_train(time, rise_shift, fall_shift, start):
@@ -30,8 +31,9 @@ def write_run(path, rise_shift, fall_shift, extra=None, end=END):
         shift = fall_shift + (extra or {}).get(phase, 0.0)
         columns.append(pulse_train(time, rise_shift, shift, number * PERIOD / 4 + 1e-9))
     columns.append(np.full_like(time, LOW + SWING / 2))
+    columns.append(np.full_like(time, VBLQ))
     columns.append(np.full_like(time, CURRENT))
-    header = "time " + " ".join(f"v({phase})" for phase in PHASES) + " v(vblo) i(vddlo)"
+    header = "time " + " ".join(f"v({phase})" for phase in PHASES) + " v(vblo) v(vblq) i(vddlo)"
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)) + "\n")
     return path
 
@@ -55,6 +57,9 @@ def test_overlap_and_widths(tmp_path):
     assert result["vcross_v"] == pytest.approx(LOW + SWING / 2 + SWING * 2.125e-12 / RAMP, abs=1e-5)
     assert result["gate_max_v"] == pytest.approx(LOW + SWING, abs=1e-6)
     assert result["current_ma"] == pytest.approx(2.5, abs=1e-9)
+    # vblq 7 mV above vblo - V_sw/4
+    assert result["vblq_v"] == pytest.approx(VBLQ, abs=1e-9)
+    assert result["vblq_error_mv"] == pytest.approx(7.0, abs=1e-6)
 
 
 def test_gap_reads_negative(tmp_path):
@@ -82,5 +87,5 @@ def test_prints_every_figure(tmp_path, capsys):
     assert main([], {"SIGNOFF_DIR": str(tmp_path)}) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     for name in ("width_pct", "width_balance_ps", "overlap_ps", "edge_ps", "swing_min_vpp", "swing_max_vpp",
-                 "gate_max_v", "current_ma", "vsw_quarter_v", "vcross_v", "vblo_v"):
+                 "gate_max_v", "current_ma", "vsw_quarter_v", "vcross_v", "vblo_v", "vblq_error_mv"):
         assert name in names

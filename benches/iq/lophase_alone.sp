@@ -1,4 +1,4 @@
-diomix_iq phase gates alone: pulse widths, overlap, edges, swing and current
+diomix_iq phase gates alone on ideal quadrature inputs: pulse widths, overlap, edges, swing and current
 .include cells/lophase.spice
 
 .param per = {1 / 2.4e9}
@@ -46,12 +46,12 @@ cw_g270 g270 0 15f
 .control
 * 60 periods: the gate bias settles in the first 20 ns, and the whole run is written so that
 * the gate peak covers the first pulses too
-save v(g0) v(g90) v(g180) v(g270) v(vblo) i(vddlo)
+save v(g0) v(g90) v(g180) v(g270) v(vblo) v(vblq) i(vddlo)
 tran 1p 25n 0 2p
 linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lophase.txt v(g0) v(g90) v(g180) v(g270) v(vblo) i(vddlo)
+wrdata lophase.txt v(g0) v(g90) v(g180) v(g270) v(vblo) v(vblq) i(vddlo)
 .endc
 .end
