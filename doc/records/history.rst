@@ -304,7 +304,7 @@ Core isolation samples
 Drawn core
 ----------
 
-``signoff run signoff/core.toml`` on the drawn core with the CG at 0.165 um gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match of the eight devices and nine ports, 1058.3 um2 (31.0 by 34.1 um with the ring) and 179.8 fF of wiring capacitance. The coupling figures were read from the layout as first drawn, with the CG at 0.15 um, when the area and the wiring capacitance were 1057.8 um2 and 180.2 fF. The extracted coupling from each quad gate to each IF bus is 0.90 to 0.93 fF. The largest asymmetries are gln to xp, 1.27 fF against 0.87 fF to xn, because the xp bus runs nearer the gln wire, and sp to vss, 20.6 fF against 19.4 fF for sn. With the first ifn bus 0.6 um farther from the quad centre than ifp, glp coupled 0.933 fF to ifp against 0.907 fF to ifn.
+Every finger of the drawn core is 5 um wide, as in the schematic. ``signoff run signoff/core.toml`` on the drawn core with the CG at 0.165 um gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match of the eight devices and nine ports, 1058.3 um2 (31.0 by 34.1 um with the ring) and 179.8 fF of wiring capacitance. The coupling figures were read from the layout as first drawn, with the CG at 0.15 um, when the area and the wiring capacitance were 1057.8 um2 and 180.2 fF. The extracted coupling from each quad gate to each IF bus is 0.90 to 0.93 fF. The largest asymmetries are gln to xp, 1.27 fF against 0.87 fF to xn, because the xp bus runs nearer the gln wire, and sp to vss, 20.6 fF against 19.4 fF for sn. With the first ifn bus 0.6 um farther from the quad centre than ifp, glp coupled 0.933 fF to ifp against 0.907 fF to ifn.
 
 The extracted core against the schematic, chain bench (``signoff sim signoff/diomix.toml chain``, with and without ``--schematic``), CG at L = 0.15 um and Rdiff at 490 ohm a half, every other block a schematic:
 
@@ -757,7 +757,7 @@ A development deck (``build/dev``, schematic, through ``signoff sim --schematic`
      - 9.1
      - 8.3
 
-With the finger-size factors the kit gives 20.4 mV for xmswr (1/0.15 um) and 10.2 mV for xmcgr (2/0.165 um), against the 8.7 and 5.8 mV of the design review (R16). Shares at ss_085C_1v62_rclow (magnitude, one sigma of one device):
+With the finger-size factors the kit gives 20.4 mV for xmswr (1/0.15 um) and 10.2 mV for xmcgr (2/0.165 um), against the 8.7 and 5.8 mV of the design review (R16). At ss_085C_1v62_rclow xmswr still moved the margin by 4.4 mV only, because the vblo mirror (xmpl) sits in triode there. Shares at ss_085C_1v62_rclow (magnitude, one sigma of one device):
 
 .. list-table::
    :header-rows: 1
@@ -1048,7 +1048,7 @@ Mismatch record with the 8/2 um pair
      - 14.69
      - 9.00 / 9.80
 
-100 sampled operating points at ss_085C_1v62_rclow (development deck, seeds 1 to 100) spread the vdd pin current by 2.55 % with the extracted core and by 2.15 % with the schematic core, and vgcg by 12.6 against 10.6 mV. The run-apart sums and the schematic samples put the tt spread at 3.0 and 2.6 %. Over the 40 sampled operating points at ss_085C_1v62_rclow the least CG Vds - Vdsat at the crossing was -9.7 mV before (one sample with the CG in triode) and 47 mV after, with a sigma of 8.3 mV against 23.0 mV, while chain.xp_sp_min_v is 0.27 V nominal there.
+100 sampled operating points at ss_085C_1v62_rclow (development deck, seeds 1 to 100) spread the vdd pin current by 2.55 % with the extracted core and by 2.15 % with the schematic core, and vgcg by 12.6 against 10.6 mV. The worst IF common-mode error rose from 9.8 to 14.8 mV and still meets its 20 mV row. The run-apart sums and the schematic samples put the tt spread at 3.0 and 2.6 %. Over the 40 sampled operating points at ss_085C_1v62_rclow the least CG Vds - Vdsat at the crossing was -9.7 mV before (one sample with the CG in triode) and 47 mV after, with a sigma of 8.3 mV against 23.0 mV, while chain.xp_sp_min_v is 0.27 V nominal there.
 
 The nominal chain at the six corners, ``signoff sim signoff/diomix.toml chain --corner NAME`` (core extracted, other blocks schematic):
 
@@ -1091,7 +1091,7 @@ The nominal chain at the six corners, ``signoff sim signoff/diomix.toml chain --
      - 11.05
      - 0.313
 
-The limiter (``lolim``), CMFB (``cmfb``, least margin 59.2 deg at ff_n40C_1v98) and start-up benches were run at the six corners and meet their rows. The power-down devices and the wake-up of vp with its larger gate load were not run on this bias.
+The gain moves by 0.19 dB or less except at ff_085C_1v62_rclow, and the supply power at tt_027C_1v80 stays far inside 24 mW. The limiter (``lolim``), CMFB (``cmfb``, least margin 59.2 deg at ff_n40C_1v98) and start-up benches were run at the six corners and meet their rows. The power-down devices and the wake-up of vp with its larger gate load were not run on this bias.
 
 Reference pair trials
 ---------------------
@@ -1127,7 +1127,7 @@ Operating points (``benches/opcheck.sp`` through ``signoff sim --schematic``, sc
      - 1.858
      - 1.812
 
-The current spreads 0.70 to 1.36 times its value at tt_027C_1v80 with the 16/1 um pair, against 0.64 to 1.53 with the 8/2 um pair, and the chain at ss_n40C_1v62 reads 13.28 dB against 12.84 dB. A 32/0.5 um pair gave 1.57 to 1.58 mA at tt for rs from 44 to 57 um. The 16/1 um unit has a kit threshold sigma of 0.87 mV (0.86 mV for the 8/2 um unit), runs 76 mV above threshold at tt_027C_1v80, and an offset of xmna moves the core current by 1.6 to 2.2 %/mV (one xmnb unit by a quarter of that) at tt_027C_1v80, ss_n40C_1v62 and both rclow corners (development deck, schematic). 40 sampled operating points of the kept design (schematic, seeds 1 to 40) spread the sink current by 2.46 % at tt_027C_1v80 and 2.01 % at ss_085C_1v62_rclow, against 2.63 and 2.14 % with the 8/2 um pair, and the least CG margin at the crossing at ss_085C_1v62_rclow is 73.8 mV against 47.1 mV (sigma 6.8 against 8.3 mV). The start-up device carries under 0.01 nA at every corner.
+The current spreads 0.70 to 1.36 times its value at tt_027C_1v80 with the 16/1 um pair, against 0.64 to 1.53 with the 8/2 um pair, and the chain at ss_n40C_1v62 reads 13.28 dB against 12.84 dB. A 32/0.5 um pair gave 1.57 to 1.58 mA at tt for rs from 44 to 57 um. The pair keeps its 16 um2 a unit, and the unit has a kit threshold sigma of 0.87 mV (0.86 mV for the 8/2 um unit), runs 76 mV above threshold at tt_027C_1v80, and an offset of xmna moves the core current by 1.6 to 2.2 %/mV (one xmnb unit by a quarter of that) at tt_027C_1v80, ss_n40C_1v62 and both rclow corners (development deck, schematic). 40 sampled operating points of the kept design (schematic, seeds 1 to 40) spread the sink current by 2.46 % at tt_027C_1v80 and 2.01 % at ss_085C_1v62_rclow, against 2.63 and 2.14 % with the 8/2 um pair, and the least CG margin at the crossing at ss_085C_1v62_rclow is 73.8 mV against 47.1 mV (sigma 6.8 against 8.3 mV). The start-up device carries under 0.01 nA at every corner.
 
 The replicas retuned for gain, chain at three corners after each step (``signoff sim signoff/diomix.toml chain --corner NAME``, core extracted, other blocks schematic):
 
@@ -1316,7 +1316,7 @@ Mismatch record of the kept design, ``signoff sim benches/mismatch.toml chain --
      - 14.14
      - 11.92 / 14.84
 
-At tt_027C_1v80 the stretch row on the vdd pin reads 3.05 % against its 3 %. The worst sample at ss_085C_1v62_rclow gains 0.65 dB, and the gain spreads half as much there. The limiter (``lolim``), CMFB (``cmfb``, least phase margin 59.1 deg at ff_n40C_1v98) and start-up (``startup``, iref_pct 99.999 to 100.002 % with both ramps) benches were run at the six corners on the kept bias, and the start-up and CMFB rows are met. The limiter reads a duty of 49.999 to 50.119 %, a gate swing of 0.395 to 0.493 Vpp and its slowest rise, 86.8 ps, at ss_n40C_1v62. The model, the other benches and the power-down devices were not run on this bias.
+At tt_027C_1v80 the stretch row on the vdd pin reads 3.05 % against its 3 %. The worst sample at ss_085C_1v62_rclow gains 0.65 dB, and the gain spreads half as much there. The limiter (``lolim``), CMFB (``cmfb``, least phase margin 59.1 deg at ff_n40C_1v98) and start-up (``startup``, iref_pct 99.999 to 100.002 % with both ramps) benches were run at the six corners on the kept bias, and the start-up and CMFB rows are met. The limiter reads a duty of 49.999 to 50.119 %, a gate swing of 0.395 to 0.493 Vpp and its slowest rise, 86.8 ps, at ss_n40C_1v62, within 0.6 ps and 11 mV of Limiter with the wire estimates and the header. The model, the other benches and the power-down devices were not run on this bias.
 
 The model's terms
 -----------------
@@ -1448,6 +1448,8 @@ The IF-side deck builds the quad from the core's schematic lines, which at DC st
      - -2.09
      - -3.98
      - 1.89
+
+The IF side lowers the model by 0.39 dB at tt_027C_1v80 and by 0.03 dB at ss_n40C_1v62, where its intercept is 22 dB above the CG's, and the model still reads 1.9 to 2.5 dB above the transistors there.
 
 The same command at the six corners, two corners at a time:
 
@@ -1785,7 +1787,7 @@ The IF pins are not held. With the benches' 10 kohm loads they fall to vss.
 Wake-up precharge
 -----------------
 
-The precharge of the power-down release, with the figures of the development wake deck (which also writes vctl, vpre and pre) on the extracted core, other blocks schematic. When pd falls, the reference starts in 22 to 36 ns, and vctl must come down from vdd to its operating level (0.23 to 0.57 V over the corners) through the 12.8 pF of xcc, while the DDA's output unit carries about 2.5 uA at most. For a fixed time after pd falls, xprc joins vctl to vpre, the gate and drain of xpru, one load PMOS finger (w = 15 um, l = 0.5 um) as a diode fed by xprs, eight units of the DDA tail device on vbn (about 160 uA at tt). The timer is a 400 kohm res_high_po (xrt) into a 2 pF MIM (xct), and pre stays high for 0.35 to 0.64 us after pd falls. vctl reaches vpre within 5 mV after 0.15 to 0.33 us. The units of xprs are copies of xmnn (w = 4 um, l = 1 um), and they must follow it if xmnn is resized. The phase margin is unchanged to within 0.01 deg at every corner.
+The precharge of the power-down release, with the figures of the development wake deck (which also writes vctl, vpre and pre) on the extracted core, other blocks schematic. When pd falls, the reference starts in 22 to 36 ns, and vctl must come down from vdd to its operating level (0.23 to 0.57 V over the corners) through the 12.8 pF of xcc, while the DDA's output unit carries about 2.5 uA at most. For a fixed time after pd falls, xprc joins vctl to vpre, the gate and drain of xpru, one load PMOS finger (w = 15 um, l = 0.5 um) as a diode fed by xprs, eight units of the DDA tail device on vbn (about 160 uA at tt), which sets vpre close to the level at which a load side carries the core current and the 90 uA of its 10 kohm load. The timer is a 400 kohm res_high_po (xrt) into a 2 pF MIM (xct), and pre stays high for 0.35 to 0.64 us after pd falls. vctl reaches vpre within 5 mV after 0.15 to 0.33 us. The units of xprs are copies of xmnn (w = 4 um, l = 1 um), and they must follow it if xmnn is resized. The phase margin is unchanged to within 0.01 deg at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -2074,7 +2076,7 @@ The limiter part of ``make mismatch`` at tt_027C_1v80 was stopped after 12 of it
 Two-tone test of the merged design
 ----------------------------------
 
-``make record-twotone`` on the merged power-down release (core extracted, other blocks schematic, tones of -35, -30 and -25 dBm) gives -1.18 dBm at tt_027C_1v80 and -2.91 dBm at ss_n40C_1v62, against -1.18 and -3.98 dBm before. The cascaded model of the same release reads 1.54 and -1.33 dBm, 2.72 and 1.58 dB optimistic, and the IF side moves the cascade by 0.04 to 0.26 dB there. The model's worst corner is ff_085C_1v62_rclow at -3.21 dBm, 4.8 dB inside the -8 dBm limit.
+``make record-twotone`` on the merged power-down release (core extracted, other blocks schematic, tones of -35, -30 and -25 dBm) gives -1.18 dBm at tt_027C_1v80 and -2.91 dBm at ss_n40C_1v62, against -1.18 and -3.98 dBm before. The cascaded model of the same release reads 1.54 and -1.33 dBm, 2.72 and 1.58 dB optimistic, and the IF side, 12 to 20 dB above the CG there, moves the cascade by 0.04 to 0.26 dB. The model's worst corner is ff_085C_1v62_rclow at -3.21 dBm, 4.8 dB inside the -8 dBm limit.
 
 Drawn periphery's areas and the figures that moved
 --------------------------------------------------
