@@ -1,2339 +1,261 @@
 Design notes
 ============
 
-We keep here each design failure met while building the circuit, with its cause and the fix, then the drawn core, the changes to the planned interface and the operating-point, crossing and mismatch records. Every figure names the run that made it and says whether the core was a schematic (junction areas and estimated wire loads) or extracted from its layout (capacitance only). The other blocks are schematics in every run.
+We keep here each design failure met while building diomix, with its cause, the fix and the run that shows it. Every figure names its run and whether the block in question was a schematic or extracted from its layout (capacitance only). The measured tables and run logs behind the notes are in the design records, which each note names by section.
+
+Bias
+----
 
 Bias reference stuck near zero current at ss_n40C_1v62
--------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first cut of the constant-gm reference settled at 2 uA instead of 13 uA at ss_n40C_1v62 (operating point of the core and bias alone, a development deck in ``build/dev``). Two faults added up:
+The first constant-gm reference settled at 2 uA instead of 13 uA at ss_n40C_1v62 (operating point of the core and bias alone, a development deck in ``build/dev``, schematic). Two faults added up:
 
 - The PMOS mirror devices were 4/1 um. At ss and -40 C a pfet_01v8 of that size needs 1.45 V of gate drive for 20 uA, which leaves the K = 4 device in triode at a 1.62 V supply.
-- The start-up device sat between vp and vn. Once on, it joined the PMOS diode and the NMOS diode into one stack across the supply, which is a stable state with both in weak inversion.
+- The start-up device sat between vp and vn. Once on, it joined the PMOS and NMOS diodes into one stack across the supply, a stable state with both in weak inversion.
 
-The PMOS devices are now 20/0.5 um (1.19 V at the same corner), and the start-up device pulls vp to vss, so it can only turn the PMOS side on. The reference now starts at all five corners in the operating point, and the start-up bench starts it from both supply ramps (iref_pct 99.9997 to 100.002 %, ``signoff sim signoff/diomix.toml startup`` at each corner).
+The PMOS devices became 20/0.5 um (1.19 V at the same corner), and the start-up device now pulls vp to vss, so it can only turn the PMOS side on. The reference starts at all five corners from both supply ramps (iref_pct 99.9997 to 100.002 %, ``signoff sim signoff/diomix.toml startup`` at each corner).
 
 Start-up bench gave no figure
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first start-up deck took its reference level from the operating point and divided by it after the transient. The vector stayed in the operating-point plot, so the ratio was undefined and the row had no value at any corner. The level is now carried across in a control variable.
+The first start-up deck divided by a reference level taken from the operating point after the transient. The vector stayed in the operating-point plot, so the ratio was undefined and the row had no value at any corner. The level is now carried across in a control variable.
 
-Limiter third stage and the kit's model bins
---------------------------------------------
+Core current spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first cut gave the limiter's third stage five fingers (7.5 um NMOS) because runs with four fingers (6 um) stopped at ss_085C_1v62 with "u0 at current temperature is not positive" in ``nshort_model.16``. That cause does not hold. The stopped runs came from development decks run with plain ngspice, without the kit's init (``set ngbehavior=hsa``). Plain ngspice bins sky130 MOS by total width, so a 6 um device lands in the 5 to 7 um bin, whose mobility is negative at ss and 85 C. With the kit's init the bin follows the finger width (1.5 um), and the four-finger stage runs at every corner.
+In the mismatch record of the release with the drawn core the worst of 20 samples at ss_085C_1v62_rclow read 8.62 dB (``make mismatch``, extracted core), and the gain fell as the supply power rose, because mismatch in bias moved the core current by about 6 % (one sigma in a sampled operating point, schematic). Reference devices at 4/1 um instead of 2/0.5 um left that spread at 5.7 % against 6.1 %, so the reference pair alone was not the cause.
 
-We reran the four-finger stage (6 um NMOS, 16 um PMOS) with ``signoff sim signoff/diomix.toml lolim --corner NAME`` at the five corners. It gives 77.5 ps rising and 72.0 ps falling edges at ss_085C_1v62 with a 49.99 % duty cycle, against 76.5 and 70.9 ps with five fingers, and draws 2.35 mA at tt instead of 2.45 mA. The third stage is now back to four fingers, which leaves 6 % of the 2.5 mA limiter budget instead of 2 %. Every development deck now runs through ``signoff sim``, which writes the kit's init into the run folder.
-
-LO limiter gave no gate swing at ss_n40C_1v62
----------------------------------------------
-
-After the last two limiter stages were enlarged for faster edges, the gate swing at ss_n40C_1v62 fell to zero (``build/dev`` probe of every limiter node, schematic). Two causes:
-
-- The first stage (1/2 um) drove a second stage five times its size. At ss and -40 C its trip point leaves about 0.1 V of overdrive, and its gain at 2.4 GHz fell below one into that load (0.6 Vpp in, 0.44 Vpp out).
-- The weak cross-coupled pair sat on the second-stage outputs, which were still small-signal. It held its state against the second stage, and cp stayed between 1.10 and 1.55 V.
-
-The first two stages are now equal (3/8 um), the later stages taper by 2.5 and 1.7, every inverter is built of 1.5 um NMOS and 4 um PMOS fingers so that the trip points track, and the cross-coupled pair sits on the third-stage outputs, which swing rail to rail.
-
-LO edges too slow at ss_085C_1v62
----------------------------------
-
-The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 (limit 80 ps). The retapered chain above brought this to 81 ps, with the rise slower than the fall, so the output stage PMOS was made 3.4 times the NMOS instead of 2.7. Results of ``signoff sim signoff/diomix.toml lolim`` at each corner, schematic, with the four-finger third stage of the note above:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gate swing (Vpp)
-     - Gate max (V)
-     - Rise / fall (ps)
-     - Duty (%)
-     - Limiter (mA)
-   * - tt_027C_1v80
-     - 0.478
-     - 1.64
-     - 54.6 / 47.0
-     - 50.00
-     - 2.35
-   * - ss_n40C_1v62
-     - 0.451
-     - 1.53
-     - 86.9 / 63.4
-     - 50.11
-     - 1.83
-   * - ss_085C_1v62
-     - 0.447
-     - 1.66
-     - 77.5 / 72.0
-     - 49.99
-     - 2.15
-   * - ss_085C_1v62_rclow
-     - 0.409
-     - 1.70
-     - 68.7 / 62.4
-     - 50.00
-     - 2.00
-   * - ff_n40C_1v98
-     - 0.504
-     - 1.57
-     - 38.8 / 31.6
-     - 50.00
-     - 2.56
-
-The 80 ps edge applies at ss_085C_1v62 and the 2.5 mA at tt. The limiter has 6 % of current margin at tt. The rising edge is 87 ps at ss_n40C_1v62, which no limit covers, and the chain still converts there (11.0 dB with the earlier five-finger stage). The gate swing follows the supply through the fixed capacitive divider, so it spans 0.41 to 0.51 Vpp over the corners.
-
-Limiter with wire estimates and a power-down header
----------------------------------------------------
-
-The limiter schematic now carries 5 fF to vss on every node (ap, an, bp, bn, cp, cn, dp, dn, ep, en, glp, gln and the switched rail vsw) as an estimate of its wiring until it is drawn, and it is switched off by pd. One PMOS header (xhd, 1000 um in 250 fingers, gate on pd) feeds vsw from vddlo for both sides, so the two sides share its drop and cannot be skewed by it. Two 32 by 32 um MIMs hold vsw through the edge currents. The n wells of the inverters stay on vddlo. With pd high the header is off, so no stage can draw crowbar current, and nothing is forced against the res_high_po feedback. pdb is not used in the limiter.
-
-The resize against the old limiter:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - Before
-     - Now
-     - Reason
-   * - xcip, xcin
-     - 10 by 10 um
-     - 14 by 14 um
-     - more of the LO reaches the first gate, which ss_n40C_1v62 needs
-   * - First and second stages
-     - 3/8 um each, in 1.5 and 4 um fingers
-     - 8/11.2 um each, in 4 and 5.6 um fingers
-     - gain at ss_n40C_1v62 with the wire estimates (see below)
-   * - Third stage
-     - 6/16 um in 1.5 and 4 um fingers
-     - 4/11.2 um in 4 and 5.6 um fingers
-     - the fingers of the first two stages, and a single n finger that sets the gate crossing (see the chain gain below)
-   * - Cross-coupled pair
-     - 1.5/4 um
-     - unchanged
-     - a longer channel (0.3 um) drew 23 uA more at tt and slowed the fall at ss_085C_1v62
-   * - Output stage
-     - 10.5/36 um
-     - 9/32 um
-     - the smaller divider load below
-   * - xco, xsh
-     - 7 by 7 um, 10 by 10 um
-     - 5.9 by 5.9 um, 7 by 7 um
-     - 0.2 mA less at tt (2.58 mA with the old MIMs, lolim bench at tt), with 0.486 instead of 0.463 Vpp of swing there
-
-The smaller shunt lets the gate swing move more with the MIM corner, as the table below shows at the two low-capacitance corners.
-
-Results of ``signoff sim signoff/diomix.toml lolim --corner NAME`` at each corner, run as one call over the six corners with ``-j 2`` (limiter schematic, extracted core). The edge is the slowest of the rising and falling 10-90 % edges of glp and gln over ten LO periods, and the duty cycle is taken over the same ten periods. The old figures are from the lolim deck as it was (one edge of glp, one period) on the old limiter, from the earlier section on the slow edges. The crossing and the lead are explained under the chain gain below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Rise / fall glp (ps)
-     - Rise / fall gln (ps)
-     - Edge now, old (ps)
-     - Duty (%)
-     - Swing (Vpp)
-     - Gate max (V)
-     - Crossing (mV), lead (ps)
-     - Limiter now, old (mA)
-   * - tt_027C_1v80
-     - 54.6 / 45.4
-     - 54.8 / 45.4
-     - 54.8, 54.6
-     - 50.01
-     - 0.478
-     - 1.67
-     - +31, 6.3
-     - 2.30, 2.35
-   * - ss_n40C_1v62
-     - 79.7 / 57.9
-     - 79.7 / 57.8
-     - 79.7, 86.9
-     - 50.01
-     - 0.475
-     - 1.55
-     - -22, -6.3
-     - 1.74, 1.83
-   * - ss_085C_1v62
-     - 76.3 / 68.9
-     - 76.3 / 68.9
-     - 76.3, 77.5
-     - 50.01
-     - 0.458
-     - 1.70
-     - +23, 6.9
-     - 2.04, 2.15
-   * - ss_085C_1v62_rclow
-     - 67.6 / 60.5
-     - 67.6 / 60.5
-     - 67.6, 68.7
-     - 50.01
-     - 0.398
-     - 1.71
-     - +20, 6.2
-     - 1.93, 2.00
-   * - ff_n40C_1v98
-     - 39.3 / 31.2
-     - 39.4 / 31.2
-     - 39.4, 38.8
-     - 50.00
-     - 0.493
-     - 1.57
-     - +57, 8.2
-     - 2.63, 2.56
-   * - ff_085C_1v62_rclow
-     - 54.6 / 46.7
-     - 54.7 / 46.7
-     - 54.7, not run
-     - 50.00
-     - 0.391
-     - 1.65
-     - +22, 5.5
-     - 2.13, not run
-
-Every lolim row of ``signoff/diomix.toml`` is met: 76.3 ps at ss_085C_1v62 against 80 ps, 79.7 ps at worst (ss_n40C_1v62) against 100 ps, 50.00 to 50.01 % against 48 to 52 %, 2.30 mA at tt against 2.5 mA, and 1.71 V against 1.98 V. No run fell back to a transient operating point. The gate swing is 0.391 Vpp at ff_085C_1v62_rclow and 0.398 Vpp at ss_085C_1v62_rclow, under the 0.4 Vpp of the block budget, which no row holds. The edge at ss_085C_1v62 has 3.7 ps of margin left, against 10.7 ps before the third stage was changed.
-
-The chain with the new limiter, ``signoff sim signoff/diomix.toml chain --corner NAME`` run as one call over the six corners with ``-j 2`` (extracted core). The old limiter's gain is the figure before the limiter changed, and the first resize is the limiter with two n fingers in the third stage (see the chain gain below):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gain, old limiter (dB)
-     - Gain, first resize (dB)
-     - Gain now (dB)
-     - Least xp - sp now (V)
-     - Limiter in the chain (mA)
-     - Power (mW)
-   * - tt_027C_1v80
-     - 12.96
-     - 12.77
-     - 13.00
-     - 0.307
-     - 2.30
-     - 9.75
-   * - ss_n40C_1v62
-     - 12.75
-     - 12.84
-     - 12.86
-     - 0.215
-     - 1.74
-     - 6.05
-   * - ss_085C_1v62
-     - 12.33
-     - 12.11
-     - 12.45
-     - 0.302
-     - 2.04
-     - 7.97
-   * - ss_085C_1v62_rclow
-     - 10.32
-     - 9.82
-     - 10.39
-     - 0.266
-     - 1.93
-     - 10.28
-   * - ff_n40C_1v98
-     - 12.51
-     - 12.28
-     - 12.52
-     - 0.315
-     - 2.64
-     - 11.62
-   * - ff_085C_1v62_rclow
-     - 9.87
-     - 9.50
-     - 9.87
-     - 0.299
-     - 2.13
-     - 10.13
-
-The gain is now at least the old limiter's at every corner. The margins are small at ff_085C_1v62_rclow (9.874 dB against 9.87 dB, within the rounding of the old figure) and ff_n40C_1v98 (12.524 dB against 12.51 dB), and the least xp - sp at ss_n40C_1v62 fell from 0.253 V with the first resize to 0.215 V, because the gates now cross lower there.
-
-Power-down
-~~~~~~~~~~
-
-A development deck drives pd high with the LO running and is otherwise the lolim bench. At tt_027C_1v80 the limiter draws 0.037 uA from vddlo (0.037 uA again with the kept third stage), averaged over the last ten LO periods of a 40 ns transient, and vsw floats at 0.69 V or less. The log has no transient fallback of the operating point. The bias block still holds vblo at 1.40 V in this run, because its own power-down is not in yet, so glp and gln sit at vblo rather than at vss. The rest of the circuit draws 3.1 mA from vdd in the same run.
-
-At ff_085C_1v62_rclow the same deck gives 4.8 uA from vddlo (4.5 uA with the kept third stage), almost all of it the leakage of the 1000 um header, which is a quarter of the 20 uA that the power-down budget allows the whole circuit at every corner. Only these two corners were run.
-
-Mismatch
-~~~~~~~~
-
-``signoff sim benches/mismatch.toml lolim --corner tt_027C_1v80 --samples 20 -j 2`` (limiter schematic, extracted core) gives a duty cycle of 49.89 to 50.30 % over the 20 samples, with a standard deviation of 0.110 %, and every sample meets its row. The first resize, with two n fingers in the third stage, gave 49.88 to 50.21 % and 0.087 %. The mismatch record below gives 49.73 to 50.37 % and 0.178 % for the old limiter, which the deck then measured over one period instead of ten. The mismatch record at ss_085C_1v62_rclow was not rerun.
-
-Limiter stopped at ss_n40C_1v62 with the wire estimates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With 5 fF on every node and the old sizes, the limiter stopped switching at ss_n40C_1v62 (a development deck of the lolim bench with each stage on its own supply, no header). The edge measure found no second edge, and the gate swing was a few tens of mV. The same deck with 0.1 fF in place of each 5 fF switched normally (87.8 and 63.6 ps).
-
-The cause is the first stages' bias. A lone 3/8 um inverter self-biased at its trip point carries 3.6 uA at ss_n40C_1v62, against 91 uA at tt, because the thresholds there (0.82 V n, 0.91 V p) add up to more than the 1.62 V supply. Both devices sit in weak inversion, and the first two stages amplify the 2.4 GHz LO by about 1.0 to 1.1 each once 5 fF is added to their output nodes (bp swung 0.59 Vpp for 0.57 Vpp at ap behind the 1000 um header). Doubling the first two stages in the old fingers was not enough on its own (below).
-
-The operating point of the same inverter in other finger widths (a development deck run with ``--schematic`` at ss_n40C_1v62 and tt_027C_1v80) showed that wider fingers do better in weak inversion. Two 4/5.6 um fingers have a lower n threshold (0.79 V), 20 % more gm for their capacitance at ss_n40C_1v62, and 1.71 mS of gm there for each mA drawn at tt, against 1.63 mS for two 1.5/4 um fingers. The first three stages now use two 4/5.6 um fingers each, the input MIMs are larger, and the limiter switches in every period at ss_n40C_1v62.
-
-Skipped periods that the lolim deck did not see
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The lolim deck measured one rising and one falling edge of glp and one period of the duty cycle. During the resize, a limiter with four 1.5/4 um fingers in each of the first two stages, behind the 1000 um header, printed 82.7 and 92.1 ps edges at ss_n40C_1v62, while the gate swing in some of the last twenty periods was 42 mV (development deck, waveforms written out and read per period). In the waveforms of such runs the two sides took turns at switching, with a period of about 4 ns, near the time constant of the input bias network.
-
-The deck now follows every edge of both gates through ten periods, each search starting where the previous edge ended, and sums the duty cycle over the same ten periods. A rise that comes more than 1.5 periods after the previous one sets the edge to 1 s and the duty cycle to 0 %, so the edge and duty rows fail, and a search that runs out of the window voids the run. The present limiter with the old first two stages (3/8 um in 1.5/4 um fingers) gives no figure at ss_n40C_1v62 in the new deck for that reason.
-
-Header drop at ss_n40C_1v62
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The same four-finger limiter switched in every period with a near-ideal header (8000 um, 1.1 mV drop) and skipped periods with the 1000 um header (6.8 mV drop) at ss_n40C_1v62 (development deck). In weak inversion the trip current follows the supply exponentially, so a few mV of drop took the last of the gain margin. The wider fingers above fix this as well. A near variant of the present limiter (output stage 7.5/28 um, xco 5.8 by 5.8 um) still switched in every period there with a header of 480 um.
-
-Edges slowed by the header drop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the old sizes and the wire estimates, the rising edge at ss_085C_1v62 was 77.9 ps on an ideal supply and 86.1, 82.1 and 79.5 ps behind headers of 200, 600 and 1600 um (45, 15 and 6 mV of drop, development deck). About six times the decoupling at 600 um (two 50 by 50 um MIMs instead of two 20 by 20 um) gained 1.3 ps only, so the DC drop sets the loss, at 4 to 6 % of edge time for each 1 % of average drop. The header is 1000 um (about 9 mV at ss_085C_1v62 in the development decks), and the output stage and divider were sized to leave 10.7 ps of the 80 ps there. The single n finger in the third stage, which the chain gain needs, takes 7 ps of that.
-
-Limiter current over budget with the wire estimates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The wire estimates alone raised the old limiter from 2.36 to 2.47 mA at tt (development deck, no header), and the wider first stages needed for ss_n40C_1v62 would have taken it to about 2.9 mA. Of that, 1.8 mA was the third and output stages, which charge the output stage gates and the divider. The divider now has a smaller shunt and coupling capacitor, and the output stage is smaller, which left 2.38 mA. The third stage has since lost one n finger, and the limiter draws 2.30 mA.
-
-Chain gain lower at the low-capacitance corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The chain gain fell by 0.50 dB at ss_085C_1v62_rclow and 0.37 dB at ff_085C_1v62_rclow with the first resize of the limiter (two 4 um n fingers in the third stage), and by 0.19 to 0.23 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. It rose by 0.09 dB at ss_n40C_1v62. The old limiter gives 10.32 dB at ss_085C_1v62_rclow in the same chain deck today (rerun on the previous commit), so the drop comes from the limiter. The smaller divider is not the cause. The new limiter with the old 7 by 7 um and 10 by 10 um MIMs reads 9.53 dB there.
-
-The gate waveforms at ss_085C_1v62_rclow differ in their timing. With the new limiter each gate rises earlier against the other gate's fall, so glp and gln cross near 1.55 to 1.60 V, above the 1.50 V of vblo, where the old ones crossed near vblo. The plateaus sit about 20 mV lower for nearly the same mean (waveforms of the lolim deck written out for both limiters). Three single chain runs at ss_085C_1v62_rclow, each on a copy of the first resize with one change, point at the output stage:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Chain gain (dB)
-     - Edge at ss_085C_1v62 (ps)
-   * - none
-     - 9.82
-     - 69.3
-   * - header of 8000 um
-     - 9.87
-     - not run
-   * - output PMOS 24 um (p over n 2.7)
-     - 10.12
-     - 82.5
-   * - output stage 7.5/28 um (p over n 3.7)
-     - 9.77
-     - 76.4
-
-The gain follows the output stage's p over n ratio, and the header plays no part. The ratio that recovers gain slows the rising edge past 80 ps at ss_085C_1v62, so the output stage was kept and the timing of the gates was measured instead.
-
-The lolim deck now prints two figures that no row holds. The crossing (cross_mv) is the gate level where glp = gln, against the middle of the swing, and cross_v is the same level in volts. The lead (lead_ps) is how much earlier the rising gate passes its own mid-swing level than the falling gate passes its own. Both are means over the 20 crossings of the ten periods. At ss_085C_1v62_rclow the first resize gives a lead of 38.8 ps and a crossing 123 mV above mid-swing, where the old limiter gives 10.6 ps and 34 mV (the lolim bench on a copy of each limiter, development configuration). With the gates crossing that high, both switches of a pair stay on for longer and share the CG current, so less of it is commutated.
-
-The rising gate comes through bp falling, cp rising, dp falling and ep rising, and the falling gate through bn rising, cn falling, dn rising and en falling. Each path has two rising and two falling stage outputs, so a stage that rises slower than it falls is cancelled by its neighbour if the two are alike. The third stage is not like the second. It drives the output stage and the cross-coupled pair, and with 8/11.2 um its dp rose much slower than it fell, which delayed the falling gate. The old third stage had a p over n ratio of 2.7 and led by less.
-
-Attempts on the third stage, each a copy of the first resize with one change (development configuration, ``lolim`` and ``chain`` benches, extracted core). The lead is at ss_085C_1v62 except where noted, and a dash is a corner that was not run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Third stage n / p (um)
-     - Lead (ps)
-     - Edge at ss_085C_1v62 (ps)
-     - Limiter at tt (mA)
-     - Gain tt, ss_n40C, ss_085C, ss_085C_rclow, ff_n40C, ff_085C_rclow (dB)
-   * - 8 / 11.2 (first resize)
-     - 39.7
-     - 69.3
-     - 2.38
-     - 12.77, 12.84, 12.11, 9.82, 12.28, 9.50
-   * - 8 / 16.8
-     - 15.4
-     - 73.2
-     - 2.46
-     - 12.99, 12.84, 12.43, 10.38, 12.50, 9.94
-   * - 8 / 22.4
-     - -2.0
-     - 73.8
-     - 2.54
-     - -, -, -, -, 12.58, -
-   * - 4 / 16.8
-     - -19.0, and -44.7 at ss_n40C_1v62
-     - 74.9
-     - 2.39
-     - 13.06, 12.70, -, 10.45, 12.62, 9.94
-   * - 4 / 11.2, output PMOS 36 um
-     - 12.2
-     - 73.8
-     - 2.36
-     - -, -, -, 10.34, -, 9.82
-   * - 4 / 11.2 (kept)
-     - 6.9
-     - 76.3
-     - 2.30
-     - 13.00, 12.86, 12.45, 10.39, 12.52, 9.87
-
-The 8/16.8 um stage misses the old gain at ff_n40C_1v98 by 0.015 dB and leaves 1.7 % of the current budget. The 8/22.4 um stage is over the 2.5 mA at tt. The 4/16.8 um stage makes the gates cross 163 mV below mid-swing at ss_n40C_1v62, where the least xp - sp in the chain falls to 0.147 V and the gain to 12.70 dB, so a crossing well below the middle costs gain there through the CG headroom. A larger output PMOS on the kept stage moves the lead back up and loses gain at both low-capacitance corners. The kept stage, one 4 um n finger and two 5.6 um p fingers, brings the lead to between -6.3 and 8.2 ps over the six corners, the crossing to within 57 mV of mid-swing, and the gain to the old limiter's or above at every corner, with 0.08 mA less at tt. Its price is the rising edge, which moves from 68.6 to 76.3 ps at ss_085C_1v62 and from 78.7 to 79.7 ps at ss_n40C_1v62.
-
-What was not run with the new limiter: the crossings (``make crossings``), the mismatch record at ss_085C_1v62_rclow, and the s11, iso, ifbw, startup, cmfb and model benches. The s11 bench and the model take the gate swing from the limiter, so their figures will move.
-
-Conversion gain 4.8 dB at ss_085C_1v62_rclow
---------------------------------------------
-
-With 20 um switches the chain gave 10.6 dB at tt but 4.8 dB at ss_085C_1v62_rclow (``signoff sim signoff/diomix.toml chain``). The operating point at the crossing (``make opcheck``) showed the CG device 9 mV from triode there. At the highest current the switches needed 1.2 V of Vgs at half current, so vblo sat at 1.505 V, within 0.12 V of the supply, and the replica mirror could not lift it further. The CG drain conductance rose to 2.5 mS against 1.5 mS of switch transconductance, and the current split lost about 2 dB besides the 3 dB of the low resistors.
-
-The quad devices are now 40 um (eight fingers). At the same vblo the crossing leaves the CG 83 mV above Vdsat at ss_085C_1v62_rclow, and the gain there is 9.5 dB. The larger gate load is balanced by a smaller shunt capacitor in the limiter (10 by 10 um instead of 11 by 11 um), so the limiter edges and current did not change. The margin at this corner is still 17 mV short of the 100 mV that the stack budget aims at, because vblo cannot rise further at a 1.62 V supply. The operating-point record below gives the figures of the present design.
-
-Core isolation bench
---------------------
-
-``benches/coreiso.sp`` runs the core alone for core_lo_if_isolation. The sinks and the CG gate are fed from copies of the bias cell's replicas at the tt current of 40 uA, the LO is a 0.45 Vpp pulse a gate about 1.4 V with 60 ps edges behind 50 ohm, and the product's rfin, load and CMFB cells surround the core. We kept the real load and CMFB cells because they set the IF impedance at 2.4 GHz, and only the loop holds the IF common mode at 0.9 V over every corner and sample.
-
-At tt the bench was also run with an operating point that prints the sinks' drain currents (``--schematic``, same seeds). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference. This is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, so the sinks set the figure as planned, and the worst sample (51.4 dB) is the one with the largest difference. A run without mismatch (``--samples 0``) gives no figure, because ifp and ifn are then equal to the printed digits and the post refuses a zero leak. On the drawn core, with the CG at 0.165 um, ``signoff run signoff/core.toml`` reads 52.95 dB in the worst of the 20 samples at tt_027C_1v80 (sample 6, best 81.52 dB), the row's one corner.
-
-Drawn core
-----------
-
-``layout/core.py`` draws the core with klayout.db shapes into ``build/gds/core.gds`` (``make layout``), and ``doc/core_layout.png`` is rendered from that GDS by ``layout/render.py`` (``make picture``). Every finger is 5 um wide, as in the schematic.
-
-- The two sinks lie in two rows of 32 fingers at L = 0.5 um, each row ABBAABBA in units of four fingers, with a grounded dummy finger at each end and a tapped vss bus between the rows.
-- The CG pair stands over the sinks as one island of four fingers over each sink unit, in the same ABBA order, with a grounded dummy island at each end. Each island's sources join the sink drains below it on a short met1 bar, so sp and sn stay short.
-- The quad is a 2 x 2 common centroid with xm3 and xm4 on one diagonal and xm5 and xm6 on the other. Every gate finger crosses both columns and is contacted at both ends. xp and xn change sides at the centre strip, and the ifp and ifn buses are mirror images about the quad centre, so glp and gln couple equally onto them.
-- A p-tap ring on vss surrounds the core, every port leaves over the ring on met2 or met3 and is labelled there, and xp and xn are labelled on their buses for the benches' probes.
-
-``signoff run signoff/core.toml`` gives zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match of the eight devices and nine ports, 1058.3 um2 (31.0 by 34.1 um with the ring) and 179.8 fF of wiring capacitance, with the CG at its present 0.165 um. The planted quad slip (``tests/faults/quad_cross.patch``) fails LVS. The extracted coupling from each quad gate to each IF bus is 0.90 to 0.93 fF. The largest asymmetries are gln to xp, 1.27 fF against 0.87 fF to xn, because the xp bus runs nearer the gln wire, and sp to vss, 20.6 fF against 19.4 fF for sn. These coupling figures were read from the layout as first drawn, with the CG at 0.15 um. The area and the wiring capacitance then were 1057.8 um2 and 180.2 fF, so the longer CG fingers moved them by under 1 %.
-
-Design failures met while drawing:
-
-- Centred contact arrays landed off the 5 nm grid (KLayout rule x.1b). Array origins are now rounded to 5 nm.
-- Poly contacts at the sink gate bars and the CG dummy pads sat too close to the p-tap (Magic's licon.9 with psdm.5a, 0.235 um). The channel between the sink rows was widened by 100 nm and the tap below the quad moved up by 100 nm.
-- LVS refused the wire-estimate capacitors on xp and xn as ideal elements. They were removed from ``cells/core.spice``, since extraction now gives those loads.
-- With every quad finger through both columns, the strips of the two columns line up, so xp and xn could not both run along the channel. They now cross at the centre strip.
-- The first ifn bus sat 0.6 um farther from the quad centre than ifp, and glp coupled 0.933 fF to ifp against 0.907 fF to ifn. The buses are now mirrored.
-
-The extracted core against the schematic, chain bench (``signoff sim signoff/diomix.toml chain``, with and without ``--schematic``), with the CG at L = 0.15 um and Rdiff at 490 ohm a half:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlist
-     - cg_db at tt_027C_1v80
-     - cg_db at ss_085C_1v62_rclow
-   * - Schematic with wire estimates
-     - 12.76
-     - 10.83
-   * - Extracted core
-     - 12.72
-     - 10.71
-
-At the other three locked corners the extracted core reads 12.49, 12.49 and 11.82 dB against 12.51, 12.57 and 11.83 dB on the schematic (ss_n40C_1v62, ss_085C_1v62, ff_n40C_1v98), so extraction costs 0.01 to 0.12 dB there. The extracted figures are from ``signoff run signoff/diomix.toml`` and the schematic ones from the same run before the core had its layout key. At ff_085C_1v62_rclow it cost 0.22 dB (8.83 to 8.61 dB), which led to the longer CG of the section on the gain at ff_085C_1v62_rclow below.
-
-Interface changes
------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Reason
-   * - diomix has a separate ``vddlo`` pin for the limiter
-     - The limiter draws up to 2.5 mA of switching current. A pin of its own keeps it off the RF supply, and the chain bench reads the limiter current from it.
-   * - rfin has a ``vss`` port
-     - The bottom-plate parasitic estimates need a ground node inside the cell.
-   * - ``diomix_rf_open`` below ``diomix_rf``
-     - The CMFB loop-gain bench breaks the loop at vctl. ``diomix_rf`` is the same circuit with vctl joined, so the benches and the product netlist share one description.
-   * - The CG sinks (xmsp, xmsn) sit in core, whose ports are now ``sp sn vbs vgcg glp gln ifp ifn vss``; bias keeps the 1/40 replica that makes vbs
-     - LO at the IF comes mostly from the DC current imbalance between the two sides, and the sinks set it. In core they are drawn common-centroid beside the CG pair, and the core's own isolation row sees their mismatch. The move changed no figure on the schematic (chain at tt_027C_1v80 11.30 dB before and after, ``signoff sim signoff/diomix.toml chain``).
-   * - The Rdiff resistors in load have their body terminal on vdd
-     - The load cell has no ground pin. The resistors are to be drawn over the n-well of the load PMOS, which sits at vdd.
-
-Operating point at the crossing and at a frozen phase
------------------------------------------------------
-
-``make opcheck`` runs ``benches/opcheck.sp`` with ``signoff sim --schematic`` at ss_n40C_1v62 and ss_085C_1v62_rclow. The figures below are with the CG at 0.165 um and the sinks in core. The quad gates are held at vblo +- 0.225 V for the frozen phase and both at vblo for the crossing. The table gives Vds - Vdsat in volts on the p side (the n side is its mirror with no RF signal).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - ss_n40C_1v62 frozen
-     - ss_n40C_1v62 crossing
-     - ss_085C_1v62_rclow frozen
-     - ss_085C_1v62_rclow crossing
-   * - CG sink (xcore.xmsp)
-     - 0.070
-     - 0.064
-     - 0.075
-     - 0.068
-   * - CG device (xcore.xm1)
-     - 0.261
-     - 0.117
-     - 0.170
-     - 0.074
-   * - Switch, on (xcore.xm3)
-     - 0.263
-     - 0.439
-     - 0.034
-     - 0.188
-   * - Load PMOS (xload.xmp)
-     - 0.473
-     - 0.474
-     - 0.276
-     - 0.277
-
-Other levels: vblo is 1.278 V at ss_n40C_1v62 and 1.505 V at ss_085C_1v62_rclow, sp at the crossing is 0.173 V and 0.298 V, and xp - sp at the crossing is 0.203 V and 0.248 V. The CG current is 0.86 mA and 2.00 mA per side. Every device is in saturation at both states. The sinks meet the 50 mV that the bias plan asks for. The CG at the crossing at ss_085C_1v62_rclow is 26 mV short of the 100 mV that the stack budget aims at, because vblo sits within 0.12 V of the 1.62 V supply and cannot rise further, and the CG length is set for the gain over both high-current corners (see the section on the gain at ff_085C_1v62_rclow). The on switch is close to triode at the frozen phase at ss_085C_1v62_rclow, which the plan allows because it only lifts xp toward the IF level.
-
-Crossing runs
--------------
-
-The locked corners leave out four crossings of process, temperature, supply and passives that the specification's ranges allow. We ran every block's short benches once at each of them, outside CI:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - Temperature
-     - Supply
-     - Resistors and capacitors
-   * - ff_085C_1v62_rclow
-     - ff
-     - 85 C
-     - 1.62 V
-     - low
-   * - ss_n40C_1v62_rclow
-     - ss
-     - -40 C
-     - 1.62 V
-     - low
-   * - ff_n40C_1v98_rchigh
-     - ff
-     - -40 C
-     - 1.98 V
-     - high
-   * - ff_085C_1v98
-     - ff
-     - 85 C
-     - 1.98 V
-     - typical
-
-``make crossings`` makes the record. It calls ``signoff sim benches/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/crossings/NAME/BENCH`` once for each bench and corner, two calls at a time, with ``--at tramp=1e-7`` and ``--at tramp=1e-4`` as two calls for the start-up bench and ``--schematic`` for the operating-point bench. ``benches/crossings.toml`` includes ``signoff/diomix.toml``, adds the four corners and rows of its own for the limiter budgets and the CG headroom at the LO crossing. Every locked row is judged at the corner that the call names. The swing, edge and 100 mV headroom rows are stretch rows, so they are printed and gate nothing.
-
-Every figure below is from the extracted core and the schematics of the other blocks, with the CG at 0.165 um and Rdiff at 490 ohm a half, except the operating-point rows, which ``opcheck`` reads from the schematic because it needs device parameters. ff_085C_1v62_rclow is now a corner of ``signoff/diomix.toml``, and the target still runs it with the other three.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit or budget
-     - ff_085C_1v62_rclow
-     - ss_n40C_1v62_rclow
-     - ff_n40C_1v98_rchigh
-     - ff_085C_1v98
-   * - Conversion gain (dB)
-     - >= 8
-     - 9.87
-     - 12.22
-     - 12.83
-     - 11.87
-   * - IF flatness, 10 to 150 MHz (dB)
-     - <= 3
-     - 0.44
-     - 0.64
-     - 0.96
-     - 0.64
-   * - S11, frozen phase (dB)
-     - <= -8
-     - -11.71
-     - -11.45
-     - -11.21
-     - -11.88
-   * - S11, both gates at vblo (dB)
-     -
-     - -11.90
-     - -11.38
-     - -11.21
-     - -12.10
-   * - CMFB phase margin (deg)
-     - >= 45
-     - 74.7
-     - 68.2
-     - 66.5
-     - 67.0
-   * - Start-up, 100 ns and 100 us ramps (%)
-     - 95 to 105
-     - 100.000, 100.000
-     - 99.999, 100.000
-     - 100.000, 100.000
-     - 100.000, 100.000
-   * - Supply power (mW)
-     - <= 24 at tt
-     - 10.12
-     - 7.38
-     - 9.81
-     - 13.27
-   * - IF common-mode error, chain (mV)
-     - <= 20
-     - 3.00
-     - 5.52
-     - 0.11
-     - 1.22
-   * - CG Vds - Vdsat at the LO crossing (V)
-     - >= 0.1 aimed
-     - 0.125
-     - 0.124
-     - 0.155
-     - 0.156
-   * - Sink Vds - Vdsat at the LO crossing (V)
-     - >= 0.05
-     - 0.064
-     - 0.068
-     - 0.070
-     - 0.089
-   * - Load PMOS Vds - Vdsat at the LO crossing (V)
-     -
-     - 0.305
-     - 0.424
-     - 0.829
-     - 0.687
-   * - Least xp - sp in the chain (V)
-     -
-     - 0.303
-     - 0.193
-     - 0.312
-     - 0.340
-   * - Gate swing (Vpp)
-     - 0.4 to 0.5
-     - 0.395
-     - 0.403
-     - 0.539
-     - 0.501
-   * - Gate maximum (V)
-     - <= 1.98
-     - 1.638
-     - 1.588
-     - 1.498
-     - 1.720
-   * - Rise / fall at the quad gates (ps)
-     - <= 80 at ss_085C_1v62
-     - 54.0 / 47.8
-     - 87.1 / 60.5
-     - 44.2 / 36.5
-     - 44.4 / 41.4
-   * - Duty cycle (%)
-     - 50 +- 2
-     - 50.00
-     - 50.03
-     - 50.00
-     - 50.00
-   * - Limiter current (mA)
-     - <= 2.5 at tt
-     - 2.12
-     - 1.61
-     - 2.75
-     - 2.99
-
-Every binding row is met at every crossing. Conversion gain missed at ff_085C_1v62_rclow before Rdiff was raised and the CG lengthened, as described in the next section. The figures outside their block budget gate nothing:
-
-- The rising edge is 87.1 ps at ss_n40C_1v62_rclow, as at the locked ss_n40C_1v62 (86.9 ps). The 80 ps budget applies at ss_085C_1v62 only, and the chain converts with 12.2 dB there.
-- The gate swing is 0.395 Vpp at ff_085C_1v62_rclow, 5 mV under the 0.4 Vpp budget, because the swing follows the 1.62 V supply through the capacitive divider.
-- The gate swing is 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.4 to 0.5 Vpp budget. The limiter output stage swings rail to rail, and the MIM divider (xco over xsh) sets the share of it that reaches the gates. That share rises with the MIM corner, since the switch gate capacitance in the divider does not follow it. At ff and 1.98 V it is 0.256, 0.259 and 0.278 of the supply with capacitors low, typical and high. The gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.312 V at ff_n40C_1v98_rchigh.
-- The 100 ns supply ramp at ff_n40C_1v98_rchigh leaves the IF common mode 323 mV high when the start-up bench reads it, 5 us after the ramp (371 mV with the CG at 0.15 um on the schematic). The reference itself is at 100.000 %, so the row is met. A development deck that runs on to 40 us shows the common mode within 0.25 mV by 10 us. Right after the ramp vctl sits near 0.2 V, the PMOS loads pull the IF pins toward the supply, and vctl then rises at about 0.1 V/us, which is the DDA output current of about 1.3 uA charging the 12.8 pF compensation capacitor. At this corner vctl must climb to 0.63 V, higher than at any locked corner, while the DDA tails are low because the high resistors lower the constant-gm current. No row covers settling time. If one is wanted, a larger output unit in cmfb would slew faster, but that also moves the dominant pole, so it was not changed here.
-
-Run time of one bench at one corner, one ngspice thread, schematic core, with nothing else running:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Time (s)
-   * - chain
-     - 20 to 23
-   * - ifbw
-     - 20 to 23
-   * - lolim
-     - 8 to 9
-   * - s11
-     - 6 to 7
-   * - startup, each ramp
-     - 1.6 to 1.8
-   * - cmfb
-     - 0.8 to 0.9
-   * - opcheck
-     - 0.7 to 0.9
-
-The whole ``make crossings`` took 127 s at two calls at a time with the schematic core, and about 9 minutes with the extracted core while ``make mismatch`` ran beside it.
-
-Conversion gain 7.6 dB at ff_085C_1v62_rclow
---------------------------------------------
-
-The first crossing run gave 7.63 dB of conversion gain at ff_085C_1v62_rclow (``make crossings``, chain bench, schematic), against the 8 dB limit. The ifbw bench agreed (7.61 dB at 10 MHz). Every other crossing met the row. The operating point is sound. At the LO crossing the CG is 128 mV above Vdsat and the sinks 52 mV, and every device is in saturation (``opcheck``).
-
-We compared the corner with ss_085C_1v62_rclow (9.51 dB at the time), which differs only in process. Development decks at a frozen LO phase (schematic) gave the figures below:
-
-- R_L per side, from an .ac of the IF node, is 299 ohm against 304 ohm, so the load costs only 0.15 dB.
-- With the IF pins shorted for AC at 2.41 GHz, the quad delivers 8.25 mA of differential current per volt of differential source EMF, against 8.99 mA (0.75 dB less). The short CG (L = 0.15 um) has an output conductance of 2.54 mS at ff against 1.37 mS at ss, and its gm + gmb is 18.1 mS against 20.9 mS at nearly the same current (1.82 and 2.00 mA).
-- The lower gm raises R_in from 45 to 51 ohm, so the port voltage to which the gain is referred is about 0.5 dB higher for the same source.
-- The chain falls about 2.3 dB short of the frozen-phase estimate (2/pi) G R_L, referred to the port voltage, at ff_085C_1v62_rclow, against 1.8 dB at ss_085C_1v62_rclow and 1.0 dB at tt. The extra 0.5 dB is lost in the commutation, with the gate swing at the bottom of its range (0.405 Vpp at 1.62 V).
-
-The loss therefore lies in the core, where the CG's output conductance and gm at ff, 85 C and the high current of the low resistors fall short of what the constant-gm bias assumes. The core sizes are held for the layout, so we recovered the gain in the load. Each half of Rdiff is now 490 ohm instead of 400 ohm (res_high_po, w = 5.73 um, l = 7.35 um instead of 5.77 um). R_L per side at tt rises from 366 to 440 ohm, inside the 300 to 450 ohm budget. Rdiff carries no DC, so no operating point moved. The gain at ff_085C_1v62_rclow is now 8.83 dB.
-
-The locked corners were run again with ``signoff run signoff/diomix.toml -j 2`` (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gain before (dB)
-     - Gain after (dB)
-     - IF flatness after (dB)
-   * - tt_027C_1v80
-     - 11.30
-     - 12.76
-     - 0.80
-   * - ss_n40C_1v62
-     - 10.98
-     - 12.51
-     - 1.08
-   * - ss_085C_1v62
-     - 11.15
-     - 12.57
-     - 1.01
-   * - ss_085C_1v62_rclow
-     - 9.51
-     - 10.83
-     - 0.52
-   * - ff_n40C_1v98
-     - 10.41
-     - 11.83
-     - 0.52
-
-S11 and the CMFB phase margin did not move (worst -10.61 dB at ss_n40C_1v62 and 58.8 deg at ff_n40C_1v98), the worst isolation of the 20 samples at tt is 53.64 dB, and start-up stays within 99.998 to 100.000 %.
-
-The higher gain also narrows the planned Rdiff-at-half slip. With w doubled on both halves of the new Rdiff, the chain gives 7.58 dB at tt_027C_1v80 (schematic, a development copy of the cells), instead of about 6 dB with the old Rdiff. With the CG at its present 0.165 um (below) and the extracted core, the same slip gives 7.75 dB (``signoff sim signoff/diomix.toml chain --corner tt_027C_1v80`` on a patched copy). The slip still fails conversion_gain_typical, but by 0.25 dB only.
-
-The crossing kept only 0.8 dB of margin on the schematic, and 0.61 dB on the extracted core (8.61 dB, ``signoff run signoff/diomix.toml``, CG at L = 0.15 um). The loss lies at its source, the CG's output conductance, so we lengthened the CG pair, and with it the CG replica in bias that sets vgcg.
-
-We first took 0.18 um. It raised the extracted gain at ff_085C_1v62_rclow to 9.82 dB, but the longer channel raises Vdsat, and the CG at ss_085C_1v62_rclow then sat 60 mV above Vdsat at the LO crossing instead of 83 mV (``make opcheck``). The mismatch record (``make mismatch``) found the cost. At ss_085C_1v62_rclow the worst of 20 samples read 8.07 dB on the extracted core, with a gain sigma of 0.49 dB. Gain fell with supply power over the samples, because mismatch in bias moves the core current by about 6 % (one sigma of the CG current in a sampled operating point, schematic), and the higher current takes the CG toward triode at the crossing. We then ran the chain with 20 samples on the schematic at both high-current corners for three lengths (``signoff sim benches/mismatch.toml chain --schematic --corner NAME --samples 20``, the same seeds for each length):
-
-.. list-table::
-   :header-rows: 1
-
-   * - CG length (um)
-     - ff_085C_1v62_rclow nominal (dB)
-     - ff_085C_1v62_rclow worst sample (dB)
-     - ss_085C_1v62_rclow worst sample (dB)
-     - ss_085C_1v62_rclow gain sigma (dB)
-   * - 0.15
-     - 8.82
-     - 8.38
-     - 10.28
-     - 0.23
-   * - 0.165
-     - 10.10
-     - 9.61
-     - 9.79
-     - 0.28
-   * - 0.18
-     - 10.06
-     - 9.51
-     - 9.31
-     - 0.31
-
-The CG pair and its replica are now 0.165 um long, which gives the best worst sample over both corners. The CG sits 74 mV above Vdsat at the crossing at ss_085C_1v62_rclow (``make opcheck``, schematic). ``signoff run signoff/diomix.toml`` on the extracted core gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CG at 0.15 um (dB)
-     - CG at 0.18 um (dB)
-     - CG at 0.165 um (dB)
-   * - tt_027C_1v80
-     - 12.72
-     - 12.89
-     - 12.96
-   * - ss_n40C_1v62
-     - 12.49
-     - 12.58
-     - 12.75
-   * - ss_085C_1v62
-     - 12.49
-     - 12.07
-     - 12.33
-   * - ss_085C_1v62_rclow
-     - 10.71
-     - 9.92
-     - 10.32
-   * - ff_n40C_1v98
-     - 11.82
-     - 13.24
-     - 12.51
-   * - ff_085C_1v62_rclow
-     - 8.61
-     - 9.82
-     - 9.87
-
-Every binding transistor row keeps at least 1 dB of margin at every corner, and ff_085C_1v62_rclow is a corner of ``signoff/diomix.toml``, so CI holds every row to it. The spread of the core current over mismatch is left as it is. A sampled operating point at ss_085C_1v62_rclow with the reference devices at 4/1 um instead of 2/0.5 um (schematic, Rs retuned) left the one-sigma spread of the CG current at 5.7 % against 6.1 %, so the reference devices are not its main source. The mirrors that copy the reference current are the next suspects, and we have not run them apart.
-
-Mismatch record
----------------
-
-We ran the chain and limiter benches with 20 fixed-seed mismatch samples at tt_027C_1v80 and at ss_085C_1v62_rclow, the locked corner of least gain. ``make mismatch`` makes the record. It calls ``signoff sim benches/mismatch.toml BENCH --corner NAME --samples 20 --out build/signoff/mismatch/NAME/BENCH`` for each bench and corner, and prints the tables that signoff writes. ``benches/mismatch.toml`` includes ``signoff/diomix.toml`` and adds sampled rows on chain.cg_db, chain.vcm_err_mv and lolim.duty_pct at those two corners, since ``--samples`` samples only rows that have samples. Each figure has two rows there, one that judges every sample and prints the least and greatest, and a stretch row with ``statistic = "sigma"`` that prints the sample standard deviation (n - 1).
-
-The figures below are from the extracted core with the CG at 0.165 um and Rdiff at 490 ohm a half (``make mismatch MISMATCH_JOBS=6``). vcm_err_mv is a magnitude, so its sigma describes the size of the error rather than a signed spread.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Without mismatch
-     - Sigma
-     - Least
-     - Greatest
-     - Worst sample
-     - Limit or budget
-   * - cg_db (dB)
-     - tt_027C_1v80
-     - 12.96
-     - 0.242
-     - 12.43
-     - 13.42
-     - 12.43 (sample 7)
-     - >= 8
-   * - cg_db (dB)
-     - ss_085C_1v62_rclow
-     - 10.32
-     - 0.453
-     - 8.62
-     - 10.67
-     - 8.62 (sample 11)
-     - >= 8
-   * - vcm_err_mv (mV)
-     - tt_027C_1v80
-     - 1.52
-     - 2.96
-     - 0.10
-     - 9.00
-     - 9.00 (sample 7)
-     - <= 20
-   * - vcm_err_mv (mV)
-     - ss_085C_1v62_rclow
-     - 4.31
-     - 2.94
-     - 0.02
-     - 9.80
-     - 9.80 (sample 5)
-     - <= 20
-   * - duty_pct (%)
-     - tt_027C_1v80
-     - 50.00
-     - 0.178
-     - 49.73
-     - 50.37
-     - 50.37 (sample 14)
-     - 50 +- 2
-   * - duty_pct (%)
-     - ss_085C_1v62_rclow
-     - 50.00
-     - 0.224
-     - 49.69
-     - 50.61
-     - 50.61 (sample 18)
-     - 50 +- 2
-
-Every sample meets its row. Sample k runs with ``.option seed=k`` (k = 1 to 20) in both benches and at both corners. Both decks hold one diomix instance and no other random device, so the chain and the limiter see the same device draws (checked on the schematic record, where the limiter current of each sample agreed between the two benches within 1.5 uA against a 10 to 12 uA spread).
-
-The gain at ss_085C_1v62_rclow spreads most. Over the samples it falls as the supply power rises, since mismatch in bias moves the core current (the section on the gain at ff_085C_1v62_rclow gives the cause and the choice of CG length), and sample 11 draws 1.8 mW more than the nominal run. The same seeds on the schematic core gave 9.79 dB at worst and a sigma of 0.28 dB, so the extracted core, whose fingers each draw their own mismatch, met a rarer draw in sample 11. No row judges the gain over mismatch, and 8.62 dB meets the 8 dB limit. Narrowing the spread of the core current is work for the bias block.
-
-One chain run on the extracted core takes 74 s of one thread at tt_027C_1v80 with the machine otherwise idle, against 22 to 26 s with the schematic core, and one lolim run about 9 s. The whole ``make mismatch`` took 940 s at six samples at a time, while ``make crossings`` ran beside it for its first 9 minutes.
-
-Bias mirror matching
---------------------
-
-Over the mismatch record above, the core current moved by about 6 % (one sigma) and the worst sample at ss_085C_1v62_rclow read 8.62 dB. We ran every bias device that sets the core current, vbs, vgcg or vblo apart, found the largest terms and enlarged them. The run-apart table, the new sizes and the checks follow. Every figure up to the last subsection is from the sizes of the table below, with the reference pair at 8/2 um, unless it is marked as before. The last subsection moves the reference pair to 16/1 um and shortens rx, which wins back the chain gain that the 8/2 um pair cost at the low-resistor corners, and gives the figures of the kept design.
-
-How the devices were run apart
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The models that signoff includes (sky130A, continuous models) give each MOS instance one random threshold shift and nothing else. For nfet_01v8 it is delvto with a sigma of 3.356 mV um / sqrt(W L), times the kit's finger-size factors, and for pfet_01v8 5.856 mV um / sqrt(W L), with W the whole width of the instance. Each res_high_po draws its body sheet resistance (2.06 % / sqrt(W L)) and its head (6.3 % / sqrt(W)). Moving one instance's delvto by its own sigma with ``alter @m...[delvto]``, or one resistor's body or head by its sigma with ``alter @r...[resistance]``, is therefore exactly that device's one-sigma draw. A development deck (``build/dev``, schematic, through ``signoff sim --schematic``) held the quad gates both at vblo, as at the LO crossing, and ran an operating point with each device at +1 and -1 sigma in turn. Half the difference is the device's share of the core sink current and of the CG's Vds - Vdsat at the crossing, which is the crossing margin of the operating-point record (74 mV at ss_085C_1v62_rclow before).
-
-The shares add in quadrature to 12 to 16 % more than the current spread of 40 sampled operating points of the same deck (``--samples 40``, seeds 1 to 40), and to within 15 % of the margin spread. A sigma from 40 samples is uncertain by about 11 %, so the run-apart stands for the kit's draws:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Core current, root sum of shares (%)
-     - Core current, 40 samples (%)
-     - Crossing margin, root sum of shares (mV)
-     - Crossing margin, 40 samples (mV)
-   * - tt_027C_1v80, before
-     - 10.75
-     - 9.59
-     - 21.6
-     - 22.6
-   * - tt_027C_1v80, after
-     - 3.04
-     - 2.63
-     - 9.1
-     - 9.3
-   * - ss_085C_1v62_rclow, before
-     - 9.13
-     - 8.06
-     - 27.1
-     - 23.0
-   * - ss_085C_1v62_rclow, after
-     - 2.48
-     - 2.14
-     - 9.1
-     - 8.3
-
-The design review's threshold sigmas for the two replicas (R16, 8.7 and 5.8 mV) leave out the kit's finger-size factors of nfet_01v8, which are large at short and narrow devices. With them the kit gives 20.4 mV for xmswr (1/0.15 um) and 10.2 mV for xmcgr (2/0.165 um). At ss_085C_1v62_rclow, xmswr still moved the margin by 4.4 mV only, because the vblo mirror (xmpl) sits in triode there and vblo is held about 0.1 V under the supply. Most of the margin's spread came through the core current instead. A higher current lifts sp and lowers xp at the crossing, and the reference pair and xmpa and xmpb moved the margin by 10 to 15 mV each.
-
-Run-apart table at ss_085C_1v62_rclow (the magnitude of each share, one sigma of one device):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Sigma before
-     - Current before (%)
-     - Margin before (mV)
-     - Sigma after
-     - Current after (%)
-     - Margin after (mV)
-   * - xmna
-     - 4.31 mV
-     - 5.33
-     - 14.9
-     - 0.86 mV
-     - 1.20
-     - 3.8
-   * - xmnb1 to xmnb4, each
-     - 4.31 mV
-     - 1.36
-     - 3.8
-     - 0.86 mV
-     - 0.30
-     - 1.0
-   * - xrs.body
-     - 0.39 %
-     - 0.66
-     - 1.9
-     - 0.20 %
-     - 0.37
-     - 1.2
-   * - xrs.head
-     - 5.31 %
-     - 0.42
-     - 1.2
-     - 3.75 %
-     - 0.19
-     - 0.6
-   * - xmpa
-     - 1.85 mV
-     - 3.47
-     - 9.8
-     - 0.46 mV
-     - 0.93
-     - 3.0
-   * - xmpb
-     - 1.85 mV
-     - 5.49
-     - 15.4
-     - 0.46 mV
-     - 1.46
-     - 4.6
-   * - xmps1, xmps2, each
-     - 1.85 mV
-     - 0.87
-     - 0.4
-     - 0.29 mV
-     - 0.14
-     - 0.1
-   * - xmsd
-     - 2.80 mV
-     - 1.77
-     - 0.9
-     - 1.68 mV
-     - 1.05
-     - 0.5
-   * - xmpg1, xmpg2, each
-     - 1.85 mV
-     - 0.17
-     - 3.7
-     - 0.33 mV
-     - 0.03
-     - 0.7
-   * - xmcgr
-     - 10.25 mV
-     - 0.35
-     - 8.0
-     - 6.34 mV
-     - 0.22
-     - 5.2
-   * - xrsp.body
-     - 0.32 %
-     - 0.04
-     - 0.9
-     - 0.48 %
-     - 0.06
-     - 1.4
-   * - xrsp.head
-     - 5.31 %
-     - 0.02
-     - 0.5
-     - 5.31 %
-     - 0.05
-     - 1.1
-   * - xmpl1, xmpl2, each
-     - 1.85 mV
-     - 0.01
-     - 1.2
-     - 0.33 mV
-     - 0.00
-     - 0.2
-   * - xmswr
-     - 20.41 mV
-     - 0.02
-     - 4.4
-     - 6.89 mV
-     - 0.01
-     - 1.1
-   * - xrx.body
-     - 0.23 %
-     - 0.00
-     - 0.3
-     - 0.31 %
-     - 0.00
-     - 0.3
-   * - xrx.head
-     - 5.31 %
-     - 0.00
-     - 0.1
-     - 5.31 %
-     - 0.00
-     - 0.2
-   * - Root sum of squares
-     -
-     - 9.13
-     - 27.1
-     -
-     - 2.48
-     - 9.1
-
-At tt_027C_1v80 the root sums fell from 10.75 % to 3.04 % of current and from 21.6 to 9.1 mV of margin. The largest terms left at tt are xmpb (1.73 %), xmsd (1.50 %), xmna (1.46 %) and xmpa (1.04 %).
-
-New sizes
-~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - Before
-     - After
-     - Reason
-   * - xmna, xmnb1 to xmnb4
-     - 2/0.5 um
-     - 8/2 um
-     - largest current terms; W/L kept, so K and the constant-gm law stay
-   * - xrs
-     - w = 1.41, l = 20 um
-     - w = 2.82, l = 37.1 um
-     - quieter head; retuned for the tt current
-   * - xmpa, xmpb, xmpn
-     - 20/0.5 um, nf = 4
-     - 80/2 um, nf = 16
-     - second largest terms; every PMOS mirror keeps one finger size, so the ratios hold
-   * - xmps1, xmps2
-     - 20/0.5 um, nf = 4
-     - 200/2 um, nf = 40
-     - 100 uA for the larger sink replica
-   * - xmsd
-     - 4/0.5 um, 40 uA, 1/40 of a sink
-     - 10/0.5 um in two fingers, 100 uA, 1/16 of a sink
-     - the sinks' own finger and L, 2.5 times the area at the same density
-   * - xmpg1, xmpg2, xmpl1, xmpl2
-     - 20/0.5 um, nf = 4
-     - 160/2 um, nf = 32
-     - 80 uA for each replica
-   * - xmcgr, xrsp
-     - 2/0.165 um at 40 uA, l = 30 um
-     - 4/0.165 um at 80 uA, l = 13.1 um
-     - the CG's density; sp held
-   * - xmswr, xrx
-     - 1/0.15 um at 40 uA, l = 55 um
-     - 4/0.15 um at 80 uA, l = 31.2 um
-     - 0.6 um2 instead of 0.15; vblo 13 to 45 mV higher
-
-The mirror outputs and the reference draw 301 uA at tt_027C_1v80 (before 161 uA), inside the 0.3 mA of the bias budget, and 429 uA at ss_085C_1v62_rclow. The PMOS gates on vp now add up to about 2400 um2, some 20 pF, which is a dominant pole of the reference and slows nothing that a bench sees. The start-up bench meets its row at every corner with both ramps (iref_pct 99.996 to 100.000 %, ``signoff sim signoff/diomix.toml startup`` at the six corners).
-
-Levels at the six corners
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``signoff sim`` of ``benches/opcheck.sp`` at each corner of ``signoff/diomix.toml`` (schematic), before and after. The margins are Vds - Vdsat at the LO crossing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CG current (mA)
-     - vblo (V)
-     - vgcg (V)
-     - CG margin (mV)
-     - Sink margin (mV)
-   * - tt_027C_1v80
-     - 1.370 / 1.363
-     - 1.404 / 1.432
-     - 1.122 / 1.114
-     - 146 / 175
-     - 75 / 71
-   * - ss_n40C_1v62
-     - 0.861 / 0.872
-     - 1.278 / 1.297
-     - 1.064 / 1.060
-     - 118 / 136
-     - 64 / 60
-   * - ss_085C_1v62
-     - 1.276 / 1.295
-     - 1.446 / 1.476
-     - 1.147 / 1.149
-     - 131 / 153
-     - 65 / 66
-   * - ss_085C_1v62_rclow
-     - 2.000 / 2.088
-     - 1.505 / 1.518
-     - 1.246 / 1.259
-     - 74 / 71
-     - 68 / 70
-   * - ff_n40C_1v98
-     - 1.404 / 1.383
-     - 1.316 / 1.323
-     - 1.080 / 1.070
-     - 160 / 174
-     - 76 / 70
-   * - ff_085C_1v62_rclow
-     - 1.825 / 2.004
-     - 1.445 / 1.490
-     - 1.148 / 1.175
-     - 125 / 131
-     - 64 / 72
-
-The current at tt_027C_1v80 is within 0.5 % of its old level. The CG margins are where they were or higher, except at ss_085C_1v62_rclow, 2.4 mV lower. The sink margin gives up to 6 mV and stays 60 mV or more above Vdsat. The current at the two corners with low resistors at 1.62 V rose relative to tt, by 4 % at ss_085C_1v62_rclow and 10 % at ff_085C_1v62_rclow. The next section gives the cause and its cost. ``make opcheck`` prints the same figures at ss_n40C_1v62 and ss_085C_1v62_rclow, and now also vgcg, the bias current and the Vds - Vdsat of the vgcg and vblo mirrors.
+We ran every bias device apart at its own one-sigma draw (development deck, schematic). The largest terms were xmpb, xmna and xmpa, with 5.49, 5.33 and 3.47 % of core current at ss_085C_1v62_rclow, and the root sum was 9.13 %. The design review's threshold sigmas for the replicas (R16) had left out the kit's finger-size factors, which raise xmswr from 8.7 to 20.4 mV. The mirrors and the reference pair were enlarged at the same W/L, which brought the root sum to 2.48 % there and 3.04 % at tt_027C_1v80. See Bias devices run apart and Bias mirror sizes in the design records.
 
 Long mirrors move the current at 1.62 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first sizing, tuned at tt_027C_1v80 alone, left the CG 59 mV above Vdsat at the crossing at ss_085C_1v62_rclow, 15 mV less than before (``opcheck``, schematic). The current there had risen by 3.5 % against tt. The short reference and mirror devices had held it down at 1.62 V, through velocity saturation in the NMOS pair and the channel-length modulation of the PMOS mirrors, and the long devices no longer do. We lowered rsp, which holds sp within 7 mV of its old level at five corners (16 mV higher at ff_085C_1v62_rclow, where the current rose most), and lengthened rx, which lifts vblo by 13 to 45 mV. That brought the margin back to 71 mV and left the sink margin 60 mV or more above Vdsat.
-
-The cost lies at ff_085C_1v62_rclow, where the current is now 10 % above its old level. The chain there reads 9.35 dB against 9.87 dB before (extracted core), because the CG's output conductance rises with the current at that corner, as the section on the gain at ff_085C_1v62_rclow describes. conversion_gain keeps 1.35 dB of margin there. A first attempt with the reference pair at 6/1.5 um and the sink replica at 8/0.5 um (80 uA) kept the corner currents closer, within 3 % and 7 %, but its mismatch record missed the current aim at ss_085C_1v62_rclow (below).
-
-Mismatch record with the new mirror
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``signoff sim benches/mismatch.toml chain --corner NAME --samples 20 -j 2`` (extracted core, seeds 1 to 20). ``benches/mismatch.toml`` now also prints the spread of the vdd pin current relative to its mean (``chain.supply_ma``, a new figure of the chain bench, every block but the limiter), the least xp - sp in the chain window over the samples, and the worst gain against the 9 dB aim at ss_085C_1v62_rclow. These rows are stretch rows. The core current has no probe on the extracted core, whose fingers are renumbered. The vdd pin current follows it: over the 40 sampled operating points its correlation with the sink current is 0.994 at tt_027C_1v80 and 0.996 at ss_085C_1v62_rclow, and its relative spread is 0.94 and 0.95 of the sink current's, because the IF loads' 0.18 mA does not move with mismatch.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Aim
-     - tt_027C_1v80
-     - ss_085C_1v62_rclow
-     - ss_085C_1v62_rclow, first attempt
-     - Before
-   * - vdd pin current, sigma over mean (%)
-     - 
-     - 3.22
-     - 2.72
-     - 3.21
-     - 
-   * - Core current, sigma over mean (%), from the vdd pin
-     - <= 3
-     - 3.4
-     - 2.9
-     - 3.4
-     - about 6 (schematic operating points)
-   * - Least xp - sp (V)
-     - >= 0.05
-     - 0.323
-     - 0.253
-     - 0.253
-     - 
-   * - Worst gain (dB)
-     - >= 9 at ss_085C_1v62_rclow
-     - 12.77
-     - 9.77
-     - 9.84
-     - 12.43 / 8.62
-   * - Gain sigma (dB)
-     - 
-     - 0.088
-     - 0.152
-     - 0.161
-     - 0.242 / 0.453
-   * - Gain without mismatch (dB)
-     - 
-     - 12.92
-     - 10.13
-     - 10.17
-     - 12.96 / 10.32
-   * - Worst IF common-mode error (mV)
-     - <= 20 (row)
-     - 11.92
-     - 14.84
-     - 14.69
-     - 9.00 / 9.80
-
-The worst-gain and xp - sp aims are met at both corners. The current aim is met at ss_085C_1v62_rclow and missed at tt_027C_1v80, where the record reads 3.22 % on the vdd pin, about 3.4 % of the core current. Two attempts were recorded, the first at ss_085C_1v62_rclow only, and the third was not made. The Before column gives tt_027C_1v80 / ss_085C_1v62_rclow from the mismatch record above. The worst IF common-mode error rose from 9.8 to 14.8 mV and still meets its 20 mV row.
-
-The extracted chain reads a wider spread than the schematic operating points on the same seeds. 100 sampled operating points at ss_085C_1v62_rclow (development deck, seeds 1 to 100) spread the vdd pin current by 2.55 % with the extracted core and by 2.15 % with the schematic core, and vgcg, which no core device sets, by 12.6 against 10.6 mV. So the difference lies in the bias devices' draws and not in the core, and we have not found its cause. The run-apart sums and the schematic samples put the tt spread at 3.0 and 2.6 %, under the aim, while the extracted record does not. The next terms to enlarge at tt are xmpb (1.73 %), xmsd (1.50 %) and xmna (1.46 %), and each costs either PMOS gate area on vp or bias current.
-
-chain.xp_sp_min_v is xp - sp, not the CG's Vds - Vdsat. Its nominal value at ss_085C_1v62_rclow is 0.27 V, so the 50 mV aim on it holds by a wide margin and says little. The figure that can reach zero is the CG's Vds - Vdsat at the crossing. Over the 40 sampled operating points at ss_085C_1v62_rclow its least value was -9.7 mV before (one sample with the CG in triode at the crossing) and 47 mV after, with a sigma of 8.3 mV against 23.0 mV.
-
-The nominal chain at the six corners (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core) reads:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gain before (dB)
-     - Gain after (dB)
-     - Supply power after (mW)
-     - Least xp - sp after (V)
-   * - tt_027C_1v80
-     - 12.96
-     - 12.92
-     - 10.09
-     - 0.340
-   * - ss_n40C_1v62
-     - 12.75
-     - 12.84
-     - 6.39
-     - 0.203
-   * - ss_085C_1v62
-     - 12.33
-     - 12.28
-     - 8.44
-     - 0.328
-   * - ss_085C_1v62_rclow
-     - 10.32
-     - 10.13
-     - 11.01
-     - 0.273
-   * - ff_n40C_1v98
-     - 12.51
-     - 12.46
-     - 11.69
-     - 0.331
-   * - ff_085C_1v62_rclow
-     - 9.87
-     - 9.35
-     - 11.05
-     - 0.313
-
-Every locked row that the chain judges is met at every corner. The gain moves by 0.19 dB or less except at ff_085C_1v62_rclow (above), and the supply power at tt_027C_1v80 stays far inside 24 mW. The limiter (``lolim``), CMFB (``cmfb``, least margin 59.2 deg at ff_n40C_1v98) and start-up benches were run at the six corners and meet their rows. The power-down devices were not part of this work, and the wake-up of vp with its larger gate load was not checked here.
+The first long-mirror sizing, tuned at tt_027C_1v80 alone, left the CG 59 mV above Vdsat at the crossing at ss_085C_1v62_rclow, 15 mV less than before (``make opcheck``, schematic), with the current 3.5 % up against tt. The short reference and mirror devices had held the current down at 1.62 V through velocity saturation and channel-length modulation, and the long devices no longer did. We lowered rsp, which holds sp within 7 mV of its old level at five corners (16 mV higher at ff_085C_1v62_rclow), and lengthened rx, which lifts vblo by 13 to 45 mV. The margin came back to 71 mV, with the sinks 60 mV or more above Vdsat. The chain at ff_085C_1v62_rclow then read 9.35 dB against 9.87 dB (extracted core), 1.35 dB inside conversion_gain, which the next note recovers. See Bias levels with the 8/2 um pair in the design records.
 
 Chain gain lost at the low-resistor corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the 8/2 um reference pair, the nominal chain fell from 10.32 to 10.13 dB at ss_085C_1v62_rclow and from 9.87 to 9.35 dB at ff_085C_1v62_rclow, and by 0.04 to 0.05 dB at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98 (table above, extracted core). The CG current at the two low-resistor corners had risen by 4 and 10 % against tt.
+With the 8/2 um reference pair the chain fell from 10.32 to 10.13 dB at ss_085C_1v62_rclow and from 9.87 to 9.35 dB at ff_085C_1v62_rclow, and by 0.04 to 0.05 dB at the other corners (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core), with the CG current 4 and 10 % up against tt at the two low-resistor corners.
 
-The cause is the inversion level of the reference pair. In strong inversion the constant-gm current goes as 1/(beta Rs^2), so the low resistors of the rclow corners raise it by twice their own deviation. The 2/0.5 um pair had held this down through its short-channel effects, and the 8/2 um pair at the same W/L of 4 does not. A 4/1 um pair (W/L = 4, rs retuned) behaves like the 8/2 um pair, while a 16/1 um pair (W/L = 16, 1.2 uA a square, moderate inversion) lowers the current at both rclow corners below its value before the mirror change. The operating points (``benches/opcheck.sp`` through ``signoff sim --schematic``, rs retuned for 1.370 mA at tt_027C_1v80 in each case) read:
+The cause is the inversion level of the pair. In strong inversion the constant-gm current goes as 1/(beta Rs^2), so low resistors raise it by twice their own deviation. The 2/0.5 um pair had held this down through its short-channel effects. A 4/1 um pair behaved like the 8/2 um pair, while a 16/1 um pair (W/L = 16, 1.2 uA a square, moderate inversion) lowered the current at both rclow corners. A 32/0.5 um pair did not follow rs at all, and we dropped it without finding the cause.
 
-.. list-table::
-   :header-rows: 1
+The kept bias has the 16/1 um pair with rs at 25.8 um, rsp at 13.1 um and rx at 29.4 um. The chain reads 12.97, 10.59 and 9.94 dB at tt_027C_1v80, ss_085C_1v62_rclow and ff_085C_1v62_rclow, at or above its gain before the mirror change at every corner, and the CG margin is 94 mV or more (``opcheck`` at each corner, schematic). The sinks are now the smallest margin of the stack, 52 and 54 mV at the rclow corners. See Reference pair trials and Bias levels of the kept design in the design records.
 
-   * - Reference pair
-     - rs l (um)
-     - CG current, ss_n40C_1v62 (mA)
-     - CG current, ss_085C_1v62_rclow (mA)
-     - CG current, ff_085C_1v62_rclow (mA)
-   * - 2/0.5 um (before the mirror change)
-     - 20
-     - 0.861
-     - 2.000
-     - 1.825
-   * - 8/2 um
-     - 37.1
-     - 0.872
-     - 2.088
-     - 2.004
-   * - 4/1 um
-     - 39.1
-     - 0.887
-     - 2.042
-     - 1.934
-   * - 16/1 um
-     - 25.8
-     - 0.962
-     - 1.858
-     - 1.812
+Core current aim missed at tt_027C_1v80
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The current now spreads less over the corners (0.70 to 1.36 times its value at tt_027C_1v80, against 0.64 to 1.53 with the 8/2 um pair), and the higher current at ss_n40C_1v62 raises the gain there to 13.28 dB (12.84 dB with the 8/2 um pair). A pair of 32/0.5 um (W/L = 64) did not follow rs at all (1.57 to 1.58 mA at tt for rs from 44 to 57 um), and we dropped it without finding the cause.
+The 3 % aim on the core current spread is met at ss_085C_1v62_rclow and missed at tt_027C_1v80. On the kept bias the vdd pin current spreads by 3.05 %, about 3.2 % of the core current (``signoff sim benches/mismatch.toml chain --corner tt_027C_1v80 --samples 20``, extracted core), and by 3.03 % on the merged power-down release. The extracted chain reads a wider spread than schematic operating points on the same seeds (2.55 against 2.15 % at ss_085C_1v62_rclow over 100 samples, development deck), and vgcg, which no core device sets, spreads more as well. So the difference lies in the bias devices' draws, and we have not found its cause. The next terms at tt are xmpb, xmsd and xmpa, and each costs PMOS gate area on vp or bias current. The bias block draws 302 uA at tt, 2 uA over its 0.3 mA budget. See Mismatch record of the kept design in the design records.
 
-The pair keeps its 16 um2 a unit, so the kit's threshold sigma of a unit (0.87 mV, by the factors of the run-apart above) is that of the 8/2 um unit (0.86 mV). The unit runs 76 mV above threshold at tt_027C_1v80, and an offset of xmna moves the core current by 1.6 to 2.2 %/mV (one xmnb unit by a quarter of that) at tt_027C_1v80, ss_n40C_1v62 and both rclow corners (development deck, schematic). 40 sampled operating points of the kept design (development deck, schematic, seeds 1 to 40) spread the sink current by 2.46 % at tt_027C_1v80 and 2.01 % at ss_085C_1v62_rclow, against 2.63 and 2.14 % with the 8/2 um pair, and the least CG margin at the crossing at ss_085C_1v62_rclow is 73.8 mV against 47.1 mV (sigma 6.8 against 8.3 mV). In the operating point the start-up device carries under 0.01 nA at every corner.
+An xp - sp aim that could not fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We then retuned the replicas for gain, with the chain at three corners after each step (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core):
+The mismatch aim of 50 mV was put on chain.xp_sp_min_v, which is xp - sp, not the CG's Vds - Vdsat. It reads 0.27 V nominal at ss_085C_1v62_rclow, so it holds by a wide margin and says little. The figure that can reach zero is the CG's Vds - Vdsat at the crossing. Over 40 sampled operating points at ss_085C_1v62_rclow (development deck, schematic) its least value was -9.7 mV on the old bias, one sample with the CG in triode at the crossing, and it is 73.8 mV on the kept bias. See Reference pair trials in the design records.
 
-.. list-table::
-   :header-rows: 1
+LO limiter
+----------
 
-   * - Design
-     - tt_027C_1v80 (dB)
-     - ss_085C_1v62_rclow (dB)
-     - ff_085C_1v62_rclow (dB)
-   * - Before the mirror change
-     - 12.96
-     - 10.32
-     - 9.87
-   * - 8/2 um pair, rsp 13.1, rx 31.2
-     - 12.92
-     - 10.13
-     - 9.35
-   * - 16/1 um pair, rsp 13.1, rx 31.2
-     - 12.93
-     - 10.55
-     - 9.81
-   * - 16/1 um pair, rsp 15, rx 31.2
-     - 12.92
-     - 10.33
-     - 9.68
-   * - 16/1 um pair, rsp 13.1, rx 33
-     - 12.85
-     - 10.51
-     - 9.68
-   * - 16/1 um pair, rsp 13.1, rx 29.4 (kept)
-     - 12.97
-     - 10.59
-     - 9.94
+Limiter third stage and the kit's model bins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A longer rsp lifts sp and the sink margin (by 30 mV) but takes the same from the CG, and costs gain at every corner. A lower vblo raises the gain at all three corners, and rx cannot be shortened much further, because the CG margin at ss_085C_1v62_rclow falls by about 0.8 mV for each mV of vblo. A shorter rsp leaves the sinks short of their 50 mV (34 mV at ss_085C_1v62_rclow with l = 12 um, ``opcheck``). The design keeps the 16/1 um pair with rs at 25.8 um, rsp at 13.1 um and rx at 29.4 um.
+The first limiter had five fingers (7.5 um NMOS) in its third stage, because runs with four fingers (6 um) stopped at ss_085C_1v62 with "u0 at current temperature is not positive" in ``nshort_model.16``. Those runs came from development decks in plain ngspice without the kit's init (``set ngbehavior=hsa``), which bins sky130 MOS by total width and puts a 6 um device in the 5 to 7 um bin, whose mobility is negative at ss and 85 C. With the init the bin follows the 1.5 um finger, and the four-finger stage (6 um NMOS, 16 um PMOS) runs at every corner (``signoff sim signoff/diomix.toml lolim --corner NAME``, schematic). It gives 77.5 and 72.0 ps edges at ss_085C_1v62 and 2.35 mA at tt, against 76.5 and 70.9 ps and 2.45 mA with five fingers, and leaves 6 % of the 2.5 mA budget instead of 2 %. Every development deck now runs through ``signoff sim``, which writes the kit's init into the run folder.
 
-Levels of the kept design, from ``benches/opcheck.sp`` through ``signoff sim --schematic`` at each corner of ``signoff/diomix.toml`` (margins are Vds - Vdsat at the LO crossing):
+LO limiter gave no gate swing at ss_n40C_1v62
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+After the last two stages were enlarged for faster edges, the gate swing at ss_n40C_1v62 fell to zero (``build/dev`` probe of every limiter node, schematic). Two causes:
 
-   * - Corner
-     - CG current (mA)
-     - vblo (V)
-     - vgcg (V)
-     - CG margin (mV)
-     - Sink margin (mV)
-     - Bias current (uA)
-   * - tt_027C_1v80
-     - 1.370
-     - 1.402
-     - 1.116
-     - 149
-     - 70
-     - 302
-   * - ss_n40C_1v62
-     - 0.961
-     - 1.317
-     - 1.085
-     - 129
-     - 72
-     - 214
-   * - ss_085C_1v62
-     - 1.323
-     - 1.462
-     - 1.157
-     - 134
-     - 68
-     - 284
-   * - ss_085C_1v62_rclow
-     - 1.858
-     - 1.489
-     - 1.210
-     - 94
-     - 52
-     - 396
-   * - ff_n40C_1v98
-     - 1.403
-     - 1.301
-     - 1.075
-     - 153
-     - 70
-     - 319
-   * - ff_085C_1v62_rclow
-     - 1.811
-     - 1.437
-     - 1.135
-     - 130
-     - 54
-     - 398
+- The first stage (1/2 um) drove a second stage five times its size. At ss and -40 C its trip point leaves about 0.1 V of overdrive, and its gain at 2.4 GHz fell below one into that load (0.6 Vpp in, 0.44 Vpp out).
+- The weak cross-coupled pair sat on the still small-signal second-stage outputs and held its state against the second stage, so cp stayed between 1.10 and 1.55 V.
 
-The CG margin is 94 mV or more at every corner (71 mV with the 8/2 um pair). The sinks keep the 50 mV of the bias plan, with 52 and 54 mV at the two rclow corners (70 and 72 mV with the 8/2 um pair), where the sink margin is now the smallest margin of the stack. The bias block draws 302 uA at tt_027C_1v80 (301 uA with the 8/2 um pair), 2 uA over the 0.3 mA of the bias budget.
+The first two stages are now equal (3/8 um), the later stages taper by 2.5 and 1.7, every inverter is built of the same NMOS and PMOS fingers so that the trip points track, and the cross-coupled pair sits on the third-stage outputs, which swing rail to rail.
 
-The nominal chain at the six corners (``signoff sim signoff/diomix.toml chain --corner NAME``, extracted core):
+LO edges too slow at ss_085C_1v62
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+The first taper gave 95 ps rising edges at the quad gates at ss_085C_1v62 against the 80 ps limit. The retapered chain brought this to 81 ps with the rise slower than the fall, so the output stage PMOS was made 3.4 times the NMOS instead of 2.7. ``signoff sim signoff/diomix.toml lolim`` then read 77.5 ps at ss_085C_1v62 (schematic). See Limiter with the four-finger third stage in the design records.
 
-   * - Corner
-     - Before the mirror change (dB)
-     - 8/2 um pair (dB)
-     - Kept design (dB)
-     - Supply power (mW)
-     - Least xp - sp (V)
-   * - tt_027C_1v80
-     - 12.96
-     - 12.92
-     - 12.97
-     - 10.11
-     - 0.315
-   * - ss_n40C_1v62
-     - 12.75
-     - 12.84
-     - 13.28
-     - 6.71
-     - 0.196
-   * - ss_085C_1v62
-     - 12.33
-     - 12.28
-     - 12.38
-     - 8.54
-     - 0.311
-   * - ss_085C_1v62_rclow
-     - 10.32
-     - 10.13
-     - 10.59
-     - 10.21
-     - 0.289
-   * - ff_n40C_1v98
-     - 12.51
-     - 12.46
-     - 12.52
-     - 11.78
-     - 0.311
-   * - ff_085C_1v62_rclow
-     - 9.87
-     - 9.35
-     - 9.94
-     - 10.36
-     - 0.307
+Limiter stopped at ss_n40C_1v62 with the wire estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every corner is at or above its gain before the mirror change, by 0.007 dB at tt_027C_1v80 (12.967 dB), 0.013 dB at ff_n40C_1v98 and 0.045 to 0.53 dB elsewhere. Every locked row that the chain judges is met, and no run log holds "Transient op".
+With 5 fF of wire estimate on every node and the old sizes, the limiter stopped switching at ss_n40C_1v62 (development deck of the lolim bench, each stage on its own supply, no header). The edge measure found no second edge, and the swing was a few tens of mV. With 0.1 fF in place of each 5 fF it switched normally (87.8 and 63.6 ps).
 
-Mismatch record of the kept design, ``signoff sim benches/mismatch.toml chain --corner NAME --samples 20`` (extracted core, seeds 1 to 20, ``-j 3`` at ss_085C_1v62_rclow and ``-j 2`` at tt_027C_1v80). The core current is the vdd pin spread over 0.95, as in the record above.
+A lone 3/8 um inverter self-biased at its trip point carries 3.6 uA at ss_n40C_1v62 against 91 uA at tt, because the thresholds (0.82 V n, 0.91 V p) add up to more than the 1.62 V supply. Both devices sit in weak inversion, and the first two stages amplified the LO by only 1.0 to 1.1 each with 5 fF on their outputs (bp swung 0.59 Vpp for 0.57 Vpp at ap behind the header). Doubling the first two stages in the old fingers was not enough. Two 4/5.6 um fingers have a lower n threshold (0.79 V), 20 % more gm for their capacitance at ss_n40C_1v62, and 1.71 mS of gm there for each mA drawn at tt against 1.63 mS for two 1.5/4 um fingers (``--schematic`` operating points at ss_n40C_1v62 and tt_027C_1v80). The first three stages now use them, the input MIMs are larger, and the limiter switches in every period. See Limiter sizes for the wire estimates in the design records.
 
-.. list-table::
-   :header-rows: 1
+Skipped periods that the lolim deck did not see
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Figure
-     - Aim
-     - tt_027C_1v80
-     - ss_085C_1v62_rclow
-     - 8/2 um pair
-   * - vdd pin current, sigma over mean (%)
-     - 
-     - 3.05
-     - 2.58
-     - 3.22 / 2.72
-   * - Core current, sigma over mean (%), from the vdd pin
-     - <= 3
-     - 3.2
-     - 2.7
-     - 3.4 / 2.9
-   * - Least xp - sp (V)
-     - >= 0.05
-     - 0.297
-     - 0.269
-     - 0.323 / 0.253
-   * - Worst gain (dB)
-     - >= 9 at ss_085C_1v62_rclow
-     - 12.79
-     - 10.42
-     - 12.77 / 9.77
-   * - Gain sigma (dB)
-     - 
-     - 0.097
-     - 0.073
-     - 0.088 / 0.152
-   * - Worst IF common-mode error (mV)
-     - <= 20 (row)
-     - 11.91
-     - 14.14
-     - 11.92 / 14.84
+The lolim deck measured one rising and one falling edge of glp and one period of the duty cycle. A limiter with four 1.5/4 um fingers in each of its first two stages, behind the 1000 um header, printed 82.7 and 92.1 ps edges at ss_n40C_1v62 while the gate swing in some of the last twenty periods was 42 mV (development deck, waveforms read per period). The two sides took turns at switching, with a period of about 4 ns, near the time constant of the input bias network.
 
-The worst-gain and xp - sp aims are met at both corners, and the current aim at ss_085C_1v62_rclow. At tt_027C_1v80 the vdd pin current spreads by 3.05 %, about 3.2 % of the core current, so the current aim stays 0.2 points short there (3.4 % with the 8/2 um pair), and the record's stretch row on the vdd pin reads 3.05 % against its 3 %. The schematic samples of the same design put the sink current at 2.46 %, so the gap between the extracted record and the schematic samples noted above remains. The worst sample at ss_085C_1v62_rclow gains 0.65 dB, and the gain spreads half as much there. The next terms at tt_027C_1v80 are xmpb, xmsd and xmpa, and each costs PMOS gate area on vp or bias current.
+The deck now follows every edge of both gates through ten periods and sums the duty cycle over the same ten. A rise more than 1.5 periods after the previous one sets the edge to 1 s and the duty cycle to 0 %, so the rows fail, and a search that runs out of the window voids the run.
 
-The limiter (``lolim``), CMFB (``cmfb``, least phase margin 59.1 deg at ff_n40C_1v98) and start-up (``startup``, iref_pct 99.999 to 100.002 % with both ramps) benches were run at the six corners with the kept design, and the start-up and CMFB rows are met. The limiter reads a duty of 49.999 to 50.119 %, a gate swing of 0.395 to 0.493 Vpp and its slowest rise, 86.8 ps, at ss_n40C_1v62, within 0.6 ps and 11 mV of the limiter table above. The model, the other benches and the power-down devices were not run with this design.
+Header drop at ss_n40C_1v62
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model
----------
+The same four-finger limiter switched in every period behind a near-ideal header (8000 um, 1.1 mV drop) and skipped periods behind the 1000 um header (6.8 mV drop) at ss_n40C_1v62 (development deck). In weak inversion the trip current follows the supply exponentially, so a few mV of drop took the last of the gain margin. The wider fingers fix this as well. A near variant of the present limiter (output stage 7.5/28 um, xco 5.8 by 5.8 um) still switched in every period with a header of 480 um.
 
-``diomix/model.py`` holds the equations and ``diomix/modelbench.py`` the model bench, the command bench ``model`` of ``signoff/diomix.toml``. At each corner the bench runs its own decks through the header and netlist that signoff hands it, so the core in them is Magic's extraction, and then runs the chain deck at the same corner for the comparison.
+Edges slowed by the header drop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The limiter in place, with the LO running and the RF port terminated (40 ns, the last 20 LO periods), gives the gate offsets from vblo at 128 phases of one LO period. From them come the gate swing, the crossing level, the slope of the differential gate voltage at the crossings and the duty.
-- At each of the 128 phases, diomix_rf is held with its gates at that phase's offsets and run in .ac three times: from the 100 ohm source at 2.41 GHz, and from a differential test current at the IF at 2.41 GHz and at 10 MHz. The first two give each side's Norton current over v(rfp) - v(rfn), the port-referred transconductance g(phase), which carries the rfin divider and the loss at xp. The third gives the IF admittance at each phase.
-- gm is twice g at its largest, the on phase. The switching factor is k_sw = |c_-1|/((2/pi) g_on), with c_-1 the fundamental of g over the period, so a hard-switched quad gives 1 and the crossing, the finite slope and the duty are all inside it. R_L and C_IF come from the IF admittance averaged over the phases, because the IF node holds its voltage over an LO period and sees the mean conductance. The model's gain is CG = (2/pi) gm R_L k_sw over the IF pole at 10 MHz.
-- .noise runs with the quad at the on phase give each device's noise at the sidebands of the first, third, fifth and seventh LO harmonic. Referred to each side's Norton current by the IF impedance at the same frequency, the source, transconductor, switch and bias noise fold to the IF with the squared Fourier coefficients of g/g_on. The load and CMFB noise is taken from the same on phase at 10 MHz. A .noise run with both gates at the crossing level gives the switches' noise there. Its thermal part sets gamma for the switch term of the resistive-load formula, and its 1/f part is weighted by the mean pair transconductance 2I/(pi A), in which A is the sine-equivalent LO amplitude at the gates (the crossing slope over 2 pi f_LO). The bench fails if the load's res_high_po resistors make no noise, and these runs use the sparse solver, not KLU. NF_DSB is the whole output noise over the source's noise in the two sidebands at f_LO - f_IF and f_LO + f_IF.
-- A DC sweep of the core with its bias, the quad on and the IF pins held at their operating point, driven by a floating differential source of 50 ohm a side, gives the quad current against the EMF. A 7th-order fit over +-0.2 V gives a1 and a3, and IIP3 = 10 log(A^2/(8 x 100 ohm)/1 mW) with A^2 = (4/3)|a1/a3|. The intercept is then moved by the ratio of the drive at sp in DC to that at 2.41 GHz.
-- A second DC sweep holds the quad at the on phase with the load, the CMFB and the 10 kohm IF loads, and draws a differential current at xp and xn about the tail current. A 7th-order fit over +-0.3 mA gives the IF side's b1 and b3 (V/A and V/A^3). The two stages are cascaded as in-phase IM3 terms, 1/A^2 = 1/A_1^2 + a_1^2/A_2^2, with A_1^2 = (4/3)|a1/a3| in EMF, A_2^2 = (4/3)|b1/b3| in differential current and a_1 = (2/pi) k_sw |a1|, the current at the IF per volt of EMF. The cascade is moved to 2.41 GHz by the same input-network ratio. The section on the IF side below gives the reasons for the span and for the (2/pi) k_sw.
-- A sink and a switch of the core's sizes, alone at the mixer's operating point and at the crossing, give the tail current, the sinks' gm/Id and the switch's gm at the crossing. The LO feedthrough at one sigma is (4/pi) I sigma(dI/I) |Z_IF(f_LO)| over the 0.6 V peak LO, with sigma(dI/I) from the kit's Vt matching constant of nfet_01v8 (sw_mm_vth0, 3.356 mV um, with the kit's finger-size factors) for the sinks' drawn area. The quad's Vt mismatch acts at f_LO only through a duty error of the gate drive, and that term is included but is at least 50 dB below the sinks' term at every corner (worked out by hand from the bench's duty, slope and tail current). The kit has no mismatch of overlap capacitance, so the capacitive part of the feedthrough is not modelled. Over the 20 iso samples at tt_027C_1v80 the RMS feedthrough is -60.58 dB, against -60.69 dB from the model (long records, isolation samples).
+With the old sizes and the wire estimates the rising edge at ss_085C_1v62 was 77.9 ps on an ideal supply and 86.1, 82.1 and 79.5 ps behind headers of 200, 600 and 1600 um (45, 15 and 6 mV of drop, development deck). About six times the decoupling at 600 um (two 50 by 50 um MIMs instead of two 20 by 20 um) gained 1.3 ps only, so the DC drop sets the loss, at 4 to 6 % of edge time for each 1 % of average drop. The header is 1000 um (about 9 mV at ss_085C_1v62), and the output stage and divider were sized to leave 10.7 ps of the 80 ps. The single n finger of the third stage (below) takes 7 ps of that.
 
-The switch term was derived again, because the reference notes' formula is partly garbled. A pair with transconductances g1 and g2 and a stiff tail gives a differential output current noise of 16kT gamma g1 g2/(g1 + g2), that is 8kT gamma G with G its differential transconductance. Averaged over a period of a sine LO of peak differential amplitude A, G has a mean of 2I/(pi A), with I the pair's tail current. Each pair therefore adds 8kT R_L (2 gamma R_L I/(pi A)) to the differential output, twice the term in "Gilbert-cell double balanced mixer (course notes)", section "Noise in current commutating mixers", where I is not defined. We use the derived form.
+Limiter current over budget with the wire estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are from ``signoff run signoff/diomix.toml`` on the extracted core. cg_chain is the chain deck's gain in the same bench.
+The wire estimates alone raised the old limiter from 2.36 to 2.47 mA at tt (development deck, no header), and the wider first stages would have taken it to about 2.9 mA, of which 1.8 mA was the third and output stages charging the output stage gates and the divider. The divider got a smaller shunt and coupling capacitor and the output stage was made smaller, which left 2.38 mA. With one n finger less in the third stage the limiter draws 2.30 mA (``signoff sim signoff/diomix.toml lolim --corner tt_027C_1v80``, schematic limiter).
 
-.. list-table::
-   :header-rows: 1
+Gates crossing high cost chain gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Corner
-     - cg_model (dB)
-     - cg_chain (dB)
-     - Error (dB)
-     - gm (mS)
-     - R_L (ohm)
-     - IF pole (MHz)
-     - k_sw
-     - NF_DSB (dB)
-     - IIP3 (dBm)
-     - LO feedthrough, one sigma (dB)
-   * - tt_027C_1v80
-     - 13.28
-     - 12.96
-     - 0.32
-     - 17.63
-     - 417
-     - 307
-     - 0.986
-     - 9.80
-     - 1.81
-     - -60.7
-   * - ss_n40C_1v62
-     - 13.00
-     - 12.75
-     - 0.25
-     - 15.10
-     - 475
-     - 274
-     - 0.979
-     - 10.03
-     - -2.13
-     - -61.7
-   * - ss_085C_1v62
-     - 12.66
-     - 12.33
-     - 0.33
-     - 15.00
-     - 467
-     - 272
-     - 0.965
-     - 10.48
-     - 1.28
-     - -62.2
-   * - ss_085C_1v62_rclow
-     - 10.72
-     - 10.32
-     - 0.39
-     - 17.56
-     - 328
-     - 378
-     - 0.937
-     - 11.13
-     - 4.17
-     - -60.4
-   * - ff_n40C_1v98
-     - 13.00
-     - 12.51
-     - 0.49
-     - 19.87
-     - 355
-     - 353
-     - 0.994
-     - 9.59
-     - 1.95
-     - -59.0
-   * - ff_085C_1v62_rclow
-     - 10.32
-     - 9.87
-     - 0.45
-     - 17.82
-     - 303
-     - 407
-     - 0.954
-     - 10.67
-     - 2.99
-     - -60.4
+The first resize for the wire estimates (two 4 um n fingers in the third stage) lost 0.50 dB of chain gain at ss_085C_1v62_rclow and 0.37 dB at ff_085C_1v62_rclow (``signoff sim signoff/diomix.toml chain``, extracted core, schematic limiter). The header and the smaller divider were not the cause. The gates crossed near 1.55 to 1.60 V, above the 1.50 V of vblo, because the third stage's dp rose much slower than it fell and delayed the falling gate. With the gates crossing 123 mV above mid-swing both switches of a pair stay on longer and share the CG current, so less of it is commutated. A lower p over n ratio in the output stage (24 um PMOS) recovered gain but slowed the edge at ss_085C_1v62 past 80 ps (82.5 ps).
 
-Every row on the model is met at every corner: iip3 >= -8 dBm (worst -2.13 dBm at ss_n40C_1v62), nf_dsb <= 14 dB (worst 11.13 dB at ss_085C_1v62_rclow, which also meets the 12 dB stretch row) and model_gain_error <= 1 dB (worst 0.49 dB at ff_n40C_1v98). The model reads high at every corner, by 0.25 to 0.49 dB. The run took 569 s at -j 5 with another job on three cores, and one model bench takes about 100 s of one thread, 65 s of it the chain deck.
+The lolim deck now prints the crossing (cross_mv, cross_v) and the lead (lead_ps), which no row holds. The third stage's NMOS was halved to one 4 um finger with two 5.6 um p fingers (4/11.2 um), which evens the crossing to within 57 mV of mid-swing and brings the gain to the old limiter's or above at every corner. A crossing far below the middle costs gain too, through the CG headroom (the 4/16.8 um trial at ss_n40C_1v62). See Limiter output and third stage trials in the design records.
 
-The shares of the output noise at tt_027C_1v80 are 38.6 % transconductor (CG pair and sinks), 34.2 % load (PMOS and Rdiff), 11.2 % source, 7.5 % switch thermal term, 5.6 % switch 1/f, 2.9 % switches at the on phase and under 0.001 % bias and CMFB. At ss_085C_1v62_rclow, the corner of the highest noise figure, the two switch terms grow to 14.3 and 14.8 %, since the tail current is 2.0 mA there and the gate swing 0.40 Vpp, against 1.37 mA and 0.47 Vpp at tt.
+Gate swing outside its budget at some corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the Rdiff fault applied to a copy (``tests/faults/rdiff_half.patch``), one model bench at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB without it, a move of -5.34 dB, and the chain 7.75 dB, so the model follows the slip within 0.18 dB. R_L falls from 417 to 225 ohm. conversion_gain_typical catches the fault at 7.75 dB, 0.25 dB under its limit.
+The gate swing follows the supply through the fixed MIM divider, and the divider's share rises with the MIM corner, since the switch gate capacitance does not follow it. The swing is 0.391 to 0.398 Vpp at the low-capacitance 1.62 V corners, under the 0.4 Vpp of the block budget, and 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.5 Vpp (``signoff sim signoff/diomix.toml lolim`` and ``make crossings``, schematic limiter). No row holds the swing, the gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.312 V at ff_n40C_1v98_rchigh, so it was left as it is. The rising edge is 87 ps at ss_n40C_1v62, which no limit covers. See Crossing runs and Limiter with the wire estimates and the header in the design records.
 
-Rdiff at half its value, planted
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Core and load
+-------------
 
-The planted slip (``tests/faults/rdiff_half.patch``) types both halves of Rdiff at twice their width (w = 11.46 instead of 5.73 um, l = 7.35 um kept), so Rdiff is half its value. ``signoff run signoff/diomix.toml`` applies it to a copy and reruns conversion_gain_typical, which reads 7.75 dB at tt_027C_1v80 against the 8 dB limit, so the fault is caught by 0.25 dB only. The margin is small because Rdiff was raised to 490 ohm a half and the CG lengthened to 0.165 um after the slip was planned, when it gave about 6.0 dB. A later gain increase of about 0.25 dB at tt would let the slip pass, and the fault check would then fail the sign-off rather than pass it silently.
+Conversion gain 4.8 dB at ss_085C_1v62_rclow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 20 um switches the chain gave 10.6 dB at tt but 4.8 dB at ss_085C_1v62_rclow (``signoff sim signoff/diomix.toml chain``, schematic). ``make opcheck`` showed the CG 9 mV from triode at the crossing there. At the highest current the switches needed 1.2 V of Vgs at half current, so vblo sat at 1.505 V, within 0.12 V of the supply, and the replica could not lift it further. The CG drain conductance rose to 2.5 mS against 1.5 mS of switch transconductance, and the current split lost about 2 dB besides the 3 dB of the low resistors.
+
+The quad devices are now 40 um in eight fingers, which leaves the CG 83 mV above Vdsat at the crossing and gives 9.5 dB there. The larger gate load was balanced by a smaller limiter shunt (10 by 10 um instead of 11 by 11 um). The CG was still 17 mV short of the 100 mV that the stack budget aims at, because vblo cannot rise further at a 1.62 V supply. With the CG at 0.165 um it was 26 mV short, and the kept bias gives 94 mV there (``opcheck``, schematic). See Operating point at the crossing in the design records.
+
+Conversion gain 7.6 dB at ff_085C_1v62_rclow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossing run gave 7.63 dB at ff_085C_1v62_rclow against the 8 dB limit (``make crossings``, chain bench, schematic), and the ifbw bench 7.61 dB. The operating point was sound (CG 128 mV and sinks 52 mV above Vdsat at the crossing). Frozen-phase development decks against ss_085C_1v62_rclow (9.51 dB then), which differs only in process, located the loss:
+
+- R_L per side is 299 against 304 ohm, so the load costs only 0.15 dB.
+- The quad delivers 8.25 against 8.99 mA of differential current per volt of source EMF (0.75 dB less). The CG at L = 0.15 um has an output conductance of 2.54 mS at ff against 1.37 mS at ss, and a gm + gmb of 18.1 against 20.9 mS at nearly the same current (1.82 and 2.00 mA).
+- The lower gm raises R_in from 45 to 51 ohm, which lifts the port voltage to which the gain is referred by about 0.5 dB.
+- The chain falls 2.3 dB short of (2/pi) G R_L there, against 1.8 dB at ss_085C_1v62_rclow and 1.0 dB at tt, so another 0.5 dB goes in the commutation with the gate swing at 0.405 Vpp.
+
+The loss lies in the CG's output conductance and gm. The core sizes were held for the layout, so Rdiff went from 400 to 490 ohm a half (res_high_po, w = 5.73 um, l = 7.35 um instead of 5.77 um), which takes R_L at tt from 366 to 440 ohm, inside the 300 to 450 ohm budget, and the gain to 8.83 dB. That left 0.61 dB of margin on the extracted core (8.61 dB, ``signoff run signoff/diomix.toml``), so we lengthened the CG pair and its replica in bias.
+
+At 0.18 um the extracted gain rose to 9.82 dB, but the longer channel raised Vdsat, and the CG at ss_085C_1v62_rclow sat 60 mV above Vdsat at the crossing instead of 83 mV. ``make mismatch`` then read 8.07 dB in the worst sample there, because the higher-current samples take the CG toward triode. Sampled chain runs at both high-current corners for 0.15, 0.165 and 0.18 um (``signoff sim benches/mismatch.toml chain --schematic --corner NAME --samples 20``) gave the best worst sample at 0.165 um, which was kept. The CG then sat 74 mV above Vdsat at the crossing at ss_085C_1v62_rclow (``make opcheck``, schematic), and ff_085C_1v62_rclow is now a corner of ``signoff/diomix.toml``. See Gain at ff_085C_1v62_rclow in the design records.
+
+Drawing the core
+~~~~~~~~~~~~~~~~
+
+``signoff run signoff/core.toml`` on the first drawing of ``layout/core.py`` failed in five ways:
+
+- Centred contact arrays landed off the 5 nm grid (KLayout rule x.1b). Array origins are now rounded to 5 nm.
+- Poly contacts at the sink gate bars and the CG dummy pads sat too close to the p-tap (Magic's licon.9 with psdm.5a, 0.235 um). The channel between the sink rows was widened by 100 nm and the tap below the quad moved up by 100 nm.
+- LVS refused the wire-estimate capacitors on xp and xn as ideal elements. They were removed from the core schematic, since extraction now gives those loads.
+- With every quad finger through both columns the strips of the two columns line up, so xp and xn could not both run along the channel. They now cross at the centre strip.
+- The first ifn bus sat 0.6 um farther from the quad centre than ifp, and glp coupled 0.933 fF to ifp against 0.907 fF to ifn. The buses are now mirrored.
+
+The same run now gives zero DRC errors and an LVS match. See Drawn core in the design records.
+
+IF common mode slow after a fast supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 100 ns supply ramp at ff_n40C_1v98_rchigh left the IF common mode 323 mV high when the start-up bench read it, 5 us after the ramp (``make crossings``, extracted core). The row was met because it judges the reference. Right after the ramp vctl sits near 0.2 V and must climb to 0.63 V, higher than at any locked corner, at about 0.1 V/us, which is the DDA output current of about 1.3 uA into the 12.8 pF compensation capacitor, while the high resistors lower the DDA tails. The precharge timer of the power-down release also runs after a supply ramp, and the start-up bench then leaves the common mode 0.23 mV from vcm at that corner (start-up bench at that crossing on the power-down release, extracted core). See Power-down figures in the design records.
+
+Model
+-----
 
 Model gain 0.8 dB above the chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first model took R_L from the IF admittance at the on phase alone and read 13.78 dB at tt against 12.96 dB in the chain. Near the crossing both switches of a pair conduct, and the IF impedance falls from 441 to 280 ohm a side for a few picoseconds twice a period. The fix takes R_L from the admittance averaged over the phases (417 ohm at tt), which gives 13.28 dB. The phases went from 32 to 128 at the same time, because 32 put only two samples in each dip.
+The first model took R_L from the IF admittance at the on phase alone and read 13.78 dB at tt against 12.96 dB in the chain (``signoff run signoff/diomix.toml``, extracted core). Near the crossing both switches of a pair conduct, and the IF impedance falls from 441 to 280 ohm a side for a few picoseconds twice a period. R_L now comes from the admittance averaged over the phases (417 ohm at tt), which gives 13.28 dB. The phases went from 32 to 128 at the same time, because 32 put only two samples in each dip. See The model's terms in the design records.
 
 Switch noise taken as thermal
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first noise estimate set gamma from the whole noise of the switches at the crossing at 10 MHz and read gamma = 14.3 and NF_DSB = 11.75 dB at tt. At 10 MHz the switches' noise is mostly 1/f. A slow noise voltage moves the crossings and reaches the output through the mean pair transconductance 2I/(pi A), not through the crossing's g, so weighting it as thermal noise overstated it about tenfold. ngspice gives each device's 1/f part apart, so the 1/f part now has its own term, and the thermal part gives gamma = 1.54 at tt.
+The first noise estimate set gamma from the whole noise of the switches at the crossing at 10 MHz and read gamma = 14.3 and NF_DSB = 11.75 dB at tt. At 10 MHz the switches' noise is mostly 1/f, and a slow noise voltage moves the crossings and reaches the output through the mean pair transconductance 2I/(pi A), not through the crossing's g, so weighting it as thermal overstated it about tenfold. ngspice gives each device's 1/f part apart, so the 1/f part now has its own term, and the thermal part gives gamma = 1.54 at tt. The switch term of the reference course notes is partly garbled and was derived again (see The model's terms in the design records).
 
 IIP3 fit that had not settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A 7th-order fit over +-0.4 V read 0.13 dBm at ss_n40C_1v62 where fits over narrower spans and of higher order agree on 0.52 dBm (the source's common mode held in both). The fit now spans +-0.2 V, where orders 7 and 9 agree within 0.01 dB.
+A 7th-order fit of the CG's DC sweep over +-0.4 V read 0.13 dBm at ss_n40C_1v62, where narrower spans and higher orders agree on 0.52 dBm (model bench, extracted core). The fit now spans +-0.2 V, where orders 7 and 9 agree within 0.01 dB.
+
+IF-side fit over too wide a span
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first IF-side deck swept the differential current over what the CG delivers over its own +-0.2 V sweep, +-1.9 mA at tt_027C_1v80. The IF voltage then ran to +-0.6 V, where the loads and the on switches leave saturation, and the fitted cubic changed sign between orders 5, 7 and 9 (development deck at tt_027C_1v80 and ss_n40C_1v62, extracted core). The transfer is straight to about +-0.6 mA, and over +-0.2 to +-0.4 mA orders 7, 9 and 11 agree within 0.05 dB at tt and 0.3 dB at ss_n40C_1v62, so the bench sweeps +-0.3 mA. Two -25 dBm tones, the top of the two-tone record, put about 0.5 mA at the IF. The IF side sees the downconverted current, so its gain a_1 is (2/pi) k_sw |a1|. With |a1| alone its intercept would read about 4 dB lower. At ss_n40C_1v62 the IF side expands while the CG compresses, so the in-phase cascade errs low there, which is the safe side. See Model IIP3 with the IF side in the design records.
 
 Model IIP3 above the two-tone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the DC sweep's source tied to a fixed common mode the model read 3.97 dBm at tt, against -1.18 dBm in the two-tone transistor run (long records). The real source reaches the inputs through rfin only, so the inputs' common mode is free at the tones' difference frequency, where second-order products of the pair land. A floating source lowers the model's intercept by 2.2 dB, to 1.81 dBm at tt and -2.13 dBm at ss_n40C_1v62. The rest of the gap, 3.0 dB at tt and 1.9 dB at ss_n40C_1v62 (-3.98 dBm in the two-tone run), is not in any quasi-static sweep. In development decks at tt, the same DC sweep repeated at 32 frozen phases and weighted by the fundamental of the switching (which takes in the crossing) gave 1.46 dBm, and the IF load swept alone with a DC current had an intercept of about 14 dBm referred to the input. The remaining third-order products therefore come from the dynamics of the switching at RF, which a DC polynomial cannot hold. The model's iip3 is optimistic by 2 to 3 dB and the datasheet says so. Both the model and the transistor runs meet -8 dBm, the transistors with 4.0 dB to spare at the worst model corner.
+With the DC sweep's source tied to a fixed common mode the model read 3.97 dBm at tt against -1.18 dBm in the two-tone record (``make record-twotone``, extracted core). The real source reaches the inputs through rfin only, so their common mode is free at the tones' difference frequency, where the pair's second-order products land. A floating source lowered the model by 2.2 dB, to 1.81 dBm at tt and -2.13 dBm at ss_n40C_1v62.
+
+The rest of the gap, 3.0 dB at tt and 1.9 dB at ss_n40C_1v62 (-3.98 dBm in the two-tone record), is not in any quasi-static sweep. At tt the same sweep at 32 frozen phases weighted by the fundamental of the switching gave 1.46 dBm, and the IF load alone has an intercept of about 14 dBm referred to the input (development decks). The cascade with the IF side moves the model by 0.26 dB at most at tt and ss_n40C_1v62. On the merged power-down release the model reads 1.54 and -1.33 dBm there against -1.18 and -2.91 dBm from the two-tone record, still 2.72 and 1.58 dB high, so the 1 dB aim is missed at both. The remaining products come from the switching at RF, which a DC polynomial cannot hold. At the 85 C, 1.62 V corners the IF side sets the intercept, and at ff_085C_1v62_rclow the model lies 0.63 dB under a two-tone run on an earlier bias, within the aim. The iip3 row judges the model, which meets -8 dBm, and the datasheet says that it is optimistic. On the release with the drawn core the transistor runs met -8 dBm with 4.0 dB to spare at the model's worst corner then (ss_n40C_1v62). See Two-tone test of the merged design in the design records.
 
 Model deck rows lost in its log
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice writes its notes (gmin stepping) to standard error and the echoed rows to standard output. Read from one stream, a note split an echoed row in two and that phase went missing. The bench now reads standard output alone and fails if any phase is missing. Its check that the devices' noise adds up to the total also passed on any values at first, because numpy's allclose has an absolute tolerance of 1e-8 by default, far above a noise density in V^2/Hz. The tolerance is now relative only, and a test case holds it.
+ngspice writes its notes (gmin stepping) to standard error and the echoed rows to standard output. Read from one stream, a note split an echoed row in two and that phase went missing. The bench now reads standard output alone and fails if any phase is missing. Its check that the devices' noise adds up to the total also passed on any values, because numpy's allclose has an absolute tolerance of 1e-8 by default, far above a noise density in V^2/Hz. The tolerance is now relative only, and a test case holds it.
 
-IIP3 with the IF side
-~~~~~~~~~~~~~~~~~~~~~
+Model bench on the drawn load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's intercept now cascades the CG's DC polynomial with one of the quad and the load. The IF-side deck builds the quad from the core's schematic lines, which at DC stand for the drawn devices, holds its gates at vblo +- half the gate swing from the limiter run, and draws the tail current from xp and from xn through two current sources. A floating current source between xp and xn sweeps the difference, and the deck writes v(ifp) - v(ifn) against it. The bias, load and CMFB cells and the 10 kohm IF loads are those of the product and the benches.
-
-Two choices set the figure:
-
-- The span. Our first deck swept the difference over the current that the CG delivers over its own +-0.2 V sweep, +-1.9 mA at tt_027C_1v80. The IF voltage then runs to +-0.6 V, where the loads and the on switches leave saturation, and the fitted cubic changed sign between fits of order 5, 7 and 9 (development deck in ``build/dev``, tt_027C_1v80 and ss_n40C_1v62, extracted core). The transfer is straight to about +-0.6 mA. Over +-0.2 to +-0.4 mA the fits of order 7, 9 and 11 agree within 0.05 dB at tt_027C_1v80 and within 0.3 dB at ss_n40C_1v62, so the bench sweeps +-0.3 mA. Two -25 dBm tones, the top of the two-tone record, put about 0.5 mA of differential current at the IF.
-- The gain a_1. The quad commutates the CG's current, so the IF side sees the downconverted current, (2/pi) k_sw of the current at xp, and not the RF current itself, which the IF capacitance shunts. a_1 is therefore (2/pi) k_sw |a1|. With |a1| alone the IF side's intercept would read about 4 dB lower.
-
-The bench prints the CG's intercept (iip3_cg_dbm), the IF side's referred to the RF port (iip3_if_dbm), the cascade (iip3_dbm, judged by the iip3 row) and the sign of each cubic term against its linear term (cg_cubic_sign, if_cubic_sign, -1 for a compressive stage). The in-phase sum is exact where both terms compress. At ss_n40C_1v62 the IF side expands while the CG compresses, so there the in-phase sum errs low, which is the safe side.
-
-At tt_027C_1v80 and ss_n40C_1v62 (``signoff sim signoff/diomix.toml model --corner NAME``, extracted core, with the bias mirror of the section on bias mirror matching), against the two-tone records of the long records:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CG alone (dBm)
-     - IF side, at the RF port (dBm)
-     - Cascade, iip3_dbm (dBm)
-     - Two-tone record (dBm)
-     - Model above the record (dB)
-   * - tt_027C_1v80
-     - 1.72
-     - 11.92
-     - 1.33
-     - -1.18
-     - 2.51
-   * - ss_n40C_1v62
-     - -2.06
-     - 19.88
-     - -2.09
-     - -3.98
-     - 1.89
-
-The IF side lowers the model by 0.39 dB at tt_027C_1v80 and by 0.03 dB at ss_n40C_1v62, where its intercept is 22 dB above the CG's. The aim of 1 dB from the records is not met at these two corners. The quad and the load, taken quasi-statically, are too linear there to hold the missing products, which agrees with the earlier finding that they come from the switching at RF (section on the model IIP3 above the two-tone runs). The two-tone records were made with the previous bias mirror, which moves the nominal core current by about 1 % at these two corners (operating-point table in the section on bias mirror matching). At these two corners the model still reads 1.9 to 2.5 dB above the transistors.
-
-At the six corners (same command, two corners at a time, extracted core):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CG alone (dBm)
-     - IF side, at the RF port (dBm)
-     - Cascade, iip3_dbm (dBm)
-     - IF transresistance (ohm)
-     - Cubic signs, CG / IF side
-   * - tt_027C_1v80
-     - 1.72
-     - 11.92
-     - 1.33
-     - 442
-     - -1 / -1
-   * - ss_n40C_1v62
-     - -2.06
-     - 19.88
-     - -2.09
-     - 491
-     - -1 / +1
-   * - ss_085C_1v62
-     - 1.37
-     - 3.09
-     - -0.87
-     - 497
-     - -1 / -1
-   * - ss_085C_1v62_rclow
-     - 4.32
-     - -1.90
-     - -2.83
-     - 343
-     - -1 / -1
-   * - ff_n40C_1v98
-     - 1.80
-     - 24.79
-     - 1.78
-     - 377
-     - -1 / -1
-   * - ff_085C_1v62_rclow
-     - 3.37
-     - -4.36
-     - -5.03
-     - 313
-     - -1 / -1
-
-At the three corners at 85 C and 1.62 V the IF side sets the intercept, and the worst model corner moves from ss_n40C_1v62 to ff_085C_1v62_rclow, -5.03 dBm against the -8 dBm limit. There the IF fit has settled as well (orders 5 to 11 and spans of +-0.2 to +-0.4 mA within 0.03 dB, development deck). At these corners the load PMOS sit 0.27 to 0.36 V above Vdsat, against 0.56 V at tt_027C_1v80, and the on switch is within 33 mV of triode or in it at the frozen phase (``opcheck``, schematic), so the IF voltage modulates both. The other model rows are met at the six corners, nf_dsb at worst 11.25 dB at ss_085C_1v62_rclow and model_gain_error at worst 0.50 dB at ff_085C_1v62_rclow.
-
-To see whether the IF side's term is real, we ran the two-tone bench of the long records at ff_085C_1v62_rclow with this design (``signoff sim benches/records.toml twotone --corner ff_085C_1v62_rclow --at pin_dbm=-35,-30 -j 2``, extracted core, outside ``make records``, so ``doc/records`` is unchanged). The lower intercept reads -4.41 dBm at -35 dBm and -4.39 dBm at -30 dBm. The model's -5.03 dBm lies 0.63 dB under it, within the 1 dB aim, where the CG alone (+3.37 dBm) would read 7.8 dB high. This is also the lowest transistor intercept recorded so far, 0.4 dB under ss_n40C_1v62. The aim of 1 dB is therefore met at ff_085C_1v62_rclow and missed at tt_027C_1v80 and ss_n40C_1v62, where the CG sets the model's figure.
-
-Long records
-------------
-
-Five records take too long for CI and are made by hand. ``make records`` runs their targets one after the other, the longer ones first. Each target makes one ``signoff sim`` call on ``benches/records.toml`` into its own folder under ``build/signoff/records/``, two runs at a time (``RECORD_JOBS``), and ``python3 -m diomix.records`` then reads the run folders and writes the figures to ``doc/records/``. The first line of each CSV file names that command, the configuration, the bench, the corners and whether the core was extracted. The collector reads the core's netlist from the cells file of each run, because ``signoff sim`` labels every row of this configuration "on the schematic" whatever it simulated, and it refuses a record whose runs mix the two. When a call or the collection fails, the target prints what it has and the make fails. ``make plots`` draws the datasheet plots in ``doc/`` from these files with ``doc/plots.py``.
-
-``benches/records.toml`` includes ``signoff/diomix.toml`` and adds four decks in ``benches/records/``. They keep the chain bench's 100 ohm differential RF source, the LO from 50 ohm a side, 10 kohm and 1 pF on each IF pin, the 5 ps step and 150 ns of settling, and each window holds whole periods of every tone. The isolation record runs the iso bench unchanged. Every figure below is from the extracted core (capacitance only) with the CG at 0.165 um and Rdiff at 490 ohm a half, and every other block is a schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Target
-     - Bench
-     - Corners
-     - Runs
-     - Time (s)
-   * - ``make record-twotone``
-     - twotone
-     - tt_027C_1v80, ss_n40C_1v62
-     - 6
-     - 487
-   * - ``make record-gain-if``
-     - gain_if
-     - tt_027C_1v80
-     - 9
-     - 536
-   * - ``make record-gain-lo``
-     - gain_lo
-     - tt_027C_1v80
-     - 7
-     - 322
-   * - ``make record-isolation``
-     - iso, 20 mismatch samples
-     - tt_027C_1v80
-     - 20
-     - 210
-   * - ``make record-s11``
-     - s11_wide
-     - the six corners of ``signoff/diomix.toml``
-     - 6
-     - 95
-
-The times are wall-clock from one ``make records`` (1662 s in all), two runs at a time, with other simulations sharing the machine. An earlier pass of each target gave the same CSV files to the last digit. No run failed and no record misses a limit.
-
-Two-tone test
-~~~~~~~~~~~~~
-
-Two RF tones at 2.410 and 2.412 GHz with equal levels meet the 2.4 GHz LO. The fundamentals land at 10 and 12 MHz and the third-order products at 8 MHz (2 f1 - f2) and 14 MHz (2 f2 - f1). The window is the last 500 ns of a 650 ns run. The input level is the available power of each tone from the 100 ohm source (``pin_dbm``, set with ``--at``), and the output levels are in dB of 1 V peak across ifp and ifn. For each product the intercept is P_in + (P_fund - P_IM3)/2, taken with the fundamental beside it, and the lower of the two is reported. The extrapolated intercept is the crossing of a 1:1 line and a 3:1 line, each fitted to the three levels for its offset only, which equals the mean of the single-level intercepts. The corners come from the make variable ``TWOTONE_CORNERS``. ss_n40C_1v62 is the model's worst iip3 corner (-2.13 dBm in ``signoff run signoff/diomix.toml``).
-
-We took -35, -30 and -25 dBm. A schematic run of the same bench at tt_027C_1v80 from -40 to -20 dBm (``--schematic``) gave an IM3 slope of 3.00 between -40 and -35 dBm, and the single-level intercept stayed within 0.1 dB up to -30 dBm but fell by 0.75 dB at -20 dBm, where higher-order terms start to bend the curve. On the extracted core at -35 dBm the products lie at -96.7 dBV (tt) and -90.5 dBV (ss_n40C_1v62), while IF bins that carry no product (4 and 18 MHz) read -139 to -148 dBV, so the products stand about 49 dB clear of the numerical floor.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - P_in (dBm)
-     - Fundamental, 10 / 12 MHz (dBV)
-     - IM3, 8 / 14 MHz (dBV)
-     - IIP3, lower (dBm)
-   * - tt_027C_1v80
-     - -35
-     - -28.80 / -28.81
-     - -96.70 / -96.76
-     - -1.05
-   * - tt_027C_1v80
-     - -30
-     - -23.83 / -23.83
-     - -81.57 / -81.64
-     - -1.13
-   * - tt_027C_1v80
-     - -25
-     - -18.90 / -18.90
-     - -66.15 / -66.24
-     - -1.37
-   * - ss_n40C_1v62
-     - -35
-     - -28.43 / -28.43
-     - -90.52 / -90.51
-     - -3.96
-   * - ss_n40C_1v62
-     - -30
-     - -23.47 / -23.47
-     - -75.53 / -75.51
-     - -3.98
-   * - ss_n40C_1v62
-     - -25
-     - -18.58 / -18.59
-     - -60.62 / -60.60
-     - -4.00
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Fundamental slope
-     - IM3 slope, 8 / 14 MHz
-     - Extrapolated IIP3, 8 / 14 MHz (dBm)
-     - OIP3 (dBV)
-   * - tt_027C_1v80
-     - 0.990
-     - 3.055 / 3.052
-     - -1.18 / -1.15
-     - 4.97
-   * - ss_n40C_1v62
-     - 0.985
-     - 2.990 / 2.992
-     - -3.97 / -3.98
-     - 2.52
-
-The lower intercept is -1.18 dBm at tt_027C_1v80 and -3.98 dBm at ss_n40C_1v62. The cold slow corner is the lower one, as the linearity budget of the diomix architecture (section Budgets) expects, because the constant-gm bias runs the CG pair at its least current there and nearest weak inversion. The hand estimate in that budget was -3.6 to +7 dBm, and ss_n40C_1v62 falls 0.4 dB below its low end. At tt the single-level intercept drifts down by 0.3 dB from -35 to -25 dBm and the IM3 slope is 3.05, so higher-order terms already add to the products at -25 dBm. These are transistor figures. The specification's iip3 row judges the model's iip3_dbm, which reads 1.81 dBm at tt_027C_1v80 and -2.13 dBm at ss_n40C_1v62 in ``signoff run signoff/diomix.toml``, 3.0 and 1.9 dB above this record. The section on the model gives the cause. Both meet the -8 dBm limit.
-
-Conversion gain against IF
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The RF tone is stepped so that the IF runs from 1 to 200 MHz with the LO fixed at 2.4 GHz, at -30 dBm and tt_027C_1v80. The window is one IF period or 100 ns, whichever is longer, so the 1, 2 and 5 MHz runs last 1150, 650 and 350 ns and the others 250 ns.
-
-.. list-table::
-   :header-rows: 1
-
-   * - IF (MHz)
-     - RF (GHz)
-     - Gain (dB)
-     - Against 10 MHz (dB)
-   * - 1
-     - 2.401
-     - 12.961
-     - +0.004
-   * - 2
-     - 2.402
-     - 12.961
-     - +0.004
-   * - 5
-     - 2.405
-     - 12.960
-     - +0.003
-   * - 10
-     - 2.410
-     - 12.957
-     - 0
-   * - 20
-     - 2.420
-     - 12.945
-     - -0.012
-   * - 50
-     - 2.450
-     - 12.861
-     - -0.096
-   * - 100
-     - 2.500
-     - 12.576
-     - -0.381
-   * - 150
-     - 2.550
-     - 12.139
-     - -0.818
-   * - 200
-     - 2.600
-     - 11.591
-     - -1.366
-
-The 10 MHz figure is the chain bench's 12.96 dB. Below 20 MHz the gain is flat to within 0.02 dB. A single pole at 329 MHz fits both the 150 and the 200 MHz figures, inside the 270 to 400 MHz that the IF bandwidth budget of the same section gives.
-
-Conversion gain against LO amplitude
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The LO source is stepped from 0.3 to 0.9 V peak differential at lop-lon (half of it a side, 50 ohm a side), with the RF at 2.41 GHz and the IF at 10 MHz, at tt_027C_1v80.
-
-.. list-table::
-   :header-rows: 1
-
-   * - LO (V peak differential)
-     - 0.3
-     - 0.4
-     - 0.5
-     - 0.6
-     - 0.7
-     - 0.8
-     - 0.9
-   * - Gain (dB)
-     - 12.973
-     - 12.966
-     - 12.960
-     - 12.957
-     - 12.956
-     - 12.956
-     - 12.957
-
-The gain moves by 0.017 dB over the whole range, because the limiter squares the LO and sets the gate swing from its own supply. Nothing below 0.3 V was run, so this record does not show where the limiter stops restoring the swing.
-
-Input S11 from 0.5 to 3 GHz
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``benches/records/s11_wide.sp`` is the s11 bench with its two .ac sweeps widened to 0.5 to 3 GHz in 25 MHz steps, which hold every point of the s11 bench's 50 MHz grid. It prints the worst S11 in 0.8 to 2.5 GHz and over the whole sweep, and writes both curves. ``doc/records/s11.csv`` holds the frozen-phase curve of each corner, and ``doc/records/s11_worst.csv`` the figures below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Frozen phase, 0.8 to 2.5 GHz (dB)
-     - Frozen phase, 0.5 to 3 GHz (dB)
-     - Crossing, 0.8 to 2.5 GHz (dB)
-     - Crossing, 0.5 to 3 GHz (dB)
-   * - tt_027C_1v80
-     - -11.74
-     - -10.51
-     - -11.70
-     - -10.71
-   * - ss_n40C_1v62
-     - -10.67
-     - -9.72
-     - -10.46
-     - -9.52
-   * - ss_085C_1v62
-     - -10.87
-     - -9.94
-     - -10.76
-     - -9.82
-   * - ss_085C_1v62_rclow
-     - -11.43
-     - -9.46
-     - -11.46
-     - -9.79
-   * - ff_n40C_1v98
-     - -11.64
-     - -9.30
-     - -11.81
-     - -9.49
-   * - ff_085C_1v62_rclow
-     - -11.71
-     - -9.40
-     - -11.90
-     - -9.70
-
-In the band the figures are those of the s11 row (worst -10.67 dB at ss_n40C_1v62). Every corner stays below -8 dB over the whole 0.5 to 3 GHz, and below -10 dB in the band only. Outside the band S11 rises toward both ends. The corners with capacitors low are worst at 0.5 GHz (-9.30 dB at ff_n40C_1v98), where the reactance of the rfin series capacitors grows, and the corners with resistors and capacitors high are worst at 3 GHz (-9.72 dB at ss_n40C_1v62).
-
-Isolation samples
-~~~~~~~~~~~~~~~~~
-
-The iso bench runs 20 fixed-seed mismatch samples at tt_027C_1v80 (sample k with ``.option seed=k``), the lo_if_isolation row's own setting. ``doc/records/isolation.csv`` holds iso_db for each sample.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Least (sample 12)
-     - 54.12 dB
-   * - Median
-     - 65.22 dB
-   * - Greatest (sample 9)
-     - 87.45 dB
-   * - Samples under 60 dB
-     - 6 (1, 5, 8, 10, 12, 14)
-   * - Limit
-     - >= 35 dB
-
-Every sample meets the 35 dB limit by 19 dB or more. The least sample is the one that ``signoff run signoff/diomix.toml`` reports for the row (54.12 dB), as both use the same seeds. The RMS of the 20 samples' feedthrough (the LO across the IF over the LO at lop-lon) is -60.58 dB, against the model's -60.69 dB at one sigma at the same corner from the sinks' mismatch alone, and the least sample lies 2.1 sigma out.
-
-Datasheet plots
-~~~~~~~~~~~~~~~
-
-``make plots`` runs ``doc/plots.py``, which reads ``doc/records/*.csv`` and writes ``doc/plot_gain_if.png``, ``doc/plot_gain_lo.png``, ``doc/plot_s11.png``, ``doc/plot_twotone.png`` and ``doc/plot_isolation.png`` at 640 by 400 pixels, each under 20 kB. Each picture carries a caption line and PNG text fields that name the script and its CSV files. ``doc/plot_noise.png`` is drawn from ``doc/records/noise_contributions.csv`` (columns ``group`` and ``share``), which ``make noise-record`` writes from one model bench at tt_027C_1v80. When that file is missing, the default run says that it did not draw the plot, and ``python3 doc/plots.py noise`` fails.
+The model bench stopped with "the load's res_high_po resistors make no noise" on the drawn load, because Magic renames the two halves of Rdiff and the drawn dummy resistors, shorted on both heads, make none. The bench now takes every res_high_po body in the load and asks for at least two that make noise. Run: ``signoff sim`` of the model at tt_027C_1v80 on a scratch configuration with the load drawn.
 
 Power-down and wake-up
 ----------------------
 
-A high level on ``pd`` turns every block off. The inverter at the top of bias makes ``pdb``, and each block takes ``pd`` and ``pdb`` from the ports it already had, so no port list changed. In power-down the state is as follows:
+Start-up pull-up on in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+With the gate of the start-up pull-up xmsu1 left at vss, the pull-up fed its current straight into the power-down pull-down of su, and the vdd current with pd high rose from 1.05 nA to 1.11 uA at tt_027C_1v80 (``signoff sim signoff/diomix.toml pdcur --corner tt_027C_1v80`` on a development copy, extracted core), above the 1 uA budget on its own. The gate is now on pd, so the pull-up is off in power-down and on again as soon as pd falls, and every wake-up re-arms the start-up.
 
-   * - Block
-     - State with pd high
-     - Devices
-   * - bias
-     - vp pulled to vdd and vn to vss, so every PMOS mirror is off. The start-up node su is held low and the start-up pull-up xmsu1 is off. vbs, vgcg, vblo and vbn are pulled to vss, which discharges xcg and xcl.
-     - xpdvp, xpdvn, xpdsu, xpdbs, xpdcg, xpdlo, xpdbn; the gate of xmsu1 moved from vss to pd
-   * - cmfb
-     - tails off through vbn, vctl pulled to vdd, so the load PMOS are off. The precharge timer is reset.
-     - xpdct, xtmn, xtmp
-   * - core, load
-     - off through vbs, vgcg, vblo and vctl
-     - none
-   * - lolim
-     - not yet switched, so the self-biased inverters draw their crowbar current from vddlo
-     - none in this release
+Power-down current of the running limiter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The IF pins are not held. With the benches' 10 kohm loads they fall to vss.
+In the first power-down release the limiter had no switch, and its self-biased inverters drew 1.8 to 2.6 mA from vddlo with pd high, so pd_ua and both power-down rows failed at every corner (``signoff sim signoff/diomix.toml pdcur --corner ALL``, extracted core). The limiter is now fed through one PMOS header (xhd, 1000 um, gate on pd) that both sides share, so they share its drop. Two 32 by 32 um MIMs hold the switched rail through the edge currents. On the merged release the supply current with pd high is 0.039 uA at tt and 4.40 uA at worst, at ff_085C_1v62_rclow, almost all of it the header's leakage (``signoff run signoff/diomix.toml``, core extracted). See Limiter power-down and mismatch and Sign-off of the merged power-down release in the design records.
 
-We moved the gate of xmsu1 because su is held low in power-down. With the gate left at vss, the pull-up feeds its current straight into the pull-down, and the vdd current in power-down rises from 1.05 nA to 1.11 uA at tt_027C_1v80 (``signoff sim signoff/diomix.toml pdcur --corner tt_027C_1v80`` on a development copy, extracted core), above the 1 uA budget on its own. With the gate on pd the pull-up is off in power-down and on again as soon as pd falls, so the start-up is re-armed by every wake-up.
+Wake-up without the precharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Wake-up
-~~~~~~~
+With the power-down pulls alone, vctl comes down from vdd at the DDA's slew rate, and the wake bench read 8.41, 15.83, 9.97, 6.13, 7.25 and 5.66 us at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (``signoff sim signoff/diomix.toml wake`` on a copy with the precharge disabled by the planted slip, extracted core). ss_n40C_1v62 missed the 10 us limit and every corner missed the 2 us aim. A timer now joins vctl to a replica level vpre for 0.35 to 0.64 us after pd falls, made in cmfb from vbn so that the port lists of bias and cmfb stay as they are. A class-AB DDA output was the other way, and the precharge was chosen because it leaves the DDA and its loop as they were. The wake-up rows are met at every corner and under the 2 us aim. See Wake-up precharge and Power-down figures in the design records.
 
-When pd falls, the reference starts in 22 to 36 ns. The IF common mode is slower, because vctl must come down from vdd to its operating level (0.23 to 0.57 V over the corners) through the 12.8 pF of xcc, and the DDA's output unit carries 1/16 of its pairs' current, about 2.5 uA at most when they are fully unbalanced. We precharge vctl instead. For a fixed time after pd falls, the NMOS switch xprc joins vctl to vpre, the gate and drain of xpru, which is one finger of the load PMOS (w = 15 um, l = 0.5 um) connected as a diode. xpru carries the current of xprs, eight units of the DDA tail device on vbn (about 160 uA at tt), which sets vpre close to the level at which a load side carries the core current and the 90 uA of its 10 kohm load. The DDA then settles the remaining few millivolts in its linear range or at its own slew rate.
+The planted slip ``tests/faults/precharge_pdb.patch`` feeds pdb instead of pd to the nor gate that makes pre, so pre is high only in power-down, where xprs has no current. On a patched copy wake_time fails at ss_n40C_1v62 (15.83 us, ``signoff sim signoff/diomix.toml wake --corner ss_n40C_1v62,tt_027C_1v80``, extracted core, and 13.80 us in the merged sign-off). The slip does not move the power-down current.
 
-- The timer is a 400 kohm res_high_po (xrt) into a 2 pF MIM (xct). xtmp disconnects the resistor in power-down, where xtmn holds tm at vss, so the timer draws no current there. pre is nor(tmd, pd), and tmd is tm after two inverters, the first of them at l = 1 um because tm crosses its trip point slowly. pre stays high for 0.35 to 0.64 us after pd falls, and vctl reaches vpre within 5 mV after 0.15 to 0.33 us.
-- The gate of xprs, not its drain, is switched (xpgon, xpgof), so that no switch drop moves vpre. Outside the precharge its gate is at vss and the replica draws nothing.
-- The timer also runs after a supply ramp, because tm starts at vss. After the 100 ns ramp of the start-up bench the IF common mode is therefore settled too.
-- We made the level in cmfb from vbn rather than in bias from vbs. This keeps the port lists of bias and cmfb, which the core isolation bench and the model's block decks instantiate directly. vbn and vbs both come from the reference, so vpre still tracks the core current. The eight units of xprs are copies of xmnn (w = 4 um, l = 1 um), as are the tails, and they must follow it if xmnn is resized.
-- A class-AB output stage in the DDA was the other way to avoid the slew. We chose the precharge because it leaves the DDA and its loop exactly as they were. The phase margin is unchanged to within 0.01 deg at every corner.
+Precharge level 31 mV high
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-vpre at the end of the precharge against the settled vctl (development deck on the wake bench that also writes vctl, vpre and pre, extracted core):
+The first replica had seven tail units (140 uA at tt) and left vpre at 0.480 V against a settled vctl of 0.449 V at tt_027C_1v80 (development wake deck, extracted core). The IF common mode then stood at 0.25 V when the precharge ended, and the DDA took another 0.2 us to slew the rest. Eight units bring vpre to 0.458 V. One unit moves vpre by about 22 mV at tt, so a ninth would leave it about 13 mV under the settled level, and we kept eight.
 
-.. list-table::
-   :header-rows: 1
+Trapezoidal ringing read as settling time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Corner
-     - vpre (V)
-     - Settled vctl (V)
-     - pre high (us)
-   * - tt_027C_1v80
-     - 0.458
-     - 0.449
-     - 0.48
-   * - ss_n40C_1v62
-     - 0.257
-     - 0.242
-     - 0.58
-   * - ss_085C_1v62
-     - 0.344
-     - 0.332
-     - 0.64
-   * - ss_085C_1v62_rclow
-     - 0.254
-     - 0.228
-     - 0.38
-   * - ff_n40C_1v98
-     - 0.569
-     - 0.567
-     - 0.35
-   * - ff_085C_1v62_rclow
-     - 0.307
-     - 0.292
-     - 0.39
+With a 10 ns step the trapezoidal rule made v(ns) alternate between 0.0767 and 0.0797 V from one step to the next at ff_n40C_1v98, and the wake bench read 0.27 us for the reference instead of 0.022 us. The reference is steady at 0.0783 V with Gear integration, so the wake bench now uses ``option method=gear``.
 
-vpre is above the settled level at every corner, by 2 to 26 mV, so the DDA finishes by pulling vctl down.
-
-Benches and rows
-~~~~~~~~~~~~~~~~
-
-``benches/pdcur.sp`` holds pd at vdd with the LO (600 mV peak differential, 50 ohm a side) and the RF running and the IF pins loaded as in the chain bench. It averages the currents of vdd and vddlo over the last 10 ns (24 LO periods) of a 30 ns transient and prints them apart (pd_vdd_ua, pd_vddlo_ua) and together (pd_ua). The bench lists its figures in ``as_printed``, because a leakage in uA stands more than a thousand times under the 1 uA bar.
-
-``benches/wake.sp`` holds vdd steady with the LO and RF ports terminated in 50 ohm and lowers pd in 2 ns at 1 us. It runs 40 us more and takes the settled values at the end. It prints the time from pd falling until the reference (v(ns) in bias) stays within 2 % of its settled value (wake_ref_us) and until the IF common mode stays within 20 mV of its settled value (wake_cm_us), the later of the two as wake_us, and both settled values. It prints an error line instead of the times in three cases: the last excursion lies in the second half of the run, the settled reference is more than 5 % from its level in the operating point with pd low, or the settled common mode is more than 20 mV from vcm. The transient uses Gear integration (below).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Figure
-     - Limit
-     - Corners
-   * - pd_current_typical
-     - pdcur.pd_ua
-     - <= 1 uA
-     - tt_027C_1v80
-   * - pd_current
-     - pdcur.pd_ua
-     - <= 20 uA
-     - every corner
-   * - wake_time
-     - wake.wake_us
-     - <= 10 us
-     - every corner
-   * - wake_time_aim (stretch)
-     - wake.wake_us
-     - <= 2 us
-     - every corner
-
-Figures
-~~~~~~~
-
-Each bench below was run at the six corners of ``signoff/diomix.toml`` with ``signoff sim signoff/diomix.toml BENCH --corner ALL -j 2`` (ALL the six names), the start-up bench once with ``--at tramp=1e-7`` and once with ``--at tramp=1e-4``. The core is extracted and every other block is a schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_027C_1v80
-     - ss_n40C_1v62
-     - ss_085C_1v62
-     - ss_085C_1v62_rclow
-     - ff_n40C_1v98
-     - ff_085C_1v62_rclow
-   * - pd_vdd_ua (uA)
-     - 0.00105
-     - -0.00048
-     - 0.00317
-     - 0.00390
-     - 0.00077
-     - 0.154
-   * - pd_vddlo_ua (uA)
-     - 2350.6
-     - 1821.0
-     - 2144.8
-     - 1988.9
-     - 2557.7
-     - 2109.8
-   * - wake_ref_us (us)
-     - 0.026
-     - 0.036
-     - 0.032
-     - 0.026
-     - 0.022
-     - 0.025
-   * - wake_cm_us (us)
-     - 0.520
-     - 0.766
-     - 0.737
-     - 0.501
-     - 0.365
-     - 0.462
-   * - Settled v(ns) (V)
-     - 0.0899
-     - 0.0636
-     - 0.0971
-     - 0.1152
-     - 0.0783
-     - 0.1093
-   * - Settled IF common mode (V)
-     - 0.8987
-     - 0.8960
-     - 0.8976
-     - 0.8959
-     - 0.8995
-     - 0.8965
-   * - cmfb pm_deg (deg)
-     - 68.83
-     - 72.86
-     - 76.60
-     - 75.85
-     - 59.24
-     - 74.68
-   * - startup iref_pct, 100 ns and 100 us (%)
-     - 99.997, 100.000
-     - 99.998, 100.000
-     - 100.000, 100.000
-     - 100.000, 100.000
-     - 100.000, 100.000
-     - 100.001, 100.000
-   * - startup cm_err_mv, both ramps (mV)
-     - 1.29
-     - 3.99
-     - 2.41
-     - 4.10
-     - 0.49
-     - 3.51
-   * - chain cg_db (dB)
-     - 12.96
-     - 12.75
-     - 12.33
-     - 10.32
-     - 12.51
-     - 9.87
-   * - chain power_mw (mW)
-     - 9.86
-     - 6.20
-     - 8.16
-     - 10.39
-     - 11.48
-     - 10.11
-
-The phase margins before the power-down work, from the same bench on a copy of that design, were 68.83, 72.85, 76.60, 75.84, 59.24 and 74.69 deg in the same order. The chain gains equal those of the datasheet table to 0.01 dB. At the crossings of ``benches/crossings.toml`` the wake bench gives 0.517 us at ss_n40C_1v62_rclow, 0.621 us at ff_n40C_1v98_rchigh and 0.535 us at ff_085C_1v98 (``signoff sim benches/crossings.toml wake --corner NAME``). At ff_n40C_1v98_rchigh the start-up bench now leaves the IF common mode 0.23 mV from vcm after the 100 ns ramp, where it was 323 mV before. The model bench at tt_027C_1v80 still gives a model gain of 13.28 dB against 12.96 dB from the chain (0.32 dB error), 9.80 dB of noise figure and 1.81 dBm of IIP3, and the core isolation bench without mismatch (``signoff sim signoff/core.toml coreiso --corner tt_027C_1v80 --samples 0``) gives 93.74 dB before and after.
-
-The vdd part of the power-down current is 0.15 uA at most (ff_085C_1v62_rclow). pd_ua, and with it both power-down rows, fails at every corner until the limiter's supply is switched, because the limiter draws 1.8 to 2.6 mA from vddlo with pd high. The wake-up rows are met at every corner, under the 2 us aim as well.
-
-Failures met
-~~~~~~~~~~~~
-
-**Wake-up without the precharge.** With the power-down pulls alone, vctl comes down from vdd at the DDA's slew rate, and the wake bench reads 8.41, 15.83, 9.97, 6.13, 7.25 and 5.66 us at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow (``signoff sim signoff/diomix.toml wake`` on a copy with the precharge disabled by the planted slip below, extracted core). ss_n40C_1v62 misses the 10 us limit and every corner misses the 2 us aim. The fix is the precharge described above.
-
-**Precharge level 31 mV high.** The first replica had seven tail units (140 uA at tt) and left vpre at 0.480 V against a settled vctl of 0.449 V at tt_027C_1v80 (development wake deck, extracted core). The IF common mode then stood at 0.25 V when the precharge ended, and the DDA took another 0.2 us to slew the rest. Eight units bring vpre to 0.458 V. One unit moves vpre by about 22 mV at tt, so by that estimate a ninth would leave it about 13 mV under the settled level there, and we kept eight.
-
-**Trapezoidal ringing read as settling time.** With a 10 ns step the trapezoidal rule made v(ns) alternate between 0.0767 and 0.0797 V from one step to the next at ff_n40C_1v98, and the bench read 0.27 us for the reference instead of 0.022 us. The reference is steady at 0.0783 V in a run with Gear integration, so the wake bench now uses ``option method=gear``.
-
-**Negative vdd current at ss_n40C_1v62.** pd_vdd_ua reads -0.48 nA at ss_n40C_1v62, a current flowing back into the supply. The vdd current carries about 3.9 uA peak at 2.4 GHz, and its mean over a 10 ns window moved between -3.3 and +1.4 nA along a 100 ns run, so the figure is accurate to a few nanoamperes only. Most of the ripple comes with the running limiter. With vddlo held at 0 V, which stands for a switched-off limiter, it falls to 0.05 uA peak and the vdd current reads 0.08 nA at ss_n40C_1v62 and 1.8 nA at tt_027C_1v80 (development copy of the pdcur bench, 100 ns run, last 10 ns). A sum that stays negative would fail a lone maximum, so pd_ua must be read again once the limiter is switched.
-
-Planted slip
-~~~~~~~~~~~~
-
-``tests/faults/precharge_pdb.patch`` feeds pdb instead of pd to the nor gate that makes pre. pre is then high only in power-down, where xprs has no current, and never after pd falls. On a patched copy the wake bench reads 8.41 us at tt_027C_1v80 and 15.83 us at ss_n40C_1v62 (``signoff sim signoff/diomix.toml wake --corner ss_n40C_1v62,tt_027C_1v80``, extracted core), so wake_time fails at ss_n40C_1v62 with a figure. Its [[fault]] entry names wake_time. The slip does not move the power-down current.
-
-Sign-off of the merged power-down release
------------------------------------------
-
-The power-down, the limiter resize and the bias mirror were built apart and then merged. The figures below are from one ``.ci/run`` in a clean clone of the merged design with an empty HOME, which ran ``signoff run`` on both configurations (core extracted, every other block a schematic). Both ended in SIGNOFF PASS. The run took 2451 s of wall time on 8 cores, while ``make mismatch`` and ``make record-twotone`` ran beside it on the same cores. Its spec group took 1537 s and its faults 669 s.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_027C_1v80
-     - ss_n40C_1v62
-     - ss_085C_1v62
-     - ss_085C_1v62_rclow
-     - ff_n40C_1v98
-     - ff_085C_1v62_rclow
-   * - Chain gain (dB)
-     - 13.01
-     - 13.40
-     - 12.51
-     - 10.66
-     - 12.53
-     - 9.95
-   * - Chain gain of the release before (dB)
-     - 12.96
-     - 12.75
-     - 12.33
-     - 10.32
-     - 12.51
-     - 9.87
-   * - S11, worst from 0.8 to 2.5 GHz (dB)
-     - -11.73
-     - -11.19
-     - -11.03
-     - -11.36
-     - -11.62
-     - -11.71
-   * - IF flatness (dB)
-     - 0.83
-     - 1.08
-     - 1.01
-     - 0.57
-     - 0.58
-     - 0.44
-   * - CMFB phase margin (deg)
-     - 68.7
-     - 72.0
-     - 76.6
-     - 75.5
-     - 59.1
-     - 75.0
-   * - Model IIP3, cascade (dBm)
-     - 1.54
-     - -1.33
-     - -0.22
-     - -1.45
-     - 1.92
-     - -3.21
-   * - Model IIP3, CG alone / IF side (dBm)
-     - 1.80 / 13.90
-     - -1.29 / 18.36
-     - 1.60 / 4.42
-     - 3.74 / 0.11
-     - 1.94 / 25.14
-     - 2.91 / -2.00
-   * - NF_DSB, estimate (dB)
-     - 9.74
-     - 9.78
-     - 10.33
-     - 10.89
-     - 9.61
-     - 10.69
-   * - Model gain error (dB)
-     - 0.33
-     - 0.24
-     - 0.39
-     - 0.33
-     - 0.49
-     - 0.42
-   * - Slowest gate edge (ps)
-     - 54.9
-     - 79.7
-     - 76.3
-     - 67.5
-     - 39.3
-     - 54.5
-   * - Gate peak (V)
-     - 1.65
-     - 1.58
-     - 1.70
-     - 1.69
-     - 1.55
-     - 1.63
-   * - Supply current with pd high (uA)
-     - 0.039
-     - 0.0004
-     - 0.115
-     - 0.123
-     - 0.013
-     - 4.40
-   * - Wake-up time (us)
-     - 0.48
-     - 0.63
-     - 0.69
-     - 0.44
-     - 0.38
-     - 0.43
-
-The limiter draws 2.30 mA at tt_027C_1v80 and its duty cycle is 50.00 to 50.01 % at every corner. The supply power at tt_027C_1v80 is 10.00 mW. Start-up reads 99.999 to 100.001 % at both ramps. The worst isolation of the 20 samples is 54.07 dB (iso) and 52.35 dB on the core alone (coreiso), against 54.12 and 52.95 dB before. The samples are drawn afresh when devices are added to a cell, so the sample that is worst has changed. The worst CMFB phase margin is 0.1 deg under the 59.2 deg of the release before, at ff_n40C_1v98. The chain gain is at or above the release before at every corner.
-
-Planted faults in the same run:
-
-- rdiff_half, now judged on conversion_gain at every corner: 7.80, 8.03, 7.51, 5.77, 7.31 and 5.48 dB in the corner order of the table. It is caught at five corners. At ss_n40C_1v62 the slip reads 8.03 dB and would pass there alone, because the gain at that corner rose by 0.65 dB with the new bias and limiter.
-- cmfb_polarity: -2.94 dB at tt_027C_1v80 on conversion_gain_typical (-26.19 dB before).
-- precharge_pdb: wake-up times of 8.12, 13.80, 9.50, 6.25, 6.93 and 5.61 us, caught at ss_n40C_1v62 by wake_time.
-
-Mismatch record of the merged design
+Negative vdd current at ss_n40C_1v62
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` ran the chain at tt_027C_1v80 with 20 samples (extracted core). The gain spans 12.81 to 13.14 dB (sigma 0.10 dB), the IF common-mode error is 9.5 mV at worst, the least xp - sp is 0.297 V, and the vdd pin current spreads by 3.03 % (sigma over mean), so the core current aim of 3 % is missed by about 0.2 points at tt, as in the bias mirror record above. The chain at ss_085C_1v62_rclow ran with 20 samples by the same command that the target uses (``signoff sim benches/mismatch.toml chain --corner ss_085C_1v62_rclow --samples 20``, with more jobs after CI had finished). The gain spans 10.49 to 10.81 dB (sigma 0.074 dB), so the worst sample is 1.49 dB above the 9 dB aim (8.62 dB in the release before). The IF common-mode error is 11.7 mV at worst, the least xp - sp is 0.269 V, and the vdd pin current spreads by 2.57 %, which meets the 3 % aim there.
-
-The limiter part of ``make mismatch`` at tt_027C_1v80 was stopped after 12 of its 20 samples to free the cores. The 20-sample duty record of the resized limiter (49.89 to 50.30 %, sigma 0.11 %) comes from ``signoff sim benches/mismatch.toml lolim --corner tt_027C_1v80 --samples 20`` on the limiter with the bias of the release before. The limiter at ss_085C_1v62_rclow was not sampled.
-
-Model IIP3 against the two-tone runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make record-twotone`` ran again on the merged design (extracted core, tones of -35, -30 and -25 dBm). It gives -1.18 dBm at tt_027C_1v80 and -2.91 dBm at ss_n40C_1v62, against -1.18 and -3.98 dBm before. The cascaded model reads 1.54 and -1.33 dBm, so it stays 2.72 and 1.58 dB optimistic there. The aim of 1 dB is missed at both corners. At these two corners the IF side lies 12 to 20 dB above the CG and moves the cascade by 0.04 to 0.26 dB only, so the rest of the gap is not a DC nonlinearity of the IF side. The switching at RF, which no DC sweep holds, remains the candidate. At the three hot corners with a 1.62 V supply the IF side now sets the intercept, and the model's worst corner is ff_085C_1v62_rclow at -3.21 dBm. A two-tone run there on the bias before the last retune gave -4.41 dBm (the bias mirror notes above). The iip3 row stays judged on the model, which still meets -8 dBm with 4.8 dB of margin.
-
-Not rerun on the merged design
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-- The crossing runs (``make crossings``). The start-up and wake-up benches ran at the crossings on the power-down work before the limiter and bias were merged (the section on power-down).
-- The long records other than the two-tone test (gain against IF and LO amplitude, S11 from 0.5 to 3 GHz, isolation samples) and the noise shares of ``make noise-record``. Their CSV files and plots are those of the release before.
+pd_vdd_ua read -0.48 nA at ss_n40C_1v62 (``signoff sim signoff/diomix.toml pdcur``, extracted core). The vdd current carries about 3.9 uA peak at 2.4 GHz, and its mean over a 10 ns window moved between -3.3 and +1.4 nA along a 100 ns run, so the figure is good to a few nA only. Most of the ripple comes with the running limiter. With vddlo at 0 V it falls to 0.05 uA peak and the vdd current reads 0.08 nA at ss_n40C_1v62 and 1.8 nA at tt_027C_1v80 (development copy of the pdcur bench, 100 ns run, last 10 ns). A sum that stays negative would fail a lone maximum, so pd_ua was read again on the merged release with the limiter switched, 0.0004 uA at ss_n40C_1v62 (``signoff run signoff/diomix.toml``, core extracted).
 
 Drawn periphery
 ---------------
 
-The five periphery blocks are drawn by ``layout/bias.py``, ``lolim.py``, ``cmfb.py``, ``load.py`` and ``rfin.py``, which share their drawing helpers with ``core.py`` through ``layout/draw.py``. Each is signed off alone in ``signoff/NAME.toml`` on Magic's extraction, with every other block as a schematic. Block areas, wiring capacitance and the sign-off figures are in the datasheet. The notes below are the failures met while drawing them, each with the run that shows it. Unless another command is named, the run is ``signoff run signoff/NAME.toml --only drc,lvs,pex -j 2`` on the block named.
-
-Areas, wiring and the figures that moved
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-signoff's lvs and pex figures in the clean-clone run of ``.ci/run``: bias 10908.5 um2 and 1510.2 fF, lolim 5193.7 um2 and 659.1 fF, cmfb 15104.2 um2 and 924.8 fF, load 559.6 um2 and 130.9 fF, rfin 14127.6 um2 and 1203.3 fF, with the core at 1058.3 um2 and 179.8 fF, 46951.9 um2 in all. The MIMs' own plate overlap is 174.6, 224.2, 652.7 and 1003.8 fF of the bias, lolim, cmfb and rfin figures. Figures that moved, extracted against schematic:
-
-- Whole circuit, every block extracted (``signoff run signoff/diomix.toml``) against the core alone extracted in the release before: chain gain 13.01 / 13.41 / 12.52 / 10.74 / 12.52 / 10.10 dB against 13.01 / 13.40 / 12.51 / 10.66 / 12.53 / 9.95 dB at tt_027C_1v80 / ss_n40C_1v62 / ss_085C_1v62 / ss_085C_1v62_rclow / ff_n40C_1v98 / ff_085C_1v62_rclow; worst S11 -12.47 against -11.03 dB; worst IF flatness 1.06 against 1.08 dB; worst CMFB margin 61.0 against 59.1 deg; supply power 10.08 against 10.00 mW; worst wake-up 0.75 against 0.69 us; worst pd current 4.28 against 4.40 uA; slowest limiter edge 78.70 against 76.3 ps at ss_085C_1v62 and 83.40 against 79.7 ps at ss_n40C_1v62; limiter current 2.34 against 2.30 mA; model IIP3 1.48 against 1.54 dBm at tt and -3.12 against -3.21 dBm at worst; NF_DSB 10.72 against 10.89 dB at worst; gate swing 0.400 to 0.503 against 0.389 to 0.489 Vpp.
-- bias (``signoff run signoff/bias.toml`` against ``signoff sim ... biasop --schematic``): the operating-point figures agree within 0.1 uA, 0.3 mV and 0.3 mV of CG margin at every corner, for example 396.84 against 396.91 uA at ss_085C_1v62_rclow.
-- lolim (``signoff run signoff/lolim.toml`` against ``--schematic`` with no wire estimates): slowest edge 78.20 against 72.67 ps at ss_085C_1v62 and 82.92 against 78.06 ps at ss_n40C_1v62, current 2.333 against 2.123 mA at tt, gate swing about 5 % larger. The drawn signal nets carry about 44 fF a side, plate terms apart, against the 30 fF of the removed estimates.
-- cmfb (``signoff run signoff/cmfb.toml`` against ``--schematic``): phase margin within 0.2 deg at every corner (59.47 against 59.27 deg at ff_n40C_1v98); worst common-mode error over 20 samples 13.49 against 10.72 mV, where the extraction draws a mismatch for each finger. The timer resistor in eight 55 um segments extracts at 445.5 kohm against 438.7 kohm at tt.
-- load (``signoff run signoff/load.toml`` against ``--schematic``): IF flatness within 0.004 dB at every corner (1.048 against 1.050 dB at ss_n40C_1v62).
-- rfin (``signoff run signoff/rfin.toml`` against ``--schematic`` with no bottom-plate estimate): S11 -12.53 against -12.67 dB at ff_n40C_1v98 and -12.94 against -13.75 dB at ss_085C_1v62.
-
-The block-alone comparisons are the helpers' runs in their own clones, before the merge. The whole-circuit figures are the clean-clone run.
+Unless another command is named, the run is ``signoff run signoff/NAME.toml --only drc,lvs,pex -j 2`` on the block named, and the areas and figures that moved are in Drawn periphery's areas and the figures that moved in the design records.
 
 Row-end dummies counted by LVS (bias)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first bias drawing put the dummy fingers at the row ends on the shared gate bar, and LVS found 17 nfet against 15 and 10 pfet against 9. signoff drops a dummy only when its gate, source and drain share one net. Each dummy now has its own contacted pad, joined in li to its outer strip.
+The first bias drawing put the row-end dummy fingers on the shared gate bar, and LVS found 17 nfet against 15 and 10 pfet against 9. signoff drops a dummy only when its gate, source and drain share one net. Each dummy now has its own contacted pad, joined in li to its outer strip.
 
 Implants and plates too close (bias, lolim, cmfb)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- res_high_po bodies 0.38 um apart in the bias block left their NPC and PSDM too close (npc.2, psdm.1). One NPC, PSDM and RPM box now covers the whole resistor row.
-- In the limiter each resistor's p+ implant stood 265 nm from the implant of the vss rail tap, where 380 nm is needed (psdm.1). The resistors and the ring moved down by 300 nm.
+- res_high_po bodies 0.38 um apart in bias left their NPC and PSDM too close (npc.2, psdm.1). One NPC, PSDM and RPM box now covers the whole resistor row.
+- In lolim each resistor's p+ implant stood 265 nm from the implant of the vss rail tap, where 380 nm is needed (psdm.1). The resistors and the ring moved down by 300 nm.
 - MIM bottom plates 0.6 um apart failed capm.2b (1.2 um), and met3 feeds within 1.34 um of a capm failed capm.11. Plates are now 1.6 um apart, and feeds end 1.8 um from the capm and reach the top plate on met4.
-- A PMOS dummy pad in the bias block had its poly contact 0.2 um from p+ diffusion, where licon.9 with psdm.5a wants 0.235 um. The pad moved up by 50 nm.
+- A PMOS dummy pad in bias had its poly contact 0.2 um from p+ diffusion, where licon.9 with psdm.5a wants 0.235 um. The pad moved up by 50 nm.
 
 Shared helpers that failed DRC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - ``fingers()`` put the gate bar of a 0.165 um device off the 5 nm grid (x.1b, xmcgr in bias). The bar is now centred on the grid.
-- ``via()`` left 65 nm of met3 around via3 (via3.5), and a stack from met2 to met4 left a met3 pad under the met3 area rule (m3.6). ``via()`` encloses via3 by 90 nm, and ``via_to_met4()`` widens the pad to 500 nm for the stacks that reach a MIM top plate (lolim, cmfb, rfin).
+- ``via()`` left 65 nm of met3 around via3 (via3.5), and a stack from met2 to met4 left a met3 pad under the met3 area rule (m3.6). ``via()`` now encloses via3 by 90 nm, and ``via_to_met4()`` widens the pad to 500 nm for the stacks that reach a MIM top plate (lolim, cmfb, rfin).
 
 Shorts in the CMFB drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2345,34 +267,47 @@ Shorts in the CMFB drawing
 Latch-up reach (load, lolim)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic's LU.3 flagged p-diffusion more than 15 um from an n-tap: the lower ends of the load's 15 um fingers with only a rail above them, and the ends of the limiter header's single row of 20 um fingers. Taps beside the load's dummy resistors, and n-taps up both ends of the header row, now cover them. Run: ``--only drc`` on each block.
+Magic's LU.3 flagged p-diffusion more than 15 um from an n-tap at the lower ends of the load's 15 um fingers, with only a rail above them, and at the ends of the limiter header's single row of 20 um fingers. Taps beside the load's dummy resistors and n-taps up both ends of the header row now cover them. Run: ``--only drc`` on each block.
 
 A typed resistor length fails LVS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The planned bias fault was a resistor drawn at a typed length, which LVS was expected to pass. With rs drawn at 28.5 um, LVS fails ("xrs is res_high_po W=2.82 L=25.8 in the schematic and W=2.82 L=28.5 in the layout"), because signoff holds resistor sizes to 1 %. It also holds a bent resistor to 1 % unless the schematic carries ``b``: a U-shaped rs with 13 um legs extracted at 29.82 um and failed. The slip that LVS passes is a body split in series through a shared middle head, since LVS sums series lengths, while the extra head moves the value. That split is the planted fault ``bias_rs_split``, caught by the bias_current row at ss_n40C_1v62 (202.92 uA against 207.7 uA, ``signoff sim signoff/bias.toml biasop`` on the patched copy).
+The planned bias fault was a resistor drawn at a typed length, which LVS was expected to pass. With rs drawn at 28.5 um LVS fails ("xrs is res_high_po W=2.82 L=25.8 in the schematic and W=2.82 L=28.5 in the layout"), because signoff holds resistor sizes to 1 %. It holds a bent resistor to 1 % as well unless the schematic carries ``b``, and a U-shaped rs with 13 um legs extracted at 29.82 um and failed. The slip that LVS passes is a body split in series through a shared middle head, since LVS sums series lengths while the extra head moves the value. That split is the planted fault ``bias_rs_split``, caught by bias_current at ss_n40C_1v62 (202.92 uA against 207.7 uA, ``signoff sim signoff/bias.toml biasop`` on the patched copy).
 
 Run time of per-finger extractions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic extracts each finger as a device of its own. With the bias drawn (312 devices against 34), the chain at tt_027C_1v80 took 8 min 27 s against 2 min 50 s for the same netlist with its parallel fingers merged, for 13.0147 and 13.0148 dB (``signoff sim`` of the chain at tt_027C_1v80 on two scratch configurations with the bias drawn, one taking Magic's netlist and one the merged netlist). With the limiter's header drawn as 250 fingers of 4 um, the chain at ff_085C_1v62_rclow took 456 s against 187 s on the schematic limiter, and ``signoff run signoff/lolim.toml`` 1341 s. Two fixes were taken:
+Magic extracts each finger as a device of its own. With the bias drawn (312 devices against 34) the chain at tt_027C_1v80 took 8 min 27 s against 2 min 50 s for the same netlist with its parallel fingers merged, for 13.0147 and 13.0148 dB (``signoff sim`` of the chain on two scratch configurations with the bias drawn). With the limiter's header as 250 fingers of 4 um, the chain at ff_085C_1v62_rclow took 456 s against 187 s on the schematic limiter, and ``signoff run signoff/lolim.toml`` 1341 s. Two fixes were taken:
 
-- ``make extracted`` writes each periphery block's extraction with its parallel fingers merged (``python3 -m diomix.netlist``), and ``signoff/diomix.toml`` simulates these netlists through its ``extracted`` keys. signoff matches them against the schematics and finds all of Magic's capacitance in them. The blocks' own configurations sign off Magic's netlists as they are.
+- ``make extracted`` writes each periphery block's extraction with its parallel fingers merged (``python3 -m diomix.netlist``), and ``signoff/diomix.toml`` simulates these netlists, which signoff matches against the schematics with all of Magic's capacitance in them. The blocks' own configurations sign off Magic's netlists as they are.
 - The header is 50 fingers of 20 um (w=1000 nf=50), which moves no figure on the schematic (72.67 against 72.72 ps of slowest edge at ss_085C_1v62, ``signoff sim signoff/lolim.toml lolim --schematic``), and ``signoff run signoff/lolim.toml`` fell to 524 s.
-
-Model bench on the drawn load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The model bench stopped with "the load's res_high_po resistors make no noise", because Magic renames the two halves of Rdiff and the drawn dummy resistors, shorted on both heads, make none. The bench now takes every res_high_po body in the load and asks for at least two that make noise. Run: ``signoff sim`` of the model at tt_027C_1v80 on a scratch configuration with the load drawn.
 
 Wiring goals out of reach (load, rfin)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- ``load.wiring_fF`` reads 130.9 fF against the goal of 100 fF (173 fF on the first drawing, before Rdiff was packed under the sources and the dummy resistors were narrowed). 61 fF of it is the n-well to the substrate, under the PMOS sources and Rdiff, whose bodies sit on vdd, and the IF pins carry 24.9 fF each against their 0.3 pF budget. The well and the contact fringe of the twenty 15 um fingers put the floor of this schematic near 110 fF. The goal stands in ``signoff/pending``.
-- ``rfin.wiring_fF`` reads 1203 fF against 120 fF. Magic extracts, beside each MIM device, the met4-to-met3 overlap of its own plates (502 fF for each 77 um MIM, about 0.085 fF/um2), and each bottom plate carries 88 fF to the substrate on the pin side. The straps and plate edges give 23 fF, and sp and sn carry 11.7 fF each. The goal stands in ``signoff/pending``.
+- ``load.wiring_fF`` reads 130.9 fF against the goal of 100 fF (173 fF on the first drawing, before Rdiff was packed under the sources and the dummy resistors were narrowed). 61 fF of it is the n-well to the substrate under the PMOS sources and Rdiff, whose bodies sit on vdd, and the IF pins carry 24.9 fF each against their 0.3 pF budget. The well and the contact fringe of the twenty 15 um fingers put the floor of this schematic near 110 fF.
+- ``rfin.wiring_fF`` reads 1203 fF against 120 fF. Magic extracts, beside each MIM device, the met4-to-met3 overlap of its own plates (502 fF for each 77 um MIM, about 0.085 fF/um2), and each bottom plate carries 88 fF to the substrate on the pin side. The straps and plate edges give 23 fF, and sp and sn carry 11.7 fF each.
 - The same plate overlap is simulated on every MIM of the extracted blocks, about 4 % more capacitance than the device. It moves the rfin coupling from 12.0 to 12.5 pF and the CMFB compensation by the same share.
+
+Both goals stand in ``signoff/pending``.
+
+Planted faults
+--------------
+
+Rdiff at half its value caught by a small margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/rdiff_half.patch`` types both halves of Rdiff at twice their width (w = 11.46 instead of 5.73 um, l = 7.35 um kept). It was planned when it gave about 6.0 dB, before Rdiff was raised to 490 ohm a half and the CG lengthened. With those changes it gave 7.58 dB at tt_027C_1v80 on the schematic (a development copy of the cells) and 7.75 dB on the extracted core (``signoff sim signoff/diomix.toml chain --corner tt_027C_1v80`` on a patched copy), only 0.25 dB under conversion_gain_typical. One model bench on the patched copy reads cg_model_db = 7.94 dB against 13.28 dB, a move of -5.34 dB, so the model follows the slip within 0.18 dB, with R_L falling from 417 to 225 ohm. The fault is now judged on conversion_gain at every corner. In the merged sign-off it read 8.03 dB at ss_n40C_1v62, where the new bias and limiter had raised the gain by 0.65 dB, and is caught at the other five corners. A further gain increase would let the slip pass, and the fault check would then fail the sign-off rather than pass it silently.
 
 Faults on the drawn blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With cmfb and load extracted in ``signoff/diomix.toml``, a patch on their schematics alone no longer changes what is simulated. The three patches now make the same slip in the layout script as in the schematic, so that LVS still matches, and their build is ``make layout extracted``. On the drawn CMFB the swapped sense latches the IF common mode near the supply, not near 0 V: the chain at tt_027C_1v80 reads -26.26 dB with the common mode 900 mV above vcm (``signoff sim`` of the chain on a patched copy with cmfb and load drawn).
+With cmfb and load extracted in ``signoff/diomix.toml``, a patch on their schematics alone no longer changed what was simulated. The three patches now make the same slip in the layout script as in the schematic, so that LVS still matches, and their build is ``make layout extracted``. On the drawn CMFB the swapped sense latches the IF common mode near the supply rather than near 0 V, and the chain at tt_027C_1v80 reads -26.26 dB with the common mode 900 mV above vcm (``signoff sim`` of the chain on a patched copy with cmfb and load drawn). On the merged release with only the core drawn cmfb_polarity had read -2.94 dB (-26.19 dB before), which conversion_gain_typical still caught.
+
+Records older than the design
+-----------------------------
+
+- The crossing runs (``make crossings``) were made on the release with the drawn core, before the limiter resize, the bias mirror change and the power-down. Only the start-up and wake-up benches ran at the crossings on the power-down work.
+- The long records other than the two-tone test (gain against IF and LO amplitude, S11 from 0.5 to 3 GHz, isolation samples) and the noise shares of ``make noise-record`` are those of the release with the drawn core. The two-tone record was made again on the merged power-down release.
+- On the drawn periphery the mismatch record, the crossing runs and the long records other than S11 were not rerun.
+- The limiter's 20-sample duty record comes from the resized limiter with the bias before the mirror change, and the limiter was never sampled at ss_085C_1v62_rclow.
