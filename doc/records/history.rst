@@ -1275,7 +1275,10 @@ The nominal chain at the six corners on the kept bias (``signoff sim signoff/dio
 
 Every corner is at or above its gain before the mirror change, by 0.007 dB at tt_027C_1v80 (12.967 dB), 0.013 dB at ff_n40C_1v98 and 0.045 to 0.53 dB elsewhere. Every locked row that the chain judges is met, and no run log holds "Transient op".
 
-Mismatch record of the kept design, ``signoff sim benches/mismatch.toml chain --corner NAME --samples 20`` (core extracted, other blocks schematic, seeds 1 to 20, ``-j 3`` at ss_085C_1v62_rclow and ``-j 2`` at tt_027C_1v80). The core current is the vdd pin spread over 0.95:
+Mismatch record of the kept design
+----------------------------------
+
+``signoff sim benches/mismatch.toml chain --corner NAME --samples 20`` on the kept bias, before the limiter resize and the power-down were merged (core extracted, other blocks schematic, seeds 1 to 20, ``-j 3`` at ss_085C_1v62_rclow and ``-j 2`` at tt_027C_1v80). The core current is the vdd pin spread over 0.95:
 
 .. list-table::
    :header-rows: 1
