@@ -299,7 +299,7 @@ The same record writes the input port as one-port Touchstone files with a 100 oh
 Limits and what is not covered
 ------------------------------
 
-The mismatch figures below come from the mismatch record and the crossing figures from the crossing runs, both in the design notes. Neither is part of the sign-off run.
+The mismatch figures below come from Mismatch record of the merged design and the crossing figures from Crossing runs, both in the design records. Neither is part of the sign-off run.
 
 - The gain spreads over mismatch most at ss_085C_1v62_rclow. Over 20 fixed-seed samples on the extracted core with the other blocks as schematics (``make mismatch``, release before, not rerun on the drawn blocks) its standard deviation is 0.074 dB and the worst sample reads 10.49 dB (0.10 dB and 12.81 dB at tt_027C_1v80). The bias mirror moves the core current by about 2.7 % at one sigma there and about 3.2 % at tt_027C_1v80. No row judges gain over mismatch.
 - At the LO crossing at ss_085C_1v62_rclow the CG is 94 mV above Vdsat (bias_cg_margin in ``signoff run signoff/bias.toml``, bias extracted, core schematic), short of the 100 mV that the stack budget aims at, because vblo is within 0.13 V of the 1.62 V supply there.

@@ -16,7 +16,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - At the LO crossing both switches carry I/2 and xp falls to vblo - Vgs(I/2). With vblo fixed at 1.0 to 1.1 V, xp drops below sp at ss_n40C_1v62 and the CG leaves saturation twice a period, which modulates R_in at 4.8 GHz and costs up to 4 dB.
      - Binding rows at risk (conversion_gain, s11, model_gain_error)
      - vblo comes from a replica of the stack (a switch at the crossing density over a resistor that sets sp + Vdsat(CG) + 0.1 V), the gate swing is 0.4 to 0.5 Vpp, and the gate stays under 1.98 V.
-     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow, and ``make crossings`` at the four crossing corners. With the CG at 0.165 um the CG is 117 mV and 74 mV above Vdsat at the crossing at those two locked corners (schematic), so ss_085C_1v62_rclow is 26 mV short of the 100 mV aim, because vblo sits within 0.12 V of the supply there. The CG length was chosen for the best worst mismatch sample at both high-current corners, and the chain gives 10.32 dB at ss_085C_1v62_rclow on the extracted core (design notes, the section on the gain at ff_085C_1v62_rclow).
+     - The chain bench prints xp_sp_min_v and sp_min_v at every corner. The s11 bench also runs with both gates at vblo (s11_cross_max_db). ``make opcheck`` prints Vds - Vdsat at the crossing at ss_n40C_1v62 and ss_085C_1v62_rclow, and ``make crossings`` at the four crossing corners. With the CG at 0.165 um the CG is 117 mV and 74 mV above Vdsat at the crossing at those two locked corners (schematic), so ss_085C_1v62_rclow is 26 mV short of the 100 mV aim, because vblo sits within 0.12 V of the supply there. The CG length was chosen for the best worst mismatch sample at both high-current corners, and the chain gives 10.32 dB at ss_085C_1v62_rclow on the extracted core (design notes, Conversion gain 7.6 dB at ff_085C_1v62_rclow).
    * - R2
      - The constant-gm current is 0.56 times the typical current at ss_n40C_1v62 but up to 1.7 times at 85 C with low resistors. Sinks and loads sized at the low-current corner leave saturation at the high-current one, and a triode sink shunts the RF input.
      - Binding rows at risk (conversion_gain, s11)
@@ -26,7 +26,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - The port-to-sp divider and C_xp lose 0.5 to 1.4 dB at 2.41 GHz. A model whose gm comes from a DC sweep at sp reads high by about as much, against a 1 dB limit.
      - Binding row at risk (model_gain_error)
      - The model's transconductance is port-referred, from an .ac of diomix_rf at a frozen phase at 2.41 GHz. The DC sweep serves only the IIP3 polynomial.
-     - The model bench (``model`` in ``signoff/diomix.toml``) takes gm from the ratio of each side's Norton current to v(rfp) - v(rfn) at 2.41 GHz at 128 frozen phases, and ``tests/test_model.py`` holds the synthetic network (8 pF into 20 mS with 0.6 pF, 0.919 at 2.41 GHz). The bench reads 0.39 to 0.47 dB of divider loss and 0.43 to 0.96 dB at xp over the corners, and model_gain_error is 0.25 to 0.49 dB in ``signoff run signoff/diomix.toml`` (design notes, the model).
+     - The model bench (``model`` in ``signoff/diomix.toml``) takes gm from the ratio of each side's Norton current to v(rfp) - v(rfn) at 2.41 GHz at 128 frozen phases, and ``tests/test_model.py`` holds the synthetic network (8 pF into 20 mS with 0.6 pF, 0.919 at 2.41 GHz). The bench reads 0.39 to 0.47 dB of divider loss and 0.43 to 0.96 dB at xp over the corners, and model_gain_error is 0.25 to 0.49 dB in ``signoff run signoff/diomix.toml`` (design records, The model's terms).
    * - R4
      - 40 ps LO edges at ss_085C need 4.9 to 8.6 mA in the limiter and bring the total near 24 mW.
      - Binding row at risk (supply_power)
@@ -36,7 +36,7 @@ The plan was reviewed once, before any design work, by reviewers who had only th
      - The model's own rows keep 5 to 10 dB of margin, so a slip planted in the model's inputs is never caught by a model row.
      - Blocks the planted-fault check
      - The slip is Rdiff typed at half its value. It moves the model's gain by about -5.6 dB and fails conversion_gain_typical on one chain run at tt.
-     - The fault entry rdiff_half in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml`` (7.75 dB at tt_027C_1v80, extracted core). One model bench on the patched copy at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB, a move of -5.34 dB (design notes, the model).
+     - The fault entry rdiff_half in ``signoff/diomix.toml``, caught by conversion_gain_typical in ``signoff run signoff/diomix.toml`` (7.75 dB at tt_027C_1v80, extracted core). One model bench on the patched copy at tt_027C_1v80 reads cg_model_db = 7.94 dB against 13.28 dB, a move of -5.34 dB (design notes, Rdiff at half its value caught by a small margin).
    * - R6
      - An 8 pF rfin becomes 7.1 pF at cap low, and S11 at 0.8 GHz is -9 dB at ff_n40C_1v98, 1 dB inside the limit.
      - Costs margin (s11, s11_stretch)
@@ -61,7 +61,7 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - Plain ngspice without the kit's init (``set ngbehavior=hsa``) bins sky130 MOS by total width. The chain at tt read 10.90 dB that way against 11.30 dB under ``signoff sim``, and a limiter third stage of 6 um in four fingers stopped at ss and 85 C with a negative mobility, which the design notes and a comment gave as the reason for five fingers.
      - Wrong design decisions and notes
      - Development decks run through ``signoff sim``, which writes the kit's init into the run folder. The third stage is back to four fingers, and its note and comment give the true account.
-     - ``signoff sim signoff/diomix.toml lolim`` at the five locked corners with the four-finger stage: 77.5 ps rise, 72.0 ps fall and 49.99 % duty at ss_085C_1v62, and 2.35 mA at tt (design notes, limiter third stage). The model bench runs decks of its own under the init that signoff points it at, and each of their logs shows the hsa compatibility mode.
+     - ``signoff sim signoff/diomix.toml lolim`` at the five locked corners with the four-finger stage: 77.5 ps rise, 72.0 ps fall and 49.99 % duty at ss_085C_1v62, and 2.35 mA at tt (design notes, Limiter third stage and the kit's model bins). The model bench runs decks of its own under the init that signoff points it at, and each of their logs shows the hsa compatibility mode.
    * - R8
      - With the DDA's sense swapped, the operating point latches at four corners and the cmfb bench gives no figure, so cmfb_phase_margin errors instead of failing. At ff_n40C_1v98 the loop settles on its balanced point and the bench read 238.7 deg, which meets 45 deg.
      - Blocks the planted-fault check
@@ -76,7 +76,7 @@ The first cut was read as netlists and waveforms and rerun (R7), then reviewed o
      - LO at the IF comes mostly from the sinks' current mismatch, about (4/pi)(I1 - I2)|Z_IF|. With the sinks in bias, a core bench fed by equal bench sinks sees only capacitive asymmetry, and the core's own isolation row could not fail.
      - The locked core row would test nothing
      - The sinks are in core. The coreiso bench runs the core with its own sinks, fed from bench replicas at the tt current density, with the product's rfin, load and CMFB cells around it and the LO at the quad gates.
-     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 52.95 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term, (4/pi) I sigma(dI/I) |Z_IF(f_LO)| with the kit's Vt matching constant, gives a feedthrough of -60.7 dB at one sigma at tt on the extracted core (design notes, the model).
+     - core_lo_if_isolation in ``signoff/core.toml``, 20 samples at tt on the extracted core: 52.95 dB at worst (``signoff run signoff/core.toml``). On the schematic at tt the LO across the IF is 67 to 71 ohm (about 4/pi times 54 ohm) times the sinks' current difference in every sample with more than 4 uA of it, and the worst of 20 samples at each of the five locked corners reads 49.8 dB (``signoff sim signoff/core.toml coreiso``, CG at 0.15 um). The model's sink term, (4/pi) I sigma(dI/I) |Z_IF(f_LO)| with the kit's Vt matching constant, gives a feedthrough of -60.7 dB at one sigma at tt on the extracted core (design records, The model's terms).
 
 Review of the signed-off release
 --------------------------------
@@ -101,7 +101,7 @@ The signed-off release was read as netlists, layout and waveforms and rerun (R11
      - The model took its cubic from the CG's DC sweep alone and read 3.0 dB (tt_027C_1v80) and 1.9 dB (ss_n40C_1v62) above the two-tone transistor runs, so the iip3 row could pass where the transistors fail.
      - The iip3 row judged too leniently
      - The model cascades an IF-side polynomial, from a DC sweep of the quad and load at the on phase driven in differential current (+-0.3 mA), with the CG's, as in-phase IM3 terms.
-     - The model bench prints iip3_cg_dbm, iip3_if_dbm and the cascade iip3_dbm, and ``tests/test_model.py`` holds known cascades. The cascade reads 1.54 and -1.33 dBm at tt_027C_1v80 and ss_n40C_1v62 against -1.18 and -2.91 dBm from ``make record-twotone`` on the same design, still 2.72 and 1.58 dB optimistic, so the 1 dB aim is missed. The IF side moves the cascade by 0.26 dB at most there. At the hot 1.62 V corners it sets the intercept, and the model's worst corner is now ff_085C_1v62_rclow at -3.21 dBm (design notes, the sign-off of the merged power-down release).
+     - The model bench prints iip3_cg_dbm, iip3_if_dbm and the cascade iip3_dbm, and ``tests/test_model.py`` holds known cascades. The cascade reads 1.54 and -1.33 dBm at tt_027C_1v80 and ss_n40C_1v62 against -1.18 and -2.91 dBm from ``make record-twotone`` on the same design, still 2.72 and 1.58 dB optimistic, so the 1 dB aim is missed. The IF side moves the cascade by 0.26 dB at most there. At the hot 1.62 V corners it sets the intercept, and the model's worst corner is now ff_085C_1v62_rclow at -3.21 dBm (design records, Sign-off of the merged power-down release).
    * - R13
      - In power-down vctl sits at vdd, and when pd falls the DDA's 1.3 uA output slews the 12.8 pF compensation at about 0.1 V/us, so the wake-up takes 6 us at tt and 11 to 14 us at the cold corners.
      - The wake-up budget fails at the cold corners
@@ -116,9 +116,9 @@ The signed-off release was read as netlists, layout and waveforms and rerun (R11
      - The schematic limiter drew 2.36 mA against 2.5 mA with 77.5 ps edges against 80 ps at ss_085C_1v62, with no wire load on its nodes and no power-down header, and the chain gain cannot see either budget.
      - Two budgets missed silently
      - 5 fF on every limiter node, a shared 1000 um PMOS header on vddlo driven by pd, and a resize of the chain. The budgets are project rows on the lolim bench.
-     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml`` and, on the drawn limiter with the other blocks as schematics, in ``signoff/lolim.toml``. On the drawn limiter ``signoff run signoff/lolim.toml`` reads 78.19 ps at ss_085C_1v62, 82.91 ps at worst (ss_n40C_1v62), duty 49.993 % at its farthest from 50 %, 2.33 mA at tt and a gate peak of 1.71 V, and ``signoff run signoff/diomix.toml`` with every block extracted reads 78.70 ps, 83.40 ps, 2.34 mA and 1.70 V. The drawn wiring is about 44 fF a side against the 30 fF of the estimates, and the edge at ss_085C_1v62 keeps 1.3 ps of margin. With the schematic's 5 fF estimates the figures were 76.3 ps at ss_085C_1v62, 79.7 ps at worst and 2.30 mA at tt. The first resize met every budget but lost up to 0.5 dB of chain gain, because the gates crossed 123 mV above mid-swing. The third stage's NMOS was halved to even the crossing (design notes, the limiter with wire estimates and a header).
+     - lolim_edges_slow, lolim_edges, lolim_duty, lolim_current and lolim_gate_max in ``signoff/diomix.toml`` and, on the drawn limiter with the other blocks as schematics, in ``signoff/lolim.toml``. On the drawn limiter ``signoff run signoff/lolim.toml`` reads 78.19 ps at ss_085C_1v62, 82.91 ps at worst (ss_n40C_1v62), duty 49.993 % at its farthest from 50 %, 2.33 mA at tt and a gate peak of 1.71 V, and ``signoff run signoff/diomix.toml`` with every block extracted reads 78.70 ps, 83.40 ps, 2.34 mA and 1.70 V. The drawn wiring is about 44 fF a side against the 30 fF of the estimates, and the edge at ss_085C_1v62 keeps 1.3 ps of margin. With the schematic's 5 fF estimates the figures were 76.3 ps at ss_085C_1v62, 79.7 ps at worst and 2.30 mA at tt. The first resize met every budget but lost up to 0.5 dB of chain gain, because the gates crossed 123 mV above mid-swing. The third stage's NMOS was halved to even the crossing (design notes, Gates crossing high cost chain gain).
    * - R16
      - At ss_085C_1v62_rclow the worst of 20 mismatch samples read 8.62 dB. The review put the cause in the switch and CG replicas, with 8.7 and 5.8 mV of threshold offset at one sigma.
      - The mismatch aim at risk
      - Every bias device that sets the core current, vbs, vgcg or vblo was run apart with a one-sigma threshold shift. The reference devices were the largest terms (xmna 5.3 %, xmpb 5.5 %, xmpa 3.5 % of core current), and with the kit's finger-size factors the replicas carry 20.4 mV (xmswr) and 10.2 mV (xmcgr), not 8.7 and 5.8 mV. The reference pair, the PMOS mirrors and the three replicas were enlarged.
-     - ``make mismatch`` (20 samples at tt_027C_1v80 and ss_085C_1v62_rclow), recorded in the design notes. The reference pair is 16/1 um, because an 8/2 um pair made the current rise at the low-resistor corners and cost 0.5 dB at ff_085C_1v62_rclow. At ss_085C_1v62_rclow the worst of 20 samples reads 10.42 dB (aim 9 dB) and the least CG margin at the crossing over 40 sampled operating points is 73.8 mV (schematic), against 47.1 mV before. The core current sigma is about 3.2 % at tt_027C_1v80 and 2.7 % at ss_085C_1v62_rclow, so the 3 % aim is missed at tt by about 0.2 points. The aim on chain.xp_sp_min_v (50 mV) could not fail, because that figure is xp - sp (0.27 V nominal at ss_085C_1v62_rclow), not the CG's Vds - Vdsat. On the merged design ``make mismatch`` gives a worst sample of 10.49 dB at ss_085C_1v62_rclow and 12.81 dB at tt_027C_1v80, with the vdd pin current spreading by 2.57 % and 3.03 % (design notes, the sign-off of the merged power-down release).
+     - ``make mismatch`` (20 samples at tt_027C_1v80 and ss_085C_1v62_rclow), recorded in the design records (Mismatch record). The reference pair is 16/1 um, because an 8/2 um pair made the current rise at the low-resistor corners and cost 0.5 dB at ff_085C_1v62_rclow. At ss_085C_1v62_rclow the worst of 20 samples reads 10.42 dB (aim 9 dB) and the least CG margin at the crossing over 40 sampled operating points is 73.8 mV (schematic), against 47.1 mV before. The core current sigma is about 3.2 % at tt_027C_1v80 and 2.7 % at ss_085C_1v62_rclow, so the 3 % aim is missed at tt by about 0.2 points. The aim on chain.xp_sp_min_v (50 mV) could not fail, because that figure is xp - sp (0.27 V nominal at ss_085C_1v62_rclow), not the CG's Vds - Vdsat. On the merged design ``make mismatch`` gives a worst sample of 10.49 dB at ss_085C_1v62_rclow and 12.81 dB at tt_027C_1v80, with the vdd pin current spreading by 2.57 % and 3.03 % (design records, Mismatch record of the merged design).
