@@ -299,7 +299,7 @@ The 8/16.8 um stage misses the old gain at ff_n40C_1v98 by 0.015 dB and leaves 1
 Core isolation samples
 ----------------------
 
-``benches/coreiso.sp`` (core_lo_if_isolation) runs the core alone with its sinks and CG gate fed from copies of the bias replicas at the tt current of 40 uA, a 0.45 Vpp LO pulse a gate about 1.4 V with 60 ps edges behind 50 ohm, and the product's rfin, load and CMFB cells around the core. At tt it was also run on the schematic core with an operating point that prints the sinks' drain currents (``--schematic``, same seeds, CG at 0.15 um). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference, which is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, and the worst sample (51.4 dB) is the one with the largest difference. On the drawn core, with the CG at 0.165 um, ``signoff run signoff/core.toml`` reads 52.95 dB in the worst of the 20 samples at tt_027C_1v80 (sample 6, best 81.52 dB), the row's one corner.
+Core isolation runs of the release with the drawn core, before the bias mirror change. ``benches/coreiso.sp`` (core_lo_if_isolation) runs the core alone with its sinks and CG gate fed from copies of the bias replicas at the tt current of 40 uA, a 0.45 Vpp LO pulse a gate about 1.4 V with 60 ps edges behind 50 ohm, and the product's rfin, load and CMFB cells around the core. At tt it was also run on the schematic core with an operating point that prints the sinks' drain currents (``--schematic``, same seeds, CG at 0.15 um). The sink current differs by 0.8 to 21 uA between the sides over the 20 samples. In the 17 samples with more than 4 uA of difference, the LO across the IF is 67 to 71 ohm times that difference, which is (4/pi) |Z_IF| with |Z_IF| near 54 ohm, and the worst sample (51.4 dB) is the one with the largest difference. On the drawn core, with the CG at 0.165 um, ``signoff run signoff/core.toml`` reads 52.95 dB in the worst of the 20 samples at tt_027C_1v80 (sample 6, best 81.52 dB), the row's one corner.
 
 Drawn core
 ----------
@@ -1096,7 +1096,7 @@ The gain moves by 0.19 dB or less except at ff_085C_1v62_rclow, and the supply p
 Reference pair trials
 ---------------------
 
-Operating points (``benches/opcheck.sp`` through ``signoff sim --schematic``, schematic), rs retuned for 1.370 mA at tt_027C_1v80 in each case:
+Trials of the reference pair on the long-mirror bias, before the limiter resize and the power-down were merged. Operating points (``benches/opcheck.sp`` through ``signoff sim --schematic``, schematic), rs retuned for 1.370 mA at tt_027C_1v80 in each case:
 
 .. list-table::
    :header-rows: 1
@@ -1426,7 +1426,7 @@ The shares of the output noise at tt_027C_1v80 are 38.6 % transconductor (CG pai
 Model IIP3 with the IF side
 ---------------------------
 
-The IF-side deck builds the quad from the core's schematic lines, which at DC stand for the drawn devices, holds its gates at vblo +- half the gate swing from the limiter run, and draws the tail current from xp and from xn through two current sources. A floating current source between xp and xn sweeps the difference over +-0.3 mA, and the deck writes v(ifp) - v(ifn) against it. The bias, load and CMFB cells and the 10 kohm IF loads are those of the product and the benches. The bench prints iip3_cg_dbm, iip3_if_dbm, the cascade iip3_dbm and the signs cg_cubic_sign and if_cubic_sign (-1 for a compressive stage).
+Model bench runs on the bias with the 8/2 um pair, before the limiter resize and the power-down were merged (core extracted, other blocks schematic). The IF-side deck builds the quad from the core's schematic lines, which at DC stand for the drawn devices, holds its gates at vblo +- half the gate swing from the limiter run, and draws the tail current from xp and from xn through two current sources. A floating current source between xp and xn sweeps the difference over +-0.3 mA, and the deck writes v(ifp) - v(ifn) against it. The bias, load and CMFB cells and the 10 kohm IF loads are those of the product and the benches. The bench prints iip3_cg_dbm, iip3_if_dbm, the cascade iip3_dbm and the signs cg_cubic_sign and if_cubic_sign (-1 for a compressive stage).
 
 ``signoff sim signoff/diomix.toml model --corner NAME`` on the bias with the 8/2 um pair (core extracted, other blocks schematic), against the two-tone records made on the bias before it:
 
@@ -1829,6 +1829,8 @@ vpre is above the settled level at every corner, by 2 to 26 mV, so the DDA finis
 Power-down benches and rows
 ---------------------------
 
+The power-down benches and rows of the power-down release, before the limiter resize and the bias mirror were merged.
+
 ``benches/pdcur.sp`` holds pd at vdd with the LO (600 mV peak differential, 50 ohm a side) and the RF running and the IF pins loaded as in the chain bench. It averages the currents of vdd and vddlo over the last 10 ns (24 LO periods) of a 30 ns transient and prints them apart (pd_vdd_ua, pd_vddlo_ua) and together (pd_ua). The bench lists its figures in ``as_printed``, because a leakage in uA stands more than a thousand times under the 1 uA bar.
 
 ``benches/wake.sp`` holds vdd steady with the LO and RF ports terminated in 50 ohm and lowers pd in 2 ns at 1 us. It runs 40 us more and takes the settled values at the end. It prints the time from pd falling until the reference (v(ns) in bias) stays within 2 % of its settled value (wake_ref_us) and until the IF common mode stays within 20 mV of its settled value (wake_cm_us), the later of the two as wake_us, and both settled values. It prints an error line instead of the times in three cases: the last excursion lies in the second half of the run, the settled reference is more than 5 % from its level in the operating point with pd low, or the settled common mode is more than 20 mV from vcm. The transient uses Gear integration (see Trapezoidal ringing read as settling time in the design notes).
@@ -2071,6 +2073,8 @@ Planted faults in the same run:
 
 Mismatch record of the merged design
 ------------------------------------
+
+The mismatch record of the merged power-down release, core extracted and other blocks schematic.
 
 ``make mismatch`` ran the chain at tt_027C_1v80 with 20 samples (extracted core). The gain spans 12.81 to 13.14 dB (sigma 0.10 dB), the IF common-mode error is 9.5 mV at worst, the least xp - sp is 0.297 V, and the vdd pin current spreads by 3.03 % (sigma over mean), so the core current aim of 3 % is missed by about 0.2 points at tt, as in Mismatch record of the kept design. The chain at ss_085C_1v62_rclow ran with 20 samples by the same command that the target uses (``signoff sim benches/mismatch.toml chain --corner ss_085C_1v62_rclow --samples 20``, with more jobs after CI had finished). The gain spans 10.49 to 10.81 dB (sigma 0.074 dB), so the worst sample is 1.49 dB above the 9 dB aim (8.62 dB in the release before). The IF common-mode error is 11.7 mV at worst, the least xp - sp is 0.269 V, and the vdd pin current spreads by 2.57 %, which meets the 3 % aim there.
 
