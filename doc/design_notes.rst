@@ -114,7 +114,7 @@ The lolim deck now prints the crossing (cross_mv, cross_v) and the lead (lead_ps
 Gate swing outside its budget at some corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate swing follows the supply through the fixed MIM divider, and the divider's share rises with the MIM corner, since the switch gate capacitance does not follow it. The swing is 0.391 to 0.398 Vpp at the low-capacitance 1.62 V corners, under the 0.4 Vpp of the block budget, and 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.5 Vpp (``signoff sim signoff/diomix.toml lolim`` and ``make crossings``, schematic limiter). No row holds the swing, the gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.312 V at ff_n40C_1v98_rchigh, so it was left as it is. The rising edge is 87 ps at ss_n40C_1v62, which no limit covers. See Crossing runs and Limiter with the wire estimates and the header in the design records.
+The gate swing follows the supply through the fixed MIM divider, and the divider's share rises with the MIM corner, since the switch gate capacitance does not follow it. The swing is 0.391 to 0.398 Vpp at the low-capacitance 1.62 V corners, under the 0.4 Vpp of the block budget, and 0.539 Vpp at ff_n40C_1v98_rchigh and 0.501 Vpp at ff_085C_1v98, above the 0.5 Vpp (``signoff sim signoff/diomix.toml lolim`` and ``make crossings``, schematic limiter). No row holds the swing, the gate stays at 1.73 V or lower, and the least xp - sp in the chain is 0.312 V at ff_n40C_1v98_rchigh, so it was left as it is. With every block extracted the swing spans 0.400 to 0.503 Vpp (``signoff run signoff/diomix.toml``). The limiter before the resize had a rising edge of 87 ps at ss_n40C_1v62, which no limit then covered, and the resized limiter gives 79.7 ps there against the 100 ps of lolim_edges. See Crossing runs and Limiter with the wire estimates and the header in the design records.
 
 Core and load
 -------------
@@ -156,7 +156,7 @@ The same run now gives zero DRC errors and an LVS match. See Drawn core in the d
 IF common mode slow after a fast supply ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 100 ns supply ramp at ff_n40C_1v98_rchigh left the IF common mode 323 mV high when the start-up bench read it, 5 us after the ramp (``make crossings``, extracted core). The row was met because it judges the reference. Right after the ramp vctl sits near 0.2 V and must climb to 0.63 V, higher than at any locked corner, at about 0.1 V/us, which is the DDA output current of about 1.3 uA into the 12.8 pF compensation capacitor, while the high resistors lower the DDA tails. The precharge timer of the power-down release also runs after a supply ramp, and the start-up bench then leaves the common mode 0.23 mV from vcm at that corner (start-up bench at that crossing on the power-down release, extracted core). See Power-down figures in the design records.
+The 100 ns supply ramp at ff_n40C_1v98_rchigh left the IF common mode 323 mV high when the start-up bench read it, 5 us after the ramp (``make crossings``, extracted core). The row was met because it judges the reference. Right after the ramp vctl sits near 0.2 V and must climb to 0.63 V, higher than at any locked corner, at about 0.1 V/us, which is the DDA output current of about 1.3 uA into the 12.8 pF compensation capacitor, while the high resistors lower the DDA tails. The precharge timer of the power-down release also runs after a supply ramp, and the start-up bench at that crossing then leaves the common mode 0.23 mV from vcm (power-down release, extracted core). See Power-down figures in the design records.
 
 Model
 -----
@@ -309,5 +309,5 @@ Records older than the design
 
 - The crossing runs (``make crossings``) were made on the release with the drawn core, before the limiter resize, the bias mirror change and the power-down. Only the start-up and wake-up benches ran at the crossings on the power-down work.
 - The long records other than the two-tone test (gain against IF and LO amplitude, S11 from 0.5 to 3 GHz, isolation samples) and the noise shares of ``make noise-record`` are those of the release with the drawn core. The two-tone record was made again on the merged power-down release.
-- On the drawn periphery the mismatch record, the crossing runs and the long records other than S11 were not rerun.
+- On the drawn periphery the mismatch record, the crossing runs and the long records other than S11 were not rerun. The S11 record files were made again with every block extracted, so the S11 table in the design records (Input S11 from 0.5 to 3 GHz) is older than those files.
 - The limiter's 20-sample duty record comes from the resized limiter with the bias before the mirror change, and the limiter was never sampled at ss_085C_1v62_rclow.
