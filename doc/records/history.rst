@@ -1697,6 +1697,8 @@ Input S11 from 0.5 to 3 GHz
 
 ``benches/records/s11_wide.sp`` is the s11 bench with its two .ac sweeps widened to 0.5 to 3 GHz in 25 MHz steps, which hold every point of the s11 bench's 50 MHz grid. It prints the worst S11 in 0.8 to 2.5 GHz and over the whole sweep, and writes both curves. ``doc/records/s11.csv`` holds the frozen-phase curve of each corner, and ``doc/records/s11_worst.csv`` the figures below.
 
+The S11 record files have since been made again with every block extracted, so the table below is older than them and holds the figures of the release with the drawn core.
+
 .. list-table::
    :header-rows: 1
 
