@@ -21,7 +21,7 @@ xdc2 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * ss_085C_1v62 then falls 1 to 2 ps further below tt's.
 
 * SLICE 0
-xna0 n0 ip s0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xna0 n0 ip s0 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=18.16 ps=18.16
 xnb0 s0 qn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa0 n0 ip vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb0 n0 qn vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
@@ -39,7 +39,7 @@ cw_n0 n0 vss 3f
 cw_e0 e0 vss 5f
 
 * SLICE 90
-xna90 n90 qp s90 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xna90 n90 qp s90 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=18.16 ps=18.16
 xnb90 s90 ip vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa90 n90 qp vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb90 n90 ip vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
@@ -52,7 +52,7 @@ cw_n90 n90 vss 3f
 cw_e90 e90 vss 5f
 
 * SLICE 180
-xna180 n180 in s180 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xna180 n180 in s180 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=18.16 ps=18.16
 xnb180 s180 qp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa180 n180 in vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb180 n180 qp vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
@@ -65,7 +65,7 @@ cw_n180 n180 vss 3f
 cw_e180 e180 vss 5f
 
 * SLICE 270
-xna270 n270 qn s270 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xna270 n270 qn s270 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=2 ad=2.465 as=2.465 pd=18.16 ps=18.16
 xnb270 s270 in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xpa270 n270 qn vsw vddlo sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb270 n270 in vsw vddlo sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=7.54 as=7.54 pd=54.32 ps=54.32
