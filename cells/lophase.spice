@@ -14,8 +14,10 @@ xdc2 vsw vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * every input drives one lead and one trail position and all four are loaded alike.
 * The trail PMOS and the driver NMOS end a pulse about 5 ps after the next one starts at
 * tt (3 ps at ss_085C_1v62), so adjacent phases overlap at vblo and never leave a gap.
-* The bottom NMOS is twice the top one because the stack sets how much the rise slows at
-* ss_085C_1v62 against tt; with both at 12 um the overlap there came to 1 ps.
+* The bottom NMOS is well over the top one because the stack sets how much the rise slows at
+* ss_085C_1v62 against tt; with both at 12 um the overlap there came to 1 ps. The top NMOS
+* sets the overlap on the divider's own edges: 4.6 ps at tt at 8.5 um, 9 ps at 9 um and a
+* 6 ps gap at 6 um.
 * The lead PMOS only holds the NAND output high while the lead input is low, so it is
 * small; at the trail PMOS's size it fights the stack on every rise, and the overlap at
 * ss_085C_1v62 then falls 1 to 2 ps further below tt's.

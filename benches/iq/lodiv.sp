@@ -1,5 +1,5 @@
-diomix_iq divider alone: division, duty, I-to-Q skew and current after a supply ramp
-.include cells/lodiv.spice
+diomix_iq divider driving the phase gates: division, duty, I-to-Q skew and current after a supply ramp
+.include cells/diomix_iq.spice
 
 .param lo_diff = 0.6
 
@@ -21,11 +21,19 @@ rlp losp lo2p 50
 rln losn lo2n 50
 
 * OUTPUT LOADS
-* two NAND inputs of the phase gates and their wire on each output
-cip ip 0 20f
-cin in 0 20f
-cqp qp 0 20f
-cqn qn 0 20f
+* the phase gates on a supply of their own, with the wire estimates of diomix_iq_lo, and the
+* switch gates loaded by wire alone; vblq stands in for bias_iq's
+vddph vddph 0 pwl(0 0 100n {vdd})
+vblq vblq 0 1.29
+xphase vddph 0 pd pdb ip in qp qn vblq g0 g90 g180 g270 lophase
+cw_ip ip 0 10f
+cw_in in 0 10f
+cw_qp qp 0 10f
+cw_qn qn 0 10f
+cw_g0 g0 0 15f
+cw_g90 g90 0 15f
+cw_g180 g180 0 15f
+cw_g270 g270 0 15f
 
 xdut vddlo 0 pd pdb vbn lo2p lo2n ip in qp qn lodiv
 

@@ -82,25 +82,19 @@ echo "ifn_i_v = $&v_ifni"
 echo "ifp_q_v = $&v_ifpq"
 echo "ifn_q_v = $&v_ifnq"
 
-* BIAS SUPPLY CURRENT
-* every device of bias_iq that draws from vdd; the pdb inverter carries no static current
-let i_bias = abs(@m.xdut.xopen.xbias.xbias.xmpa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xbias.xmpb.msky130_fd_pr__pfet_01v8[id])
-let i_bias = i_bias + abs(@m.xdut.xopen.xbias.xbias.xmps1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xbias.xmps2.msky130_fd_pr__pfet_01v8[id])
-let i_bias = i_bias + abs(@m.xdut.xopen.xbias.xbias.xmpg1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xbias.xmpg2.msky130_fd_pr__pfet_01v8[id])
-let i_bias = i_bias + abs(@m.xdut.xopen.xbias.xbias.xmpl1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xbias.xmpl2.msky130_fd_pr__pfet_01v8[id])
-let i_bias = i_bias + abs(@m.xdut.xopen.xbias.xbias.xmpn.msky130_fd_pr__pfet_01v8[id])
-let i_bias = i_bias + abs(@m.xdut.xopen.xbias.xmqd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmqm.msky130_fd_pr__pfet_01v8[id])
-let i_bias = i_bias + abs(@m.xdut.xopen.xbias.xmvp.msky130_fd_pr__pfet_01v8[id])
-let bias_ma = 1e3 * i_bias
+* VBLQ LEG
+* bias itself runs as its extraction, whose devices are renumbered, so only the leg that
+* bias_iq adds is probed by name
+let i_leg = abs(@m.xdut.xopen.xbias.xmqd.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xopen.xbias.xmqm.msky130_fd_pr__pfet_01v8[id])
+let i_leg = i_leg + abs(@m.xdut.xopen.xbias.xmvp.msky130_fd_pr__pfet_01v8[id])
+let leg_ma = 1e3 * i_leg
 let leg_ua = 1e6 * abs(@m.xdut.xopen.xbias.xmqm.msky130_fd_pr__pfet_01v8[id])
 let sink_ua = 1e6 * abs(@m.xdut.xopen.xbias.xmvs.msky130_fd_pr__nfet_01v8[id])
 let vgs_q = @m.xdut.xopen.xbias.xmswq.msky130_fd_pr__nfet_01v8[vgs]
-let vgs_o = @m.xdut.xopen.xbias.xbias.xmswr.msky130_fd_pr__nfet_01v8[vgs]
-echo "bias_ma = $&bias_ma"
+echo "vblq_leg_supply_ma = $&leg_ma"
 echo "vblq_leg_ua = $&leg_ua"
 echo "vblq_supply_term_ua = $&sink_ua"
 echo "vblq_replica_vgs_v = $&vgs_q"
-echo "vblo_replica_vgs_v = $&vgs_o"
 
 * IF LOAD RESISTANCE
 * Differential test current at 1 MHz; the 10 kohm bench loads are taken out again.

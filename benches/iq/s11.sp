@@ -66,6 +66,8 @@ let s11 = 2 * (v(rfp) - v(rfn)) - 1
 let s11_db = db(s11)
 meas ac s11_on max s11_db
 echo "s11_on_max_db = $&s11_on"
+* the value is carried in a variable, because the next ac run makes another plot current
+set s11_on_value = "$&s11_on"
 
 * g0 handing over to g90 at vblo, the other two off
 alter vg0 dc = 0
@@ -76,8 +78,8 @@ let s11c_db = db(s11c)
 meas ac s11_cross max s11c_db
 echo "s11_cross_max_db = $&s11_cross"
 
-let s11_worst = s11_on
-if s11_cross > s11_on
+let s11_worst = $s11_on_value
+if s11_cross > s11_worst
   let s11_worst = s11_cross
 end
 echo "s11_max_db = $&s11_worst"
