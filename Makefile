@@ -46,12 +46,21 @@ test: pytest layout extracted signoff
 pytest:
 	python3 -m pytest -q
 
+# Three configurations run at a time, the two whole-circuit ones first, and each has its own
+# share of the cores. -O keeps each run's output together; -k lets the others finish when
+# one fails, and the make still fails at the end.
+CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+SIGNOFF_ORDER := diomix diomix_iq $(filter-out diomix diomix_iq,$(CONFIGS))
+SIGNOFF_CORES_diomix := 4
+SIGNOFF_CORES_diomix_iq := 3
+SIGNOFF_CORES_other := 2
+
 signoff: layout extracted
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
-	done
+	@$(MAKE) --no-print-directory -O -k -j 3 $(SIGNOFF_ORDER:%=signoff-run-%)
+
+signoff-run-%:
+	@echo "== signoff run signoff/$*.toml"
+	@/usr/bin/time -f "signoff/$*.toml: %e s" signoff run signoff/$*.toml -j $(or $(SIGNOFF_CORES_$*),$(SIGNOFF_CORES_other))
 
 # DATASHEET TABLE
 # One run folder a configuration, build/signoff/NAME as make signoff leaves them.
