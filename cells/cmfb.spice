@@ -32,7 +32,7 @@ xpdct vctl pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * tm charges through xrt once pd falls, and pre stays high until tm crosses the first trip point.
 * xtmp cuts the resistor off in power-down, where xtmn holds tm low.
 xtmp tr pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt tr tm vss sky130_fd_pr__res_high_po w=0.35 l=440 $ 400 kohm
+xrt tr tm vss sky130_fd_pr__res_high_po w=0.35 l=440 $ about 440 kohm
 xct tm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 xtmn tm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti1n tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, tm crosses slowly

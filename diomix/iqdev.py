@@ -9,6 +9,7 @@ import numpy as np
 from .edges import crossings
 from .mixer import conversion_gain_db, differential
 from .tones import fit_tones, window_mask, window_mean
+from .report import print_figures
 from .wrdata import Waveform, read_wrdata
 
 F_LO = 2.4e9
@@ -111,25 +112,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m diomix.iqdev", description="Figures of an IQ development run.")
     parser.add_argument("bench", choices=["chain_gates"])
     args = parser.parse_args(argv)
-    try:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise ValueError("SIGNOFF_DIR is not set")
+
+    def compute(run_dir):
         vdd_text = os.environ.get("SIGNOFF_VDD")
         vdd = float(vdd_text) if vdd_text else None
         wave = read_wrdata(Path(run_dir) / f"{args.bench}.txt", columns=COLUMNS)
         t1 = float(wave.time[-1])
-        result = chain_gates_figures(wave, t1 - WINDOW, t1, vdd)
-        bad = [name for name, value in result.items() if not math.isfinite(value)]
-        if bad:
-            raise ValueError(f"not finite: {', '.join(bad)}")
-    except ValueError as error:
-        print(f"diomix.iqdev {args.bench}: {error}", file=sys.stderr)
-        return 1
+        return chain_gates_figures(wave, t1 - WINDOW, t1, vdd)
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"diomix.iqdev {args.bench}", compute, os.environ)
 
 
 if __name__ == "__main__":

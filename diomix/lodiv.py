@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .edges import EdgeError, crossings
+from .report import print_figures
 from .wrdata import WaveformError, read_wrdata
 
 F_OUT = 2.4e9
@@ -103,27 +103,12 @@ def measure(wave, start, stop):
 
 def figures(run_dir):
     wave = read_wrdata(Path(run_dir) / "lodiv.txt", columns=COLUMNS)
-    result = measure(wave, *WINDOW)
-    bad = [name for name, value in result.items() if not math.isfinite(value)]
-    if bad:
-        raise ValueError(f"not finite: {', '.join(bad)}")
-    return result
+    return measure(wave, *WINDOW)
 
 
 def main(environ=None):
     environ = os.environ if environ is None else environ
-    try:
-        run_dir = environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise ValueError("SIGNOFF_DIR is not set")
-        result = figures(run_dir)
-    except ValueError as error:
-        print(f"diomix.lodiv: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("diomix.lodiv", figures, environ)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,14 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .edges import EdgeError, crossings
-from .tones import WindowError, window_mask, window_mean
-from .wrdata import WaveformError, read_wrdata
+from .edges import crossings
+from .tones import window_mask, window_mean
+from .report import print_figures
+from .wrdata import read_wrdata
 
 F_LO = 2.4e9
 PERIOD = 1 / F_LO
@@ -138,23 +138,8 @@ def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(prog="python3 -m diomix.lophase", description="Print the phase gate figures of one run.")
     parser.parse_args(argv)
 
-    # Nothing is printed until every figure is in hand.
-    try:
-        run_dir = environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise ValueError("SIGNOFF_DIR is not set")
-        wave = read_wrdata(Path(run_dir) / "lophase.txt", columns=COLUMNS)
-        result = figures(wave)
-        bad = [name for name, value in result.items() if not math.isfinite(value)]
-        if bad:
-            raise ValueError(f"not finite: {', '.join(bad)}")
-    except (ValueError, WaveformError, EdgeError, WindowError) as error:
-        print(f"diomix.lophase: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(
+        "diomix.lophase", lambda run_dir: figures(read_wrdata(Path(run_dir) / "lophase.txt", columns=COLUMNS)), environ)
 
 
 if __name__ == "__main__":

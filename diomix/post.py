@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .mixer import GATE_PINS, conversion_gain_db, intercept_dbm, isolation_db, ratio_db, two_tone_levels, worst_of
+from .report import print_figures
 from .quadrature import I_PINS, Q_PINS, image_rejection_db, quadrature
 from .tones import fit_tones, window_mask, window_mean
 from .wrdata import read_wrdata
@@ -380,25 +381,15 @@ def main(argv=None, environ=None):
     parser.add_argument("bench", choices=sorted(BENCHES) + ["startup"])
     args = parser.parse_args(argv)
 
-    # Print nothing until every figure is in hand, so that a failed run
-    # leaves no partial set behind for the sign-off to judge.
-    try:
-        run_dir = environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise ValueError("SIGNOFF_DIR is not set")
+    def compute(run_dir):
         vdd_text = environ.get("SIGNOFF_VDD")
         try:
             vdd = float(vdd_text) if vdd_text else None
         except ValueError:
             raise ValueError(f"SIGNOFF_VDD {vdd_text!r} is not a number") from None
-        result = figures(args.bench, run_dir, vdd, run_parameters(args.bench, environ))
-    except ValueError as error:
-        print(f"diomix.post {args.bench}: {error}", file=sys.stderr)
-        return 1
+        return figures(args.bench, run_dir, vdd, run_parameters(args.bench, environ))
 
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"diomix.post {args.bench}", compute, environ)
 
 
 if __name__ == "__main__":

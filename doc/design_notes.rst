@@ -188,6 +188,8 @@ With the DC sweep's source tied to a fixed common mode the model read 3.97 dBm a
 
 The rest of the gap, 3.0 dB at tt and 1.9 dB at ss_n40C_1v62 (-3.98 dBm in the two-tone record), is not in any quasi-static sweep. At tt the same sweep at 32 frozen phases weighted by the fundamental of the switching gave 1.46 dBm, and the IF load alone has an intercept of about 14 dBm referred to the input (development decks). The cascade with the IF side moves the model by 0.26 dB at most at tt and ss_n40C_1v62. On the merged power-down release the model reads 1.54 and -1.33 dBm there against -1.18 and -2.91 dBm from the two-tone record, still 2.72 and 1.58 dB high, so the 1 dB aim is missed at both. The remaining products come from the switching at RF, which a DC polynomial cannot hold. At the 85 C, 1.62 V corners the IF side sets the intercept, and at ff_085C_1v62_rclow the model lies 0.63 dB under a two-tone run on an earlier bias, within the aim. The iip3 row judges the model, which meets -8 dBm, and the datasheet says that it is optimistic. On the release with the drawn core the transistor runs met -8 dBm with 4.0 dB to spare at the model's worst corner then (ss_n40C_1v62). See Two-tone test of the merged design in the design records.
 
+R17 asked whether the gap is the static chain or the commutation. A two-tone run with the quad held at a frozen phase (``make record-twotone-frozen``, every block but the limiter extracted) gives 1.66 dBm at tt_027C_1v80 and -1.37 dBm at ss_n40C_1v62, against 1.48 and -1.42 dBm from the model's frozen-phase cascade, so the model holds the static chain within 0.2 dB. The model now takes its cubic term from nine DC sweeps across the commutation weighted by the LO's time at each gate state, which moves it only to 1.39 and -1.42 dBm (``signoff sim signoff/diomix.toml model`` at both corners). The two-tone record on the drawn blocks reads -1.28 and -2.85 dBm (``make record-twotone``), so the model is still 2.67 and 1.43 dB high and the 1 dB aim is missed. The missing products are dynamic, made while the switches commutate at RF with xp and the IF nodes moving, which no DC sweep at a held IF voltage can show.
+
 Model deck rows lost in its log
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -303,6 +305,54 @@ Faults on the drawn blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With cmfb and load extracted in ``signoff/diomix.toml``, a patch on their schematics alone no longer changed what was simulated. The three patches now make the same slip in the layout script as in the schematic, so that LVS still matches, and their build is ``make layout extracted``. On the drawn CMFB the swapped sense latches the IF common mode near the supply rather than near 0 V, and the chain at tt_027C_1v80 reads -26.26 dB with the common mode 900 mV above vcm (``signoff sim`` of the chain on a patched copy with cmfb and load drawn). On the merged release with only the core drawn cmfb_polarity had read -2.94 dB (-26.19 dB before), which conversion_gain_typical still caught.
+
+Quadrature variant
+------------------
+
+Divider outputs too weak for the phase gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first lodiv was sized on its own bench with 20 fF on each output. Joined to lophase, whose NAND inputs take about 67 fF each, the last converter stage (2/4 um) left ip and qp between 0.05 and 1.29 V, the NANDs never switched and the IQ chain gave -35.5 dB at tt_027C_1v80 (``signoff sim signoff/diomix_iq.toml chain``). The second and last stages now taper up (3/4.2 and 5/10 um), and the lodiv bench drives the real phase gates.
+
+Divider current over its budget after the taper
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 4/5.6 and 8/16 um converter stages the divider drew 3.58 mA at tt_027C_1v80 against 3.0 mA, and 3.32 mA with 3/4.2 and 6/12 um (lophase bench, divider supply). The latch tails went from 24 to 18 units of vbn (0.46 to 0.34 mA a latch) and the last stage to 5/10 um, which gives 2.98 mA on the lophase bench and 2.999 mA on the lodiv bench. The CML swing falls to 0.36 V at 600 mV and 0.31 V at 300 mV peak differential, still over 0.3 V at tt.
+
+Phase overlap set by the divider's own edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase gates were sized on ideal 25 ps inputs, with 5.4 ps of overlap at tt. On the divider's outputs the overlap read 12.0 ps and the pulses 27.9 % wide, over the 26.5 % limit. The top NMOS of each NAND sets the start of the next pulse against the end of the last: 6 um gave a 6.2 ps gap, 9 um 9.1 ps and 8.5 um 4.65 ps of overlap with 26.16 % pulses (``signoff sim signoff/diomix_iq.toml lophase --corner tt_027C_1v80`` after each change, together with the divider changes above). The overlap moves by several ps for each um and with the divider's tail current, so it must be checked again at every corner.
+
+Phase gates too slow at ss_085C_1v62 in the first sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first lophase used 6/11 um NANDs, a 12/32 um driver and the limiter's 5.9 and 7 um MIMs. At ss_085C_1v62 its pulses never reached their level (0.28 Vpp, 17.4 % wide, a 31.6 ps gap), because the 44 um driver input sat behind a stack of two 6 um NMOS. The coupling and shunt are now 4.75 and 4.8 um, the driver 11/28 um and the NAND wider (``signoff sim`` of the block bench ``benches/iq/lophase_alone.sp`` at ss_085C_1v62). With both stack NMOS at 12 um the overlap followed the corner (5.3 ps at tt, 0.95 ps at ss_085C_1v62), so the bottom NMOS is now 20 um and the lead PMOS 2 um.
+
+vblq pulled down when the gates start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the LO starts, the four drivers' mean output moves from their quiescent level to a quarter of vddlo, and the coupling MIMs carry that step onto the gates and through their 10 kohm resistors into vblq. vblq falls from 1.290 V to 1.221 V in 5 ns and recovers with a time constant of tens of ns (1.276 V at 60 ns at tt_027C_1v80, lophase bench). The lophase bench runs 60 ns, where vblq is still 12 mV inside its 20 mV row, and the chain's 150 ns settle covers it.
+
+vblq not following the gate swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first vblq leg took its offset from the constant-gm reference alone, a threshold step plus I R, so it read 93.0 mV at ff_n40C_1v98 and 132.7 mV at ff_085C_1v62_rclow, where V_sw/4 follows vddlo to about 124 and 101 mV. A sink of about (vdd - Vgs)/118 kohm on the replica, with the replica resistor trimmed to 42.2 um, gives the offset a supply slope, with the worst error 15 mV at ss_n40C_1v62 (``opcheck`` with the gates driven from sources, every corner). The sink reads vdd, so it follows V_sw only while vddlo equals vdd, and the MIM corner still moves V_sw.
+
+The divider does not free-run with no LO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan expected the CML loop to oscillate with no LO (R19). At tt_027C_1v80 the first-cut lodiv holds a static state instead (``benches/iq/lodiv_free.sp``, 30 to 50 ns, ip between 1.54 and 1.82 V, 1.69 mA), presumably because the regeneration pairs are as strong as the data pairs. The start-up and wake-up benches still hold vddlo at 0 V, and the free-running frequency the datasheet should give does not exist at tt.
+
+A listed parent hides its child's layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bias_iq instantiates bias. With both in the library list, signoff ran bias as a schematic under bias_iq. ``signoff/diomix_iq.toml`` lists the leaf blocks only, so bias runs as its merged extraction and bias_iq is read from ``cells/bias_iq.spice`` through ``cells/diomix_iq.spice``. The IQ operating-point bench therefore probes only the vblq leg that bias_iq adds, since the extracted bias has renumbered devices.
+
+An overlap measure that missed a gap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first overlap figure of the gate-driven development chain paired each g90 rise with the next g0 fall, so a 3 ps gap read 413.7 ps. It now pairs each rise with the nearest fall (``tests/test_iqdev.py``, a case with a gap).
 
 Records older than the design
 -----------------------------

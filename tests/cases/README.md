@@ -24,6 +24,22 @@ The tones sit on whole periods of the measurement window, so the fit returns the
 | `coreiso.txt` | LO 0.5 V peak differential at the quad gates (0.26 and 0.24 V with harmonics), 3.2 mV and 1.8 mV in antiphase on ifp and ifn | isolation 40 dB, common-mode error 3.5 mV |
 | `tiny.txt` | ten rows of ifp and ifn | reads cleanly |
 
+The quadrature files carry the I and Q IF pairs of `diomix_iq` (`ifp_i`, `ifn_i`, `ifp_q`, `ifn_q`), each with 30 mV of 4.8 GHz common-mode ripple and a little 2.4 GHz LO. At the 125 ps step the 4.8 GHz tone aliases to 3.2 GHz, which stays orthogonal to every fitted tone over the window.
+
+| File | Contents | Known answer |
+| --- | --- | --- |
+| `iq_chain.txt` | every IQ chain column, I 12.0 dB, Q 11.5 dB leading I by 92 deg, I common mode 4.2 mV high, Q 2.5 mV low | gain 11.5 dB (the lower), gain error 0.5 dB, phase error 2 deg, 26.1 mW at 1.8 V, 9.0 and 5.5 mA, 4.2 mV, least xp - sp 0.20 V |
+| `iq_chain_i_low.txt` | as above with I 11.5 dB, Q 12.0 dB at 88 deg, common modes 1.0 and 7.0 mV off | gain 11.5 dB, phase error 2 deg, 7.0 mV |
+| `iq_balance.txt` | RF 2.45 GHz, 50 MHz IF over 60 to 80 ns, I 12.0 dB, Q 11.5 dB at +92 deg | gain error 0.5 dB, phase error 2 deg |
+| `iq_balance_i_low.txt` | I 11.5 dB, Q 12.0 dB at +88 deg | gain error 0.5 dB, phase error 2 deg |
+| `iq_balance_double.txt` | I twice Q, at +90 deg | gain error 6.02 dB, phase error 0 |
+| `iq_balance_swapped.txt` | Q lagging I by 90 deg with the RF above the LO | phase error 180 deg, the image |
+| `iq_balance_lower.txt` | RF 2.35 GHz, below the LO, Q lagging I by 90 deg | phase error 0 |
+| `iq_ifbw.txt` | both channels 11.3 dB at 10 MHz, I 9.1 and Q 8.8 dB at 150 MHz | flatness 2.2 and 2.5 dB, the worse 2.5 dB |
+| `iq_ifbw_i_low.txt` | I 8.8 and Q 9.1 dB at 150 MHz | flatness 2.5 and 2.2 dB, the worse 2.5 dB |
+| `iq_iso.txt` | LO 0.6 V peak differential at 4.8 GHz, Q carrying 1.2 mV of it | isolation 54.0 dB, on Q at 4.8 GHz |
+| `iq_iso_i.txt` | I carrying 1.2 mV of 2.4 GHz | isolation 54.0 dB, on I at 2.4 GHz |
+
 The chain answers are, in order, `cg_db`, `power_mw`, `limiter_ma`, `vcm_err_mv`, `xp_sp_min_v` (from xp minus sp) and `sp_min_v` (from sn).
 
 ## Broken files
@@ -43,3 +59,5 @@ These must raise an error and give no figure.
 | `chain_truncated.txt` | `chain.txt` cut inside row 500 |
 | `chain_garbled.txt` | `chain.txt` with a garbled `i(vdd)` field |
 | `coreiso_garbled.txt` | `coreiso.txt` with a garbled `v(ifp)` field |
+| `iq_chain_garbled.txt` | `iq_chain.txt` with a garbled `v(ifn_i)` field |
+| `iq_balance_truncated.txt` | `iq_balance.txt` cut inside row 120 |
