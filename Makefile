@@ -89,6 +89,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSING_CORNERS := ff_085C_1v62_rclow ss_n40C_1v62_rclow ff_n40C_1v98_rchigh ff_085C_1v98
 CROSSING_OUT := build/signoff/crossings
 CROSSING_RUNS := chain ifbw s11 cmfb startup_fast startup_slow lolim pdcur wake opcheck
+CROSSING_JOBS ?= 2
 
 RUN_chain := chain
 RUN_ifbw := ifbw
@@ -116,7 +117,7 @@ $(foreach corner,$(CROSSING_CORNERS),$(foreach run,$(CROSSING_RUNS),$(eval $(cal
 
 crossings: extracted
 	@rm -rf $(CROSSING_OUT)
-	@$(MAKE) --no-print-directory -k -j 2 crossing-runs; status=$$?; \
+	@$(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) crossing-runs; status=$$?; \
 	  echo "== crossing rows"; awk 'FNR > 1 || NR == 1' $(CROSSING_OUT)/*/*/spec/values.csv; exit $$status
 
 # MISMATCH

@@ -260,12 +260,33 @@ The Python model (``diomix/model.py``) turns block simulations at each corner in
 
 - Conversion gain: CG = (2/pi) gm R_L k_sw over the IF pole. gm is port-referred (each side's current into the quad over v(rfp) - v(rfn) at 2.41 GHz with the quad at its on phase), so the input divider and the loss at the CG drains are inside it. k_sw is the fundamental of the transconductance at 128 frozen phases of the limiter's own gate waveform over that of a hard switch, and R_L and C_IF come from the IF admittance averaged over the same phases. The model reads 0.23 to 0.48 dB above the chain's gain on the extracted blocks (model_gain_error, ``signoff run signoff/diomix.toml``).
 - Noise: the resistive-load formula. The source, transconductor and bias noise fold from the sidebands of the first four odd LO harmonics, the load and CMFB noise adds at the IF, and the switches add the term 8kT R_L (2 gamma R_L I/(pi A)) a pair, with gamma from a .noise run at the LO crossing, plus their 1/f noise weighted by the mean pair transconductance 2I/(pi A). NF_DSB refers the whole output noise to the source's noise in its two sidebands.
-- IIP3: the cubic of a 7th-order fit to the transconductor's DC sweep (quad current against the EMF of a floating 100 ohm differential source), referred to the source's available power and moved to 2.41 GHz by the input divider, cascaded with the IF side. The IF side is a DC sweep of the quad and load at the on phase driven with +-0.3 mA of differential current, and the two intercepts add as in-phase IM3 terms, 1/A_IP3^2 = 1/A_1^2 + a_1^2/A_2^2, with a_1 = (2/pi) k_sw gm the gain from the RF port into the IF side.
+- IIP3: the cubic of a 7th-order fit to the transconductor's DC sweep, taken at nine gate states across the commutation and weighted by the LO's time at each (the LO fundamental of the cubic and linear terms over a period) (quad current against the EMF of a floating 100 ohm differential source), referred to the source's available power and moved to 2.41 GHz by the input divider, cascaded with the IF side. The IF side is a DC sweep of the quad and load at the on phase driven with +-0.3 mA of differential current, and the two intercepts add as in-phase IM3 terms, 1/A_IP3^2 = 1/A_1^2 + a_1^2/A_2^2, with a_1 = (2/pi) k_sw gm the gain from the RF port into the IF side.
 - LO feedthrough: the sinks' current mismatch commutated into the IF impedance at f_LO, from the kit's Vt matching constant for the sinks' drawn area, plus the quad's offsets acting through the LO duty error. It is printed at one sigma, -60.7 dB at tt_027C_1v80 (model, ``signoff run signoff/diomix.toml``, every block extracted), and no row judges it. The 20 iso samples of the long records (``make record-isolation``, core extracted, other blocks schematic, release before) have an RMS feedthrough of -60.58 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise of the switching mixer cannot be simulated directly. The estimate is built from .noise runs at frozen LO phases, in which the quad is held in one DC state, and it is referred to the source's two sidebands (DSB). Every noise figure given for diomix is such an estimate.
 
-The model's IIP3 is still optimistic where the CG sets it. The two-tone transistor runs of the long records (``make record-twotone``, core extracted and other blocks schematic, not rerun on the drawn blocks) give -1.18 dBm at tt_027C_1v80 and -2.91 dBm at ss_n40C_1v62, where the cascaded model on the extracted blocks gives 1.48 and -1.42 dBm (``signoff run signoff/diomix.toml``), 2.66 and 1.49 dB high. The IF side moves the cascade there by 0.26 dB at most. The rest of the third-order products come from the switching at RF, which a DC polynomial cannot hold. At the hot corners with a 1.62 V supply the IF side sets the intercept, and the model's worst corner is ff_085C_1v62_rclow at -3.12 dBm, where a two-tone run on an earlier bias gave -4.41 dBm. Use the two-tone figure for system planning. Both meet the -8 dBm limit.
+The model's IIP3 is still optimistic where the CG sets it. The two-tone records on the drawn blocks give the figures below. The frozen-phase run holds the quad at one phase with its gates at DC, so its products stay at RF and show the static chain alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, frozen phase
+     - Model, across the commutation
+     - Two-tone, frozen phase
+     - Two-tone, LO running
+   * - tt_027C_1v80
+     - 1.48 dBm
+     - 1.39 dBm
+     - 1.66 dBm
+     - -1.28 dBm
+   * - ss_n40C_1v62
+     - -1.42 dBm
+     - -1.42 dBm
+     - -1.37 dBm
+     - -2.85 dBm
+
+The model figures are from ``signoff sim signoff/diomix.toml model`` (iip3_frozen_dbm and iip3_dbm), the two-tone figures from ``make record-twotone-frozen`` and ``make record-twotone`` (``doc/records/twotone_frozen_fit.csv`` and ``doc/records/twotone_fit.csv``), every block extracted in each. The model holds the frozen chain within 0.2 dB, so the 2.7 and 1.4 dB by which it reads high with the LO running are products of the switching at RF, which no DC sweep at a held IF voltage shows. At the hot corners with a 1.62 V supply the IF side sets the intercept, and the model's worst corner is ff_085C_1v62_rclow, where a two-tone run on an earlier bias gave -4.41 dBm. Use the two-tone figure for system planning. Both meet the -8 dBm limit.
 
 Plots
 -----
@@ -302,12 +323,13 @@ Limits and what is not covered
 The mismatch figures below come from Mismatch record of the merged design and the crossing figures from Crossing runs, both in the design records. Neither is part of the sign-off run.
 
 - The gain spreads over mismatch most at ss_085C_1v62_rclow. Over 20 fixed-seed samples on the extracted core with the other blocks as schematics (``make mismatch``, release before, not rerun on the drawn blocks) its standard deviation is 0.074 dB and the worst sample reads 10.49 dB (0.10 dB and 12.81 dB at tt_027C_1v80). The bias mirror moves the core current by about 2.7 % at one sigma there and about 3.2 % at tt_027C_1v80. No row judges gain over mismatch.
+- The CG stays above Vdsat at the LO crossing over mismatch. With both quad gates at vblo, its Vds - Vdsat is 73.6 mV in the worst of 20 fixed-seed samples at ss_085C_1v62_rclow and 131.9 mV at tt_027C_1v80 (``make mismatch MISMATCH_BENCHES=opcheck``, schematic, ``doc/records/mismatch_opcheck.csv``), against the 50 mV of the headroom rule.
 - At the LO crossing at ss_085C_1v62_rclow the CG is 94 mV above Vdsat (bias_cg_margin in ``signoff run signoff/bias.toml``, bias extracted, core schematic), short of the 100 mV that the stack budget aims at, because vblo is within 0.13 V of the 1.62 V supply there.
 - The slowest LO edge at the quad gates is 83.4 ps at ss_n40C_1v62 and 78.7 ps at ss_085C_1v62, where the 80 ps budget applies, with every block extracted (``signoff run signoff/diomix.toml``), 1.8 to 3.7 ps slower at each corner than the schematic limiter with its 5 fF wire estimates in the release before.
 - The quad gate swing follows the supply through a fixed capacitive divider. It spans 0.400 to 0.503 Vpp over the six corners (the model's gate runs in ``signoff run signoff/diomix.toml``, every block extracted), so it sits at the 0.4 Vpp end of its budget at ff_085C_1v62_rclow and 3 mV over the 0.5 Vpp end at ff_n40C_1v98. No row covers it. The crossings were not rerun with the drawn blocks.
 - After a 100 ns supply ramp the precharge timer runs as after a wake-up, so the IF common mode is within 0.23 mV of vcm 5 us after the ramp at ff_n40C_1v98 with res and cap high (323 mV before the precharge).
 - Input S11 is taken from an .ac run with the quad held at a frozen LO phase (and again at the LO crossing), not with the LO running.
-- The noise figure is an estimate from .noise at frozen LO phases, and the model's IIP3 reads 1.6 to 2.7 dB above the two-tone transistor runs at tt_027C_1v80 and ss_n40C_1v62.
+- The noise figure is an estimate from .noise at frozen LO phases, and the model's IIP3 reads 1.4 to 2.7 dB above the two-tone transistor runs at tt_027C_1v80 and ss_n40C_1v62.
 - Every block is drawn, but the blocks are not placed together: the wiring between them is an estimate in ``cells/diomix.spice``. The extractions hold capacitance only, with no wire resistance or inductance, and each MIM reads about 4 % high from the plate overlap that Magic extracts beside it.
 - The project's wiring goals of the load (130.9 fF against 100 fF) and of rfin (1203.3 fF against 120 fF) are unmet. The load's n-well to the substrate gives 61 fF, and the rfin MIMs' own plate overlap and bottom plates give 1180 fF. The IF pins carry 24.9 fF each, and sp and sn 11.7 fF each, against their budgets of 0.3 and 0.6 pF.
 - The LO-to-IF isolation rows are held at tt_027C_1v80 only, over 20 samples, and the supply power at tt_027C_1v80 only.

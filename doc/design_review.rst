@@ -122,3 +122,48 @@ The signed-off release was read as netlists, layout and waveforms and rerun (R11
      - The mismatch aim at risk
      - Every bias device that sets the core current, vbs, vgcg or vblo was run apart with a one-sigma threshold shift. The reference devices were the largest terms (xmna 5.3 %, xmpb 5.5 %, xmpa 3.5 % of core current), and with the kit's finger-size factors the replicas carry 20.4 mV (xmswr) and 10.2 mV (xmcgr), not 8.7 and 5.8 mV. The reference pair, the PMOS mirrors and the three replicas were enlarged.
      - ``make mismatch`` (20 samples at tt_027C_1v80 and ss_085C_1v62_rclow), recorded in the design records (Mismatch record). The reference pair is 16/1 um, because an 8/2 um pair made the current rise at the low-resistor corners and cost 0.5 dB at ff_085C_1v62_rclow. At ss_085C_1v62_rclow the worst of 20 samples reads 10.42 dB (aim 9 dB) and the least CG margin at the crossing over 40 sampled operating points is 73.8 mV (schematic), against 47.1 mV before. The core current sigma is about 3.2 % at tt_027C_1v80 and 2.7 % at ss_085C_1v62_rclow, so the 3 % aim is missed at tt by about 0.2 points. The aim on chain.xp_sp_min_v (50 mV) could not fail, because that figure is xp - sp (0.27 V nominal at ss_085C_1v62_rclow), not the CG's Vds - Vdsat. On the merged design ``make mismatch`` gives a worst sample of 10.49 dB at ss_085C_1v62_rclow and 12.81 dB at tt_027C_1v80, with the vdd pin current spreading by 2.57 % and 3.03 % (design records, Mismatch record of the merged design).
+
+Review of the power-down release and the quadrature plan
+--------------------------------------------------------
+
+The power-down release was read as netlists and rerun, and the quadrature plan was worked by hand (R17 to R22). The quadrature rows are the project's own, in ``signoff/diomix_iq.toml``, and every figure below for diomix_iq is from ``signoff run signoff/diomix_iq.toml`` on the IQ blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The model's IIP3 read 2.7 dB above the two-tone record at tt_027C_1v80 after the IF-side cascade.
+     - The iip3 row judged too leniently
+     - A two-tone run with the quad held at a frozen phase tells the static chain from the commutation, and the model takes its cubic term from DC sweeps at nine gate states across the commutation, weighted by the LO's time at each.
+     - ``make record-twotone-frozen`` (``doc/records/twotone_frozen_fit.csv``) gives 1.66 and -1.37 dBm at tt_027C_1v80 and ss_n40C_1v62, within 0.2 dB of the model's frozen-phase cascade (1.48 and -1.42 dBm), so the model holds the static chain. The commutation-weighted model reads 1.39 and -1.42 dBm (``signoff sim signoff/diomix.toml model``, every block extracted) against -1.28 and -2.85 dBm from ``make record-twotone`` on the drawn blocks, so it is still 2.67 and 1.43 dB high and the 1 dB aim is missed. The missing products are dynamic, and no DC sweep shows them (design notes, Model IIP3 above the two-tone runs).
+   * - R18
+     - With g0 = I and not Q, divider skew and duty change the I and Q pulse widths while their centres stay a quarter period apart, so they set the I/Q gain, not the phase.
+     - Image rejection fails while every block meets its budget
+     - Gain error budgeted from the pulse widths, phase error from the edges; rows on the divider's skew and duty and on the summed widths.
+     - lodiv_skew, lodiv_duty, lophase_width_balance and iq_gain_error at every corner, image_rejection over 20 samples at tt_027C_1v80. At tt_027C_1v80 the skew is 0.011 ps, the duty 50.0 %, the width balance 0.025 ps and the gain error 0.0001 dB. The worst of 20 mismatch samples has 0.51 dB of gain error and 1.99 deg of phase error, 29.36 dB of image rejection, which stands pending until the blocks are sized against their mismatch budgets.
+   * - R19
+     - With no LO the CML divider was expected to free-run, holding the time step of the start-up and wake-up benches at a few ps for up to 105 us.
+     - bias_startup and wake_time would time out
+     - The IQ start-up and wake-up benches hold vddlo at 0 V and say so; the lodiv bench shows the divider starting after a 100 ns vddlo ramp with pd falling at 20 ns.
+     - ``benches/iq/startup.sp`` and ``benches/iq/wake.sp`` at every corner (reference at 100.0 % and wake-up within 0.44 to 0.87 us), and lodiv_divides at 600 and 300 mV. The first-cut divider does not free-run at tt_027C_1v80 (``benches/iq/lodiv_free.sp``), so there is no free-running frequency to give yet. The recorded run with the divider free-running is not made.
+   * - R20
+     - No row that can fail watched the CG headroom at the four commutations, and the single mixer's mismatch record judged the raw xp - sp, which cannot fail.
+     - The CG can leave saturation while every row passes
+     - cg_margin on the IQ operating point with two adjacent gates at vblo, lophase_overlap and vblq_level; the single mixer's mismatch record takes the CG Vds - Vdsat at the crossing from its operating-point bench.
+     - cg_margin reads 0.097 V at worst (ss_085C_1v62_rclow) over the six corners. ``make mismatch MISMATCH_BENCHES=opcheck`` (``doc/records/mismatch_opcheck.csv``) reads 0.0736 V in the worst of 20 samples at ss_085C_1v62_rclow and 0.132 V at tt_027C_1v80 (schematic). lophase_overlap reads 4.65 ps at tt_027C_1v80 and a 1.71 ps gap at ff_085C_1v62_rclow, and vblq_level 12.4 and 21.7 mV there; both stand pending with the IQ corners.
+   * - R21
+     - The LO path's first current budgets could not hold with the fan-out counted.
+     - lodiv_current or lodiv_divides fails
+     - lodiv within 3.0 mA with the fan-out counted, lophase edges at 70 ps (ss_085C_1v62) and 80 ps (every corner) within 4.0 mA, power aimed at 20 mW.
+     - lodiv_current 2.999 mA and lophase_current 2.85 mA at tt_027C_1v80, supply_power 16.89 mW on the IQ chain. The divider needed 18 tail units instead of 24 to stay within 3.0 mA once its converters were tapered for the 67 fF phase-gate inputs (design notes, Divider current over its budget after the taper).
+   * - R22
+     - About 48 chain-length runs of the IQ configuration at 2 to 4 times the single chain would overrun the CI budget, and the sideband fault sat on the longest bench.
+     - The 50 minute ceiling at risk
+     - One IQ chain timed at tt and ss_085C_1v62 before the benches multiply, within 6 CPU minutes; the sideband fault judged on iq_phase_error_typical, one run; make signoff runs three configurations at a time.
+     - The IQ chain takes 155 to 206 s of CPU over the six corners (182 s at tt_027C_1v80 and 160 s at ss_085C_1v62 in the sign-off run, 201 and 171 s when timed alone first), and the balance bench 48 s, under a third of it. ``signoff run signoff/diomix_iq.toml -j 7`` took 22.6 minutes. The fault iq_swap is caught by iq_phase_error_typical. The CI time of both variants is in the closing note of the release.

@@ -97,6 +97,56 @@ The chain gain is 13.01, 13.41, 12.52, 10.74, 12.52 and 10.10 dB at tt_027C_1v80
 | vddlo | supply | limiter supply, same level as vdd |
 | vss | ground | 0 V |
 
+## Quadrature variant diomix_iq
+
+diomix_iq is the quadrature pair for image rejection in the low-IF receiver. The single mixer's common-gate transconductor, input coupling and CMFB amplifier feed eight switches instead of four, driven by four 25 % phases that a CML divide-by-2 makes from a 4.8 GHz LO. Each side's current reaches exactly one of the four IF nodes at a time, so the I and Q channels share the transconductor and the 50 ohm match. The single mixer stays as it is, and both variants are in the project. This release is a first cut at the typical corner: every IQ block is made of transistors and does its job at tt_027C_1v80, while the slow corners, the mismatch budgets and the layout of the new blocks come next.
+
+```
+ rfp, rfn --[rfin]-- sp, sn --[core_iq: sinks, CG pair, 8 switches]--+-- ifp_i, ifn_i --[load_iq]--[cmfb]
+                                     ^   ^    ^    ^                  +-- ifp_q, ifn_q --[load_iq]--[cmfb]
+                                    g0  g90 g180 g270
+                                     |   |    |    |
+ lo2p, lo2n (4.8 GHz) --[lodiv: AC in, CML master-slave /2, CML to CMOS]-- ip in qp qn --[lophase: 4 NAND slices, drivers, AC out at vblq]
+ bias_iq: bias and a second switch replica for vblq = vblo - V_sw/4
+```
+
+| Block | File | Contents |
+|---|---|---|
+| rfin, cmfb | `cells/rfin.spice`, `cells/cmfb.spice` | the single mixer's blocks, drawn, one cmfb a channel |
+| bias_iq | `cells/bias_iq.spice` | an instance of bias and the vblq leg |
+| core_iq | `cells/core_iq.spice` | the single core's sinks and CG pair, eight 40/0.15 um switches |
+| load_iq | `cells/load_iq.spice` | half the load's PMOS width, Rdiff 1.31 times, one a channel |
+| lodiv | `cells/lodiv.spice` | MIM input coupling, CML master-slave divide-by-2, four tapered CML-to-CMOS converters |
+| lophase | `cells/lophase.spice` | four equal NAND and driver slices, MIM output coupling and shunt, gate bias to vblq |
+
+| Pin | Direction | Level |
+|---|---|---|
+| rfp, rfn | in | as diomix |
+| lo2p, lo2n | in | AC-coupled inside, 600 mV peak differential sine at 4.8 GHz, 50 ohm per side in the benches |
+| ifp_i, ifn_i, ifp_q, ifn_q | out | common mode at vcm, loaded with 1 pF and 10 kohm each in the benches |
+| vcm, pd, vdd, vss | | as diomix |
+| vddlo | supply | divider and phase gates, same level as vdd |
+
+The figures below are from `signoff run signoff/diomix_iq.toml` on this release at tt_027C_1v80, with the IQ blocks as schematics and rfin, bias and cmfb as their merged extractions. Q leads I by 90 deg at the IF of an RF above the LO.
+
+| Figure | Value at tt_027C_1v80 | Source |
+|---|---|---|
+| Conversion gain, I and Q (2.41 GHz RF, 10 MHz IF) | 12.40 dB and 12.40 dB | schematic, chain |
+| I/Q gain error, phase error | 0.0001 dB, 0.005 deg | schematic, chain |
+| Image rejection, worst of 20 mismatch samples | 29.36 dB (30 dB row, pending) | schematic, iqbal |
+| Gain at 150 MHz against 10 MHz | 1.48 dB lower | schematic, ifbw |
+| Input S11, worst of one phase on and a commutation | -13.52 dB | schematic, s11 |
+| LO-to-IF isolation, worst of 20 samples, either pair, 2.4 or 4.8 GHz | 54.15 dB | schematic, iso |
+| Supply power, LO path included | 16.89 mW | schematic, chain |
+| Divider: periods at 600 and 300 mV, duty, I-to-Q skew, current | 120 and 120, 50.0 %, 0.011 ps, 3.00 mA | schematic, lodiv |
+| Phase gates: pulse width, overlap at vblo, slowest edge, swing, current | 26.16 %, 4.65 ps, 48.6 ps, 0.460 Vpp, 2.85 mA | schematic, lophase |
+| vblq against vblo - V_sw/4 | 12.4 mV | schematic, lophase |
+| CG Vds - Vdsat at a commutation | 0.150 V | schematic, opcheck |
+| CMFB phase margin, worse of the two loops | 75.8 deg | schematic, cmfb |
+| Power-down current, wake-up time (vddlo at 0 V) | 0.0096 uA, 0.58 us | schematic, pdcur and wake |
+
+`signoff run signoff/diomix_iq.toml` ends in SIGNOFF OPEN. Its pending rows in `signoff/pending` are the rows that the slow corners miss, because the divider's converters stop at ss_n40C_1v62 and ss_085C_1v62_rclow and the divider outputs do not drive the phase gates at the three ss corners, the image rejection of the worst mismatch sample, the model's rows (no IQ model yet) and the divider's planted loop slip, which cannot be judged while its row fails without it. The divider does not free-run with no LO at tt, against the plan's expectation, so the start-up and wake-up benches, which hold vddlo at 0 V, are not slowed by it.
+
 ## Commands
 
 The main job runs the chain bench at the typical corner and prints its figures:
@@ -111,7 +161,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws every block into `build/gds/NAME.gds`, `make extracted` writes the merged extractions of the periphery, and `make picture` renders `doc/layout_NAME.png` from the GDS. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/NAME` (`SIGNOFF_RUNS` names another folder that holds them). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench, `make pdcur` and `make wake` the power-down current and wake-up benches), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain and limiter benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`). The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. The S11 record (`make record-s11`) also writes the input port as one-port Touchstone files, `doc/records/diomix_s11_CORNER.s1p` (100 ohm differential reference, 0.5 to 3 GHz), at tt_027C_1v80 and at the two corners with the worst in-band S11. `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws every block into `build/gds/NAME.gds`, `make extracted` writes the merged extractions of the periphery, and `make picture` renders `doc/layout_NAME.png` from the GDS. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/NAME` (`SIGNOFF_RUNS` names another folder that holds them). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench, `make pdcur` and `make wake` the power-down current and wake-up benches), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain, limiter and operating-point benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`; `MISMATCH_BENCHES=opcheck` runs the CG headroom at the crossing alone) and writes `doc/records/mismatch_BENCHES.csv`. The crossing runs judge every row that holds at every corner and print the one-corner budgets (lolim_edges_slow, lolim_current, pd_current_typical) without judging them. The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the same with the quad held at a frozen phase (`make record-twotone-frozen`), the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. The S11 record (`make record-s11`) also writes the input port as one-port Touchstone files, `doc/records/diomix_s11_CORNER.s1p` (100 ohm differential reference, 0.5 to 3 GHz), at tt_027C_1v80 and at the two corners with the worst in-band S11. `make signoff` runs three configurations at a time, diomix and diomix_iq first. `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -119,10 +169,10 @@ The project needs `signoff`, the sign-off command of this machine, beside ngspic
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a block (rfin, core, bias, load, cmfb, lolim) and `diomix.spice`, which includes them and holds `diomix_rf` and `diomix` |
-| `benches/` | ngspice decks, one a row, the block decks for the limiter, the bias operating point and the whole operating point, the long-record decks in `records/`, and the hand-run configurations `extra.toml`, `crossings.toml`, `mismatch.toml` and `records.toml` |
+| `cells/` | one subcircuit a block (rfin, core, bias, load, cmfb, lolim; core_iq, bias_iq, load_iq, lodiv, lophase), `diomix.spice`, which includes the single mixer's blocks and holds `diomix_rf` and `diomix`, and `diomix_iq.spice`, which holds `diomix_iq_rf`, `diomix_iq_lo` and `diomix_iq` |
+| `benches/` | ngspice decks, one a row, the quadrature variant's decks in `iq/`, the block decks for the limiter, the bias operating point and the whole operating point, the long-record decks in `records/`, and the hand-run configurations `extra.toml`, `crossings.toml`, `mismatch.toml` and `records.toml` |
 | `diomix/` | measurement package that the benches' post scripts call, the model (`model.py`) and its command bench (`modelbench.py`), the long records' writer (`records.py`) and the finger merge of the extractions (`netlist.py`) |
 | `layout/` | one klayout.db script a block (`core.py`, `bias.py`, `lolim.py`, `cmfb.py`, `load.py`, `rfin.py`), their shared drawing helpers (`draw.py`) and `render.py`, which renders the pictures |
 | `tests/` | pytest cases on synthetic waveforms in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `diomix.toml` (the whole circuit) and one configuration a drawn block (`core.toml`, `bias.toml`, `lolim.toml`, `cmfb.toml`, `load.toml`, `rfin.toml`), each with its locked limits file `NAME.limits.toml`, and `pending` |
+| `signoff/` | `diomix.toml` (the whole circuit, from the parts in `parts/` that the crossing runs share), `diomix_iq.toml` (the quadrature variant, held to the same locked limits) and one configuration a drawn block (`core.toml`, `bias.toml`, `lolim.toml`, `cmfb.toml`, `load.toml`, `rfin.toml`), each with its locked limits file `NAME.limits.toml`, and `pending` |
 | `doc/` | datasheet with `datasheet_table.py`, which writes its results table, `plots.py` with the plots it draws from `records/`, design review, design notes, design records (`records/history.rst`) and the layout pictures |
