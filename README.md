@@ -161,7 +161,7 @@ The tests run pytest on the measurement package, build the layout and run `signo
 make test
 ```
 
-`make layout` draws every block into `build/gds/NAME.gds`, `make extracted` writes the merged extractions of the periphery, and `make picture` renders `doc/layout_NAME.png` from the GDS. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/NAME` (`SIGNOFF_RUNS` names another folder that holds them). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench, `make pdcur` and `make wake` the power-down current and wake-up benches), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain, limiter and operating-point benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`; `MISMATCH_BENCHES=opcheck` runs the CG headroom at the crossing alone) and writes `doc/records/mismatch_BENCHES.csv`. The crossing runs judge every row that holds at every corner and print the one-corner budgets (lolim_edges_slow, lolim_current, pd_current_typical) without judging them. The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the same with the quad held at a frozen phase (`make record-twotone-frozen`), the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. The S11 record (`make record-s11`) also writes the input port as one-port Touchstone files, `doc/records/diomix_s11_CORNER.s1p` (100 ohm differential reference, 0.5 to 3 GHz), at tt_027C_1v80 and at the two corners with the worst in-band S11. `make signoff` runs three configurations at a time, diomix and diomix_iq first. `.ci/run` installs the packages and runs `make test` in a fresh clone.
+`make layout` draws every block into `build/gds/NAME.gds`, `make extracted` writes the merged extractions of the periphery, and `make picture` renders `doc/layout_NAME.png` from the GDS. `make datasheet` writes the datasheet's results table, `doc/datasheet_table.rst`, from the run folders that `make signoff` leaves in `build/signoff/NAME` (`SIGNOFF_RUNS` names another folder that holds them). `make chain CORNER=ss_085C_1v62` runs one bench at one corner (`make model CORNER=...` the model bench, `make pdcur` and `make wake` the power-down current and wake-up benches), `make coreiso` runs the core's isolation bench, and `make opcheck` prints the operating-point headroom at ss_n40C_1v62 and ss_085C_1v62_rclow. Two records are made by hand, outside CI: `make crossings` runs each block's short benches at the four crossings of `benches/crossings.toml` (about 9 minutes beside `make mismatch`), and `make mismatch` runs the chain, limiter and operating-point benches with 20 mismatch samples at tt_027C_1v80 and ss_085C_1v62_rclow from `benches/mismatch.toml` (about 16 minutes with `MISMATCH_JOBS=6`; `MISMATCH_BENCHES=opcheck` runs the CG headroom at the crossing alone) and writes `doc/records/mismatch_BENCHES.csv`. The crossing runs judge every row that holds at every corner and print the one-corner budgets (lolim_edges_slow, lolim_current, pd_current_typical) without judging them. The long records are made by hand too: `make records` runs the two-tone test at tt_027C_1v80 and ss_n40C_1v62, the same with the quad held at a frozen phase (`make record-twotone-frozen`), the gain against IF and against LO amplitude at tt_027C_1v80, S11 from 0.5 to 3 GHz at every corner and 20 isolation samples from `benches/records.toml` (about 28 minutes at two runs at a time), `make noise-record` writes the model's noise shares at tt_027C_1v80, and `make plots` draws the datasheet plots from the CSV files in `doc/records/`. The S11 record (`make record-s11`) also writes the input port as one-port Touchstone files, `doc/records/diomix_s11_CORNER.s1p` (100 ohm differential reference, 0.5 to 3 GHz), at tt_027C_1v80 and at the two corners with the worst in-band S11. `benches/iq/extra.toml` holds the quadrature blocks' own decks, run by hand with `signoff sim` (the phase gates on ideal inputs, the divider with no LO, the RF part on ideal gates, the load's capacitance and the RF part's power-down). `make signoff` runs three configurations at a time, diomix and diomix_iq first. `.ci/run` installs the packages and runs `make test` in a fresh clone.
 
 The project needs `signoff`, the sign-off command of this machine, beside ngspice 45 and sky130A under `PDK_ROOT`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
