@@ -357,7 +357,7 @@ The first overlap figure of the gate-driven development chain paired each g90 ri
 Records older than the design
 -----------------------------
 
-- The crossing runs (``make crossings``) were made on the release with the drawn core, before the limiter resize, the bias mirror change and the power-down. Only the start-up and wake-up benches ran at the crossings on the power-down work.
-- The long records other than the two-tone test (gain against IF and LO amplitude, S11 from 0.5 to 3 GHz, isolation samples) and the noise shares of ``make noise-record`` are those of the release with the drawn core. The two-tone record was made again on the merged power-down release.
-- On the drawn periphery the mismatch record, the crossing runs and the long records other than S11 were not rerun. The S11 record files were made again with every block extracted, so the S11 table in the design records (Input S11 from 0.5 to 3 GHz) is older than those files.
+- The crossing runs were made again on the drawn blocks (``make crossings``, ``doc/records/crossings.csv``). Every row that holds at every corner is met at the four crossings, and the one-corner budgets are printed there and not judged. The gate swing reads 0.402 to 0.568 Vpp against 0.4 to 0.5 Vpp, over at ff_085C_1v98 and ff_n40C_1v98_rchigh, as a stretch row.
+- The two-tone record was made again on the drawn blocks, beside the new frozen-phase record. The CG headroom over 20 mismatch samples was made on the present schematics (``doc/records/mismatch_opcheck.csv``).
+- The long records other than the two-tone test and S11 (gain against IF and LO amplitude, isolation samples), the noise shares of ``make noise-record`` and the gain and duty parts of the mismatch record are those of earlier releases, as the design records say. The S11 record files were made with every block extracted, so the S11 table in the design records (Input S11 from 0.5 to 3 GHz) is older than those files.
 - The limiter's 20-sample duty record comes from the resized limiter with the bias before the mirror change, and the limiter was never sampled at ss_085C_1v62_rclow.
