@@ -80,7 +80,7 @@ The figures below are those of the datasheet table, from one `signoff run` of ea
 
 The model rows (iip3, nf_dsb, nf_dsb_stretch and model_gain_error) come from the Python model in `diomix/model.py`, whose parameters the command bench `model` (`diomix/modelbench.py`) takes from block runs at the same corner, on the six extracted blocks, before it runs the chain deck beside them. The noise figure is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the noise of the switching mixer is estimated from .noise runs with the quad held at frozen LO phases. The model's IIP3 cascades a DC polynomial of the transconductor with one of the quad and load, as the design records' section The model's terms gives. Rows marked (project) are the project's own, beyond the specification: the limiter's budgets, the supply current with pd high, the wake-up time, and each drawn block's rows that its drawing can move (design review, R14).
 
-The chain gain is 13.01, 13.41, 12.52, 10.74, 12.52 and 10.10 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow with every block extracted, against 13.01, 13.40, 12.51, 10.66, 12.53 and 9.95 dB in the release before, where only the core was extracted. The input match improved by 0.8 to 1.8 dB, mostly because Magic gives 88 fF on each bottom plate of rfin where the schematic carried a 0.24 pF estimate. The drawn limiter holds every budget, with its slowest edge at ss_085C_1v62 1.3 ps inside the 80 ps limit (78.70 ps). The four planted faults of `signoff/diomix.toml` and `signoff/core.toml` are caught on the drawn blocks: the CMFB polarity swap fails conversion_gain_typical (-26.00 dB at tt_027C_1v80), Rdiff typed at half its value fails conversion_gain at five of the six corners (5.60 dB at ff_085C_1v62_rclow, and 8.05 dB at ss_n40C_1v62), the precharge gate on the wrong phase of pd fails wake_time (14.42 us at ss_n40C_1v62), and the quad cross-connection slip fails LVS. The new layout fault of `signoff/bias.toml`, the bias resistor rs split in two through a middle head, passes LVS and fails bias_current (202.92 uA at ss_n40C_1v62). `signoff/pending` holds the wiring goals of the load and of rfin, with their figures and the reasons that they are out of reach, and every other item is met. The mismatch record, the crossing runs and the long records other than S11 were not rerun on the drawn blocks. The design records in `doc/records/history.rst` hold the layout, operating-point, crossing, mismatch, model, power-down and long records, the design notes in `doc/design_notes.rst` hold each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
+The chain gain is 13.01, 13.41, 12.52, 10.74, 12.52 and 10.10 dB at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ss_085C_1v62_rclow, ff_n40C_1v98 and ff_085C_1v62_rclow with every block extracted, against 13.01, 13.40, 12.51, 10.66, 12.53 and 9.95 dB in the release before, where only the core was extracted. The input match improved by 0.8 to 1.8 dB, mostly because Magic gives 88 fF on each bottom plate of rfin where the schematic carried a 0.24 pF estimate. The drawn limiter holds every budget, with its slowest edge at ss_085C_1v62 1.3 ps inside the 80 ps limit (78.70 ps). The four planted faults of `signoff/diomix.toml` and `signoff/core.toml` are caught on the drawn blocks: the CMFB polarity swap fails conversion_gain_typical (-26.00 dB at tt_027C_1v80), Rdiff typed at half its value fails conversion_gain at five of the six corners (5.60 dB at ff_085C_1v62_rclow, and 8.05 dB at ss_n40C_1v62), the precharge gate on the wrong phase of pd fails wake_time (14.42 us at ss_n40C_1v62), and the quad cross-connection slip fails LVS. The new layout fault of `signoff/bias.toml`, the bias resistor rs split in two through a middle head, passes LVS and fails bias_current (202.92 uA at ss_n40C_1v62). `signoff/pending` holds the wiring goals of the load and of rfin, with their figures and the reasons that they are out of reach, and every other item is met. On the drawn blocks the crossing runs meet every row that holds at every corner (gain 10.10 to 14.11 dB, S11 -12.55 dB and CMFB margin 65.0 deg at worst, `make crossings`), the two-tone record gives -1.28 and -2.85 dBm at tt_027C_1v80 and ss_n40C_1v62 beside 1.66 and -1.37 dBm with the quad frozen, and the CG keeps 73.6 mV over Vdsat at the crossing in the worst of 20 mismatch samples at ss_085C_1v62_rclow (schematic). The gain and duty parts of the mismatch record and the long records other than S11 and the two-tone test were not rerun on the drawn blocks. The design records in `doc/records/history.rst` hold the layout, operating-point, crossing, mismatch, model, power-down and long records, the design notes in `doc/design_notes.rst` hold each design failure met, and `doc/design_review.rst` holds the review findings with their tests.
 
 `signoff/diomix.toml` simulates each periphery block as its merged extraction, `build/extracted/NAME.merged.spice`, which `make extracted` writes from Magic's netlist with its parallel fingers joined into multi-finger devices and every wiring capacitance kept. signoff matches these netlists against the schematics like its own extraction. Magic's netlist gives each finger as a device of its own, and a chain run with the drawn bias took 8 min 27 s that way against 2 min 50 s merged, for the same gain (13.0147 and 13.0148 dB at tt_027C_1v80). Each block's own configuration signs off Magic's netlist as it is.
 
