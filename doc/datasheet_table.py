@@ -12,8 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt_027C_1v80"
 DIGITS = {"deg": 1, "%": 3, "V": 3, "uA": 3, "fF": 1}
 BLOCKS = ("rfin", "core", "bias", "load", "cmfb", "lolim")
-TOP_CELL = "diomix"  # cells/diomix.spice joins the blocks and includes all six
-ORDER = ("diomix", "core", "bias", "lolim", "cmfb", "load", "rfin")
+# each top level's file includes every block of its variant
+TOP_CELLS = {
+    "diomix": BLOCKS,
+    "diomix_iq": ("rfin", "core_iq", "bias", "bias_iq", "load_iq", "cmfb", "lodiv", "lophase"),
+}
+ORDER = ("diomix", "diomix_iq", "core", "bias", "lolim", "cmfb", "load", "rfin")
 
 
 def git_describe():
@@ -100,7 +104,7 @@ class Run:
             if entry["name"] == bench and "deck" in entry:
                 deck = (ROOT / entry["deck"]).read_text()
                 for name in re.findall(r"^\.include\s+cells/(\w+)\.spice", deck, re.MULTILINE):
-                    schematic.update(BLOCKS if name == TOP_CELL else [name])
+                    schematic.update(TOP_CELLS.get(name, [name]))
         return blocks_text(self.extracted, schematic - set(self.extracted))
 
 
