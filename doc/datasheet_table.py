@@ -176,9 +176,18 @@ def figures(spec, lines):
     return worst, typical_text
 
 
+def pending_keys():
+    path = ROOT / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
 def table_rows(runs):
     rows = []
+    pending = pending_keys()
     for run in runs:
+        benches = {entry["name"] for entry in run.config.get("bench", [])}
         # the specification's rows first, then the project's own rows and goals of the same configuration
         specs = [(spec, "") for spec in run.limits.get("spec", [])]
         specs += [(spec, ", project row") for spec in run.config.get("spec", [])]
@@ -193,8 +202,14 @@ def table_rows(runs):
             if lines:
                 worst, typical = figures(spec, lines)
                 made_by = run.name
+            elif bench not in benches:
+                worst = typical = "no bench"
+                made_by = run.name
             else:
-                worst = typical = made_by = "not yet run"
+                worst = typical = "no figure"
+                made_by = run.name
+            if f"{run.name}:spec:{spec['name']}" in pending:
+                worst += ", open (signoff/pending)"
             rows.append([spec["name"], limit, worst, typical, source, made_by])
         for goal in run.config.get("goal", []):
             # a layout figure carries its unit in its name (wiring_fF, area_um2)
