@@ -33,7 +33,7 @@ The blocks are not yet placed together: the top level joins them in `cells/diomi
 
 ## Results
 
-The figures below are those of the datasheet table, from one `signoff run` of each configuration in `signoff/` on the committed design, in the clean clone of `.ci/run`. The worst figure is taken over the six corners of `signoff/diomix.toml` (the five locked corners and ff_085C_1v62_rclow, a crossing kept as a corner), over the five locked corners of a block's own configuration, or over the corners that a row names. Every diomix row runs with all six blocks extracted, in the transistor benches and in the model's block runs alike. A block's own configuration takes that block extracted and the others as schematics. `make datasheet` rebuilds the table from the run folders.
+The figures below are those of the datasheet table, from one `signoff run` of each configuration in `signoff/` on the committed design, in the clean clone of `.ci/run` (56.7 minutes for both variants on 8 cores). The worst figure is taken over the six corners of `signoff/diomix.toml` (the five locked corners and ff_085C_1v62_rclow, a crossing kept as a corner), over the five locked corners of a block's own configuration, or over the corners that a row names. Every diomix row runs with all six blocks extracted, in the transistor benches and in the model's block runs alike. A block's own configuration takes that block extracted and the others as schematics. `make datasheet` rebuilds the table from the run folders.
 
 | Row | Limit | Worst figure | Corner | Typical (tt_027C_1v80) | Bench | Run, netlists |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures below are those of the datasheet table, from one `signoff run` of ea
 | cmfb_phase_margin | >= 45 deg | 61.0 deg | ff_n40C_1v98 | 69.8 deg | cmfb | diomix, every block extracted |
 | bias_startup | 95 to 105 % | 99.9999 % | ss_n40C_1v62 | 100.000 % at both ramps | startup | diomix, every block extracted |
 | s11_stretch (stretch) | <= -10 dB | -12.47 dB | ff_n40C_1v98 | -13.53 dB | s11 | diomix, every block extracted |
-| iip3 | >= -8 dBm | -3.12 dBm | ff_085C_1v62_rclow | 1.48 dBm | model | diomix, every block extracted |
+| iip3 | >= -8 dBm | -3.08 dBm | ff_085C_1v62_rclow | 1.39 dBm | model | diomix, every block extracted |
 | nf_dsb (estimate) | <= 14 dB | 10.72 dB | ss_085C_1v62_rclow | 9.62 dB | model | diomix, every block extracted |
 | nf_dsb_stretch (stretch, estimate) | <= 12 dB | 10.72 dB | ss_085C_1v62_rclow | 9.62 dB | model | diomix, every block extracted |
 | model_gain_error | <= 1 dB | 0.48 dB | ff_n40C_1v98 | 0.33 dB | model | diomix, every block extracted |
@@ -127,7 +127,7 @@ diomix_iq is the quadrature pair for image rejection in the low-IF receiver. The
 | vcm, pd, vdd, vss | | as diomix |
 | vddlo | supply | divider and phase gates, same level as vdd |
 
-The figures below are from `signoff run signoff/diomix_iq.toml` on this release at tt_027C_1v80, with the IQ blocks as schematics and rfin, bias and cmfb as their merged extractions. Q leads I by 90 deg at the IF of an RF above the LO.
+The figures below are from `signoff run signoff/diomix_iq.toml` in the same clean-clone CI run, at tt_027C_1v80, with the IQ blocks as schematics and rfin, bias and cmfb as their merged extractions. Q leads I by 90 deg at the IF of an RF above the LO.
 
 | Figure | Value at tt_027C_1v80 | Source |
 |---|---|---|
