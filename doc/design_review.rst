@@ -166,4 +166,4 @@ The power-down release was read as netlists and rerun, and the quadrature plan w
      - About 48 chain-length runs of the IQ configuration at 2 to 4 times the single chain would overrun the CI budget, and the sideband fault sat on the longest bench.
      - The 50 minute ceiling at risk
      - One IQ chain timed at tt and ss_085C_1v62 before the benches multiply, within 6 CPU minutes; the sideband fault judged on iq_phase_error_typical, one run; make signoff runs three configurations at a time.
-     - The IQ chain takes 155 to 206 s of CPU over the six corners (182 s at tt_027C_1v80 and 160 s at ss_085C_1v62 in the sign-off run, 201 and 171 s when timed alone first), and the balance bench 48 s, under a third of it. ``signoff run signoff/diomix_iq.toml -j 7`` took 22.6 minutes alone. The fault iq_swap is caught by iq_phase_error_typical (179.996 deg at tt_027C_1v80). ``.ci/run`` in a clean clone took 56.7 minutes on 8 cores, with diomix on 4 cores (48.0 minutes) and diomix_iq on 3 (55.1 minutes) beside the six block configurations on 2, so the 50 minute ceiling is missed by 6.7 minutes. The block configurations were done 25 minutes in, and one core stood idle from then on, so the next release shares the cores again once the small runs end.
+     - The IQ chain takes 155 to 206 s of CPU over the six corners (182 s at tt_027C_1v80 and 160 s at ss_085C_1v62 in the sign-off run, 201 and 171 s when timed alone first), and the balance bench 48 s, under a third of it. ``signoff run signoff/diomix_iq.toml -j 7`` took 22.6 minutes alone. The fault iq_swap is caught by iq_phase_error_typical (179.996 deg at tt_027C_1v80). ``.ci/run`` in a clean clone took 56.7 minutes on 8 cores, with diomix on 4 cores (48.0 minutes) and diomix_iq on 3 (55.1 minutes) beside the six block configurations on 2, so the 50 minute ceiling is missed by 6.7 minutes. The block configurations were done 25 minutes in, and one core stood idle from then on, which is where the time can be won back.
